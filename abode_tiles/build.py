@@ -1,0 +1,73 @@
+"""Builds every cell's layout and schematic into build/."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import devices as dv
+from . import tech
+from .primitives import device_cells, pair_cc
+
+CELLS = {
+    "dev_pmos": (device_cells.pmos_layout, device_cells.pmos_schematic),
+    "dev_nmos": (device_cells.nmos_layout, device_cells.nmos_schematic),
+    "dev_guard": (device_cells.guard_layout, device_cells.guard_schematic),
+    "dev_via": (device_cells.via_layout, device_cells.via_schematic),
+    "pair_cc": (pair_cc.layout, pair_cc.schematic),
+}
+
+
+def new_layout(name):
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(name)
+    return layout, cell, dv.Drawer(layout, cell)
+
+
+def write_gds(layout, path):
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
+
+
+def build(name, out):
+    if name not in CELLS:
+        raise KeyError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
+    draw, netlist = CELLS[name]
+    layout, cell, drawer = new_layout(name)
+    promise = draw(drawer)
+    write_gds(layout, out / "gds" / f"{name}.gds")
+    spice = out / "spice" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(netlist())
+    promises = out / "promises" / f"{name}.json"
+    promises.parent.mkdir(parents=True, exist_ok=True)
+    promises.write_text(json.dumps(promise or {}, indent=1, sort_keys=True) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abode_tiles.build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--kit", default=tech.KIT, help="process kit (only ihp-sg13g2 is drawn)")
+    args = parser.parse_args(argv)
+    try:
+        tech.check_kit(args.kit)
+    except ValueError as error:
+        parser.error(str(error))
+    out = Path(args.out)
+    for name in args.cells or CELLS:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
+        build(name, out)
+        print(f"built {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

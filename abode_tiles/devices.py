@@ -1,0 +1,300 @@
+"""Device layer: MOS finger rows, taps, rings, vias, wires and pins in klayout.db."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import tech
+from .tech import rule
+
+
+def dbu(value):
+    """um to database units, on the manufacturing grid."""
+    steps = round(value / tech.GRID)
+    return steps * round(tech.GRID / tech.DBU)
+
+
+def snap_size(value, name="size"):
+    """A device width or length on the 10 nm grid; off-grid or negative values are refused."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
+        raise ValueError(f"{name} must be a number of um, not {value!r}")
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, got {value} um")
+    steps = value / tech.SIZE_GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"{name} {value} um is off the {tech.SIZE_GRID * 1000:.0f} nm grid")
+    return round(steps) * tech.SIZE_GRID
+
+
+class Drawer:
+    """Draws rectangles and labels into one cell, in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self._index = {}
+
+    def index(self, layer, datatype=None):
+        key = (layer.layer, layer.datatype if datatype is None else datatype)
+        if key not in self._index:
+            self._index[key] = self.layout.layer(*key)
+        return self._index[key]
+
+    def box(self, layer, x1, y1, x2, y2, datatype=None):
+        shape = kdb.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+        if shape.empty() or shape.width() <= 0 or shape.height() <= 0:
+            raise ValueError(f"empty {layer.name} box at ({x1}, {y1}, {x2}, {y2})")
+        self.cell.shapes(self.index(layer, datatype)).insert(shape)
+        return shape
+
+    def region(self, layer, region, datatype=None):
+        self.cell.shapes(self.index(layer, datatype)).insert(region)
+
+    def text(self, layer, x, y, name, datatype):
+        self.cell.shapes(self.index(layer, datatype)).insert(kdb.Text(name, kdb.Trans(dbu(x), dbu(y))))
+
+
+@dataclass
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+
+def _draw(d, layer, r, datatype=None):
+    return d.box(layer, r.x1, r.y1, r.x2, r.y2, datatype)
+
+
+# CONTACTS AND VIAS
+def _count(span, size, space):
+    """How many cuts of size and space fit in span (at least one when size fits)."""
+    if span + 1e-9 < size:
+        return 0
+    return int(math.floor((span - size) / (size + space) + 1e-9)) + 1
+
+
+def cut_array(d, layer, area, size, space):
+    """Centred cuts inside area; returns how many were drawn."""
+    nx = _count(area.x2 - area.x1, size, space)
+    ny = _count(area.y2 - area.y1, size, space)
+    if nx == 0 or ny == 0:
+        raise ValueError(f"no {layer.name} fits in {area.x2 - area.x1:.3f} x {area.y2 - area.y1:.3f} um")
+    pitch = size + space
+    # Round the first cut down onto the grid so that every cut keeps its exact size.
+    x0 = math.floor((area.cx - (nx * size + (nx - 1) * space) / 2) / tech.GRID + 1e-6) * tech.GRID
+    y0 = math.floor((area.cy - (ny * size + (ny - 1) * space) / 2) / tech.GRID + 1e-6) * tech.GRID
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            d.box(layer, x, y, x + size, y + size)
+    return nx * ny
+
+
+def contacts(d, area):
+    """Cont cuts in area (already shrunk by the enclosure), spaced for large arrays too."""
+    size = rule("Cnt.a")
+    nx = _count(area.x2 - area.x1, size, rule("Cnt.b"))
+    ny = _count(area.y2 - area.y1, size, rule("Cnt.b"))
+    space = rule("Cnt.b1") if nx > 4 and ny > 4 else rule("Cnt.b")
+    return cut_array(d, tech.CONT, area, size, space)
+
+
+VIA_SIZE = {tech.VIA1: "V1.a", tech.VIA2: "Vn.a", tech.VIA3: "Vn.a", tech.VIA4: "Vn.a"}
+METAL_MIN_WIDTH = {tech.METAL1: "M1.a", tech.METAL2: "Mn.a", tech.METAL3: "Mn.a", tech.METAL4: "Mn.a",
+                   tech.METAL5: "Mn.a"}
+LANDING = 0.38    # square pad around one via: the 0.19 um cut, 0.05 endcaps and Mn.d's 0.144 um2
+
+
+def via(d, x, y, bottom, top):
+    """Single vias from metal bottom up to metal top, centred at (x, y), with square landings."""
+    order = tech.METALS
+    lo, hi = order.index(bottom), order.index(top)
+    if hi <= lo or top not in order[:5]:
+        raise ValueError(f"no via stack from {bottom.name} to {top.name}")
+    half = LANDING / 2
+    cut = rule("V1.a") / 2
+    for metal in order[lo:hi + 1]:
+        d.box(metal, x - half, y - half, x + half, y + half)
+    for metal in order[lo:hi]:
+        d.box(tech.VIAS[metal], x - cut, y - cut, x + cut, y + cut)
+
+
+def wire(d, metal, x1, y1, x2, y2, width):
+    """A straight wire of the given width from (x1, y1) to (x2, y2), square ends."""
+    minimum = rule(METAL_MIN_WIDTH.get(metal, "Mn.a"))
+    if width + 1e-9 < minimum:
+        raise ValueError(f"{metal.name} wire {width} um is narrower than {minimum} um")
+    if x1 != x2 and y1 != y2:
+        raise ValueError("wires run straight, horizontal or vertical")
+    h = width / 2
+    return d.box(metal, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+
+def pin(d, metal, r, net):
+    """Port: a pin shape on the metal's pin purpose and a label at its centre."""
+    _draw(d, metal, r, tech.PIN_DATATYPE)
+    d.text(metal, r.cx, r.cy, net, tech.LABEL_DATATYPE)
+
+
+# TAPS AND RINGS
+TAP_WIDTH = 0.30    # Activ of a tap: one contact and Cnt.c on both sides
+
+
+def tap(d, kind, r, well=True):
+    """ntap (N+ Activ, optionally in its own NWell) or ptap (P+ Activ in pSD) over box r, contacts and Metal1."""
+    if kind not in ("ntap", "ptap"):
+        raise ValueError(f"unknown tap kind {kind!r}")
+    enclosure = rule("Cnt.c")
+    if min(r.x2 - r.x1, r.y2 - r.y1) + 1e-9 < TAP_WIDTH:
+        raise ValueError(f"{kind} narrower than {TAP_WIDTH} um")
+    _draw(d, tech.ACTIV, r)
+    contacts(d, r.grown(-enclosure))
+    _draw(d, tech.METAL1, r)
+    if kind == "ptap":
+        narrow = min(r.x2 - r.x1, r.y2 - r.y1)
+        _draw(d, tech.PSD, r.grown(max(rule("pSD.c1"), (rule("pSD.a") - narrow) / 2)))
+    elif well:
+        _draw(d, tech.NWELL, r.grown(rule("NW.e")))
+    return r
+
+
+def ring(d, kind, outer, width=TAP_WIDTH):
+    """Closed guard ring of tap Activ, one polygon per layer, with contacts on all four sides."""
+    if kind not in ("ntap", "ptap"):
+        raise ValueError(f"unknown ring kind {kind!r}")
+    inner = outer.grown(-width)
+    if inner.x2 - inner.x1 <= 0 or inner.y2 - inner.y1 <= 0:
+        raise ValueError("guard ring too small for its width")
+
+    def annulus(grow):
+        o, i = outer.grown(grow), inner.grown(-grow)
+        box = lambda q: kdb.Box(dbu(q.x1), dbu(q.y1), dbu(q.x2), dbu(q.y2))
+        return kdb.Region(box(o)) - kdb.Region(box(i))
+
+    d.region(tech.ACTIV, annulus(0))
+    d.region(tech.METAL1, annulus(0))
+    if kind == "ptap":
+        d.region(tech.PSD, annulus(rule("pSD.c1")))
+    else:
+        d.region(tech.NWELL, annulus(rule("NW.e")))
+    e = rule("Cnt.c")
+    sides = [Rect(outer.x1, outer.y1, outer.x2, outer.y1 + width), Rect(outer.x1, outer.y2 - width, outer.x2, outer.y2),
+             Rect(outer.x1, inner.y1, outer.x1 + width, inner.y2), Rect(inner.x2, inner.y1, outer.x2, inner.y2)]
+    for n, side in enumerate(sides):
+        area = side.grown(-e) if n < 2 else Rect(side.x1 + e, side.y1 + rule("Cnt.b") / 2, side.x2 - e,
+                                                 side.y2 - rule("Cnt.b") / 2)
+        if area.y2 - area.y1 + 1e-9 >= rule("Cnt.a"):
+            contacts(d, area)
+    return outer
+
+
+# MOS FINGER ROWS
+SD_COLUMN_M1 = 0.22     # Metal1 over a source or drain: wide enough for a Via1 landing (V1.c)
+
+
+@dataclass
+class MosRow:
+    kind: str
+    w: float
+    l: float
+    activ: Rect
+    gates: list = field(default_factory=list)       # x centre of each finger
+    columns: list = field(default_factory=list)     # x centre of each source or drain
+    gate_nets: list = field(default_factory=list)
+    column_nets: list = field(default_factory=list)
+
+
+def finger_width_ok(w):
+    """Narrowest finger that still takes one contact row in its source and drain."""
+    return w + 1e-9 >= rule("Cnt.a") + 2 * rule("Cnt.c")
+
+
+def mos_row(d, kind, w, l, gate_nets, column_nets, x0=0.0, y0=0.0):
+    """A row of fingers on one Activ, shared diffusions, contacts and Metal1 on every source and drain.
+
+    Poly stops at the end cap; callers extend fingers to their gate heads. The implant is drawn
+    here (pSD for a PMOS, none for an NMOS); the well is the caller's.
+    """
+    if kind not in ("pmos", "nmos"):
+        raise ValueError(f"unknown MOS kind {kind!r}")
+    w = snap_size(w, "finger width")
+    l = snap_size(l, "gate length")
+    if not finger_width_ok(w):
+        raise ValueError(f"finger width {w} um is below the {rule('Cnt.a') + 2 * rule('Cnt.c'):.2f} um that "
+                         "a contacted source and drain need (Cnt.a, Cnt.c)")
+    if l + 1e-9 < rule("Gat.a"):
+        raise ValueError(f"gate length {l} um is below Gat.a ({rule('Gat.a')} um)")
+    if len(column_nets) != len(gate_nets) + 1 or not gate_nets:
+        raise ValueError("a row of n fingers has n + 1 source and drain nets")
+
+    end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+    inner = 2 * rule("Cnt.f") + rule("Cnt.a")
+    nf = len(gate_nets)
+    length = 2 * end + nf * l + (nf - 1) * inner
+    activ = Rect(x0, y0, x0 + length, y0 + w)
+    _draw(d, tech.ACTIV, activ)
+
+    row = MosRow(kind, w, l, activ, gate_nets=list(gate_nets), column_nets=list(column_nets))
+    x = x0 + end
+    for _ in range(nf):
+        row.gates.append(x + l / 2)
+        d.box(tech.GATPOLY, x, y0 - rule("Gat.c"), x + l, y0 + w + rule("Gat.c"))
+        x += l + inner
+    row.columns = [x0 + end - rule("Cnt.f") - rule("Cnt.a") / 2]
+    row.columns += [g + l / 2 + rule("Cnt.f") + rule("Cnt.a") / 2 for g in row.gates]
+
+    half = rule("Cnt.a") / 2
+    for cx in row.columns:
+        contacts(d, Rect(cx - half, y0 + rule("Cnt.c"), cx + half, y0 + w - rule("Cnt.c")))
+    if kind == "pmos":
+        _draw(d, tech.PSD, activ.grown(rule("pSD.i")))
+    return row
+
+
+def sd_metal(d, row, index, y1, y2):
+    """Metal1 over source or drain number index, stretched from y1 to y2 (must cover its contacts)."""
+    cx = row.columns[index]
+    lo = min(y1, row.activ.y1 + rule("Cnt.c") - rule("M1.c1"))
+    hi = max(y2, row.activ.y2 - rule("Cnt.c") + rule("M1.c1"))
+    return d.box(tech.METAL1, cx - SD_COLUMN_M1 / 2, lo, cx + SD_COLUMN_M1 / 2, hi)
+
+
+GATE_HEAD = rule("Cnt.a") + 2 * rule("Cnt.d")     # poly pad around one gate contact
+HEAD_METAL = 0.31                                 # square Metal1 over a lone contact, above M1.d's 0.09 um2
+
+
+def gate_head(d, x, y):
+    """Poly pad with one contact and its Metal1, centred at (x, y)."""
+    h = GATE_HEAD / 2
+    d.box(tech.GATPOLY, x - h, y - h, x + h, y + h)
+    c = rule("Cnt.a") / 2
+    d.box(tech.CONT, x - c, y - c, x + c, y + c)
+    m = HEAD_METAL / 2
+    d.box(tech.METAL1, x - m, y - m, x + m, y + m)
+
+
+def gate_extension(d, row, index, y_to):
+    """Stretch finger index up or down to y_to (poly only)."""
+    g = row.gates[index]
+    l = row.l
+    if y_to > row.activ.y2:
+        d.box(tech.GATPOLY, g - l / 2, row.activ.y2, g + l / 2, y_to)
+    else:
+        d.box(tech.GATPOLY, g - l / 2, y_to, g + l / 2, row.activ.y1)

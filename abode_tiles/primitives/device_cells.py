@@ -1,0 +1,114 @@
+"""One-device cells that prove each device kind alone."""
+
+from .. import devices as dv
+from .. import tech
+from ..devices import Rect
+from ..tech import rule
+from .render import render
+
+DEVICE_W = 1.0
+DEVICE_L = 0.3
+FINGERS = 2
+HEAD_Y = 0.45       # gate head above the Activ
+
+
+def _device(d, kind, pins=True):
+    w, l = DEVICE_W, DEVICE_L
+    row = dv.mos_row(d, kind, w, l, ["g"] * FINGERS, ["s", "d", "s"])
+    bar_y0 = w + HEAD_Y - dv.GATE_HEAD / 2
+    for i in range(FINGERS):
+        dv.gate_extension(d, row, i, bar_y0 + dv.GATE_HEAD / 2)
+    d.box(tech.GATPOLY, row.gates[0] - l / 2, bar_y0, row.gates[-1] + l / 2, bar_y0 + dv.GATE_HEAD)
+    head_x = row.columns[1]
+    dv.gate_head(d, head_x, w + HEAD_Y)
+
+    # sources joined below the Activ
+    source_y = -0.6
+    for i in (0, 2):
+        dv.sd_metal(d, row, i, source_y - 0.15, w)
+    d.box(tech.METAL1, row.columns[0] - dv.SD_COLUMN_M1 / 2, source_y - 0.15, row.columns[2] + dv.SD_COLUMN_M1 / 2,
+          source_y + 0.15)
+    dv.sd_metal(d, row, 1, 0, w)
+
+    # body tap beside the row
+    tap_x = row.activ.x2 + (rule("pSD.i") + rule("pSD.d1") + 0.07 if kind == "pmos" else rule("pSD.d") + 0.12)
+    tap = Rect(tap_x, 0, tap_x + dv.TAP_WIDTH, w)
+    dv.tap(d, "ntap" if kind == "pmos" else "ptap", tap, well=False)
+    if kind == "pmos":
+        well = row.activ.grown(rule("NW.c")).union(tap.grown(rule("NW.e")))
+        d.box(tech.NWELL, well.x1, well.y1, well.x2, well.y2)
+
+    terminals = {"g": (head_x, w + HEAD_Y), "d": (row.columns[1], w / 2), "s": (row.columns[0], source_y),
+                 "b": (tap.cx, tap.cy)}
+    if pins:
+        m = dv.SD_COLUMN_M1 / 2
+        for net, (x, y) in terminals.items():
+            dv.pin(d, tech.METAL1, Rect(x - m, y - m, x + m, y + m), net)
+    return {"rings": [], "wells": [], "terminals": terminals}
+
+
+def pmos_layout(d):
+    promise = _device(d, "pmos")
+    promise.pop("terminals")
+    return promise
+
+
+def nmos_layout(d):
+    promise = _device(d, "nmos")
+    promise.pop("terminals")
+    return promise
+
+
+def _schematic(name, model):
+    return render("device.spice.j2", name=name, model=model, w=DEVICE_W * FINGERS, l=DEVICE_L, ng=FINGERS)
+
+
+def pmos_schematic():
+    return _schematic("dev_pmos", "sg13_lv_pmos")
+
+
+def nmos_schematic():
+    return _schematic("dev_nmos", "sg13_lv_nmos")
+
+
+# GUARD RINGS
+def guard_layout(d):
+    """An NMOS inside a p+ substrate ring, inside an n+ ring in its own n-well."""
+    promise = _device(d, "nmos")
+    promise.pop("terminals")
+    box = d.cell.dbbox()
+    inner = Rect(box.left, box.bottom, box.right, box.top).grown(0.5)
+    p_outer = inner.grown(dv.TAP_WIDTH)
+    dv.ring(d, "ptap", p_outer)
+    n_inner = p_outer.grown(rule("pSD.c1") + rule("pSD.d") + 0.1 + rule("NW.e"))
+    n_outer = n_inner.grown(dv.TAP_WIDTH)
+    dv.ring(d, "ntap", n_outer)
+    dv.pin(d, tech.METAL1, Rect(n_outer.x1, n_outer.y1, n_outer.x1 + dv.TAP_WIDTH, n_outer.y1 + dv.TAP_WIDTH), "w")
+    promise["rings"] = [{"kind": "ptap", "net": "b", "outer": [p_outer.x1, p_outer.y1, p_outer.x2, p_outer.y2]},
+                        {"kind": "ntap", "net": "w", "outer": [n_outer.x1, n_outer.y1, n_outer.x2, n_outer.y2]}]
+    return promise
+
+
+def guard_schematic():
+    return render("device.spice.j2", name="dev_guard", model="sg13_lv_nmos", w=DEVICE_W * FINGERS, l=DEVICE_L,
+                  ng=FINGERS, extra_ports=["w"])
+
+
+# VIAS
+VIA_METALS = {"d": tech.METAL2, "s": tech.METAL3, "b": tech.METAL4, "g": tech.METAL5}
+
+
+def via_layout(d):
+    """An NMOS whose terminals are brought up through Via1 to Via4, one metal each."""
+    promise = _device(d, "nmos", pins=False)
+    for net, (x, y) in promise.pop("terminals").items():
+        metal = VIA_METALS[net]
+        dv.via(d, x, y, tech.METAL1, metal)
+        m = dv.LANDING / 2
+        dv.pin(d, metal, Rect(x - m, y - m, x + m, y + m), net)
+    return promise
+
+
+def via_schematic():
+    return render("device.spice.j2", name="dev_via", model="sg13_lv_nmos", w=DEVICE_W * FINGERS, l=DEVICE_L,
+                  ng=FINGERS)

@@ -1,0 +1,216 @@
+Design review
+=============
+
+The filter tile is a bulk-driven quasi-floating-gate (BD-QFG) Gm-C biquad on
+IHP SG13G2 at 0.8 V. A phase-locked tuning loop sets a 6-bit Rset code after
+every wake so that f0 lands within 5% of 30 kHz.
+
+Before any design work, the design review of the plan checked the plan by
+reading and hand calculation and found eleven faults, R1 to R11. The plan now
+carries their fixes. We keep the findings here in our own terms, together with
+the test or run that covers each, and we fill in that column as the tests land.
+
+In this first release only the checks of the sizing code and the stage timing
+of the CI script cover anything, and each of them only in part.
+
+Review findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first QFG bias was an NMOS held off with its gate at VSS. Its
+       leakage grows from 0.6 pA at -40 C to 445 pA at 85 C, while the gate
+       tunnelling it has to balance is only 2.6 to 6.7 pA. The coupling
+       corner therefore sits at 1.8 kHz at tt and near 18 kHz at ff and
+       85 C, and when cold the node has no DC balance at all. With the kit's
+       models gm at 1 kHz fell to 10.9 uS at ff and 85 C against 70.5 uS at
+       30 kHz, so gm_160k and gm_320k fail at ff_hot and at tt.
+     - Blocking
+     - Each gate is sunk by a diode-connected PMOS in subthreshold, whose
+       corner follows the tunnelling current. The wake switch becomes a PMOS
+       that is truly off when open. A 0.15/1 sink kept gm at 1 kHz at 0.84 of
+       gm at 30 kHz or better, but left the tail only 80 mV at ss and -40 C.
+       No sink and input size in a sweep met both limits, so the tail or the
+       sink bias has to change as well.
+     - Not yet covered. Planned: qfg_bias bench at every corner and crossing,
+       printing the QFG level, the coupling corner and the tail VSD, and
+       ota_gm at ff_hot.
+   * - R2
+     - At DC the input devices are driven by their bulk alone, so their
+       mismatch is multiplied by gm/gmb, about 5. This gives about 13 mV
+       sigma at Gm1, plus the branch copy error times 1/Gm. Against a 102 mV
+       fundamental a DC-coupled comparator moves f0 by about 6% at one
+       sigma, and f0_tuned_mc with 6 samples would pass only about 4% of the
+       time.
+     - Blocking
+     - The comparator is AC-coupled to the master output and auto-zeroed
+       during wake. Its remaining offset is held to 0.5 mV by its own row.
+     - Not yet covered. Planned: comp_dc mismatch run for the comp_offset
+       row, a bench with 10 mV planted at Gm1's input whose final code moves
+       by at most one step, and f0_tuned_mc.
+   * - R3
+     - When the ladder is forced at its top, setf moves R_total/R_tap times
+       the input difference, up to 2.65 times. In the master at ss_cold setf
+       would have to swing from -0.11 V to 0.87 V on a 0.76 V supply.
+     - Blocking
+     - A true Kelvin tap. A force mux and a sense mux both connect to the
+       selected tap, and the ladder above it carries no current.
+     - Not yet covered. Planned: master transient at codes 0 and 63 at
+       ss_cold, printing the extremes of v(setf) and the branch VDS.
+   * - R4
+     - Releasing wake stores each input's momentary difference on its QFG.
+       With the drive running or the integrators away from vcm the stored
+       offset reaches 146 mV, and at -40 C it lasts milliseconds. The
+       comparator then never toggles and the search ends at code 0 or 63.
+     - Blocking
+     - While wake is high the drive and the master's integrator nodes are
+       held at vcm and the comparator auto-zeroes. Wake is released once vcm
+       and ibias have settled, after 60 us, and the drive starts only after
+       the release.
+     - Not yet covered. Planned: wake bench at ss_cold with the enable
+       stepped across one clk12 period, where master out minus lp before the
+       first decision stays within 2 mV.
+   * - R5
+     - The ladder was sized without the rhigh temperature coefficient
+       (tc1 of -2300 ppm/K). Over the CI corners the sheet resistance spans
+       891 to 1978 ohm/sq, a ratio of 2.71 that the ladder's 2.65 cannot
+       cover. At ff_hot the search pins at code 63 and f0 ends 2.4 to 4.6%
+       high.
+     - Serious
+     - The ladder spans about 100 to 340 squares in 1.9% steps, with node
+       parasitics counted. The sizing code checks that every corner and
+       crossing lands at least one step inside the range.
+     - Partly covered. The ladder range check in the sizing code and its
+       tests (tests/test_sizing*.py) cover the check on the tables. The
+       extracted ladder and the final code printed by the wake bench, where 0
+       or 63 is a miss, are not yet covered.
+   * - R6
+     - A 160 mVpp square drive compresses the master's pairs (tanh argument
+       1.3). The loop then locks to the master's large-signal f0, and the
+       slave ends 3.4 to 5.3% high.
+     - Serious
+     - A three-level drive with no third harmonic and a fundamental of about
+       35 mV. The clock input becomes clk12 at 360 kHz.
+     - Not yet covered. Planned: wake bench at two drive levels with final
+       codes within one step, and the slave's AC f0 at lock.
+   * - R7
+     - A binary search stops on one side of its target, so quantization can
+       cost a full step of 1.9% rather than half a step.
+     - Minor
+     - The master's taps sit half a step away from the slave's.
+     - Partly covered. The ladder range and step check in the sizing code and
+       its tests (tests/test_sizing*.py) cover the tap tables. The extracted
+       ladder and the final code of the wake bench are not yet covered.
+   * - R8
+     - With Rout at 2 Mohm, Q is 0.848 and f0 is 7% high, not 13% as the plan
+       first stated.
+     - Minor
+     - Rout is sized for 20 Mohm, and the recomputation of Q includes Rout.
+     - Partly covered. The sizing code recomputes f0 and Q with Rout, and its
+       tests (tests/test_sizing*.py) check this. The biquad_ac bench that is
+       held to the recomputation is not built yet.
+   * - R9
+     - A missing precharge is caught only where the headroom breaks, at
+       ss_cold. At tt the search still succeeds after a 0.32 V kick on the
+       QFG.
+     - Minor
+     - No design change. The wake bench prints each master QFG level at the
+       first decision, and we record per corner where the fault is caught.
+     - Not yet covered. Planned: the no_precharge fault run.
+   * - R10
+     - A run that does not lock reports its window as t_lock_us, so a window
+       shorter than 1000 us would pass.
+     - Minor
+     - The window is 1.5 ms.
+     - Not yet covered. Planned: the counter_step fault run.
+   * - R11
+     - The plan did not show the CI time. A whole signoff run uses the wake
+       bench 15 times. A 1.2 ms schematic transient of 600 devices took 57 s
+       on one core, and extraction with d_cosim may triple that.
+     - Serious
+     - We time one extracted wake run before its rows enter CI. If it is over
+       budget we shorten it by count and never ease a row.
+     - Partly covered by .ci/run, which prints the time of each stage. The
+       extracted wake run is not timed yet.
+
+Second review cases
+-------------------
+
+Reading the plan again raised four further cases. All of them concern parts
+that are not built yet, namely the comparator, the tuner, qfg_bias and the ota.
+These cases were entered by reading the plan and the specification, and none
+has been simulated yet because the parts they concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 14 24 20
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix rule
+     - Planned row
+   * - S1
+     - The comparator auto-zeroes while wake holds the master's v1 and out at
+       vcm, so it stores vcm and not the master's offset. After release that
+       offset reaches every decision. A 1% copy error of the 3 uA branches
+       across 280 kohm gives about 8 mV, which against the 35 mV fundamental
+       moves f0 by about 12% where the budget is 0.7%. The offset also
+       changes with each trial code and as the QFG nodes relax. A high-pass
+       fast enough to settle within 100 us adds 0.16 rad of lead, about 8%
+       in f0.
+     - Not built yet. Listed as todo:case:comp_dc_offset in the pending
+       list.
+     - Each decision stores the master output at 270 degrees and compares it
+       with the output at 90 degrees, so the offset and slow drift cancel.
+       The auto-zero stays for the comparator's own offset.
+     - A bench with a planted master offset, for example 10 mV at Gm1, whose
+       final code moves by at most one step.
+   * - S2
+     - Under mismatch each QFG gate is precharged by its wake switch and
+       later balanced by its sink, two devices with independent VT errors.
+       With 2.2 mV um that is about 5.7 mV sigma per gate for a 0.15/1 sink,
+       and 11 mV over four gates. At DC only gmb corrects, so the slave
+       output moves by about 5 x 11 = 55 mV with a time constant of 2 to
+       10 ms. At 1 ms it is still tens of mV off, where 2 mV is required.
+       The wake_lock row has no mismatch samples, f0_tuned_mc judges only f0,
+       and the 1.5 ms window cannot show the final level.
+     - Not built yet. Listed as todo:case:slave_drift_mc in the pending
+       list.
+     - One device sets both the precharge level and the balance level of
+       each gate.
+     - An own row for t_lock_us under mismatch, with settling judged against
+       the slave's DC solution.
+   * - S3
+     - The exponential QFG sink rectifies the swing near f0. With 100 mVpp at
+       30 kHz on lp, Gm1's set node sees about 67 mV peak and M1's gate about
+       54 mV (k about 0.8), against an nVt of 34 mV. The mean sink current
+       must still equal the tunnelling current, so the mean gate level falls
+       by nVt ln I0(1.6), about 19 mV. With only gmb correcting at DC the
+       output moves by about 95 mV, and the shift depends on the amplitude.
+       Neither lp_thd at 1 kHz nor the small-signal AC benches see it.
+     - Not built yet. Listed as todo:case:sink_rectification in the pending
+       list.
+     - A QFG bias whose mean current does not depend on the signal swing,
+       such as a symmetric element to a replica bias node.
+     - An own row for the DC shift of out with 100 mVpp at f0 on lp.
+   * - S4
+     - Releasing wake stores each input's momentary difference on its gate,
+       and the plan quiets only the master's inputs. With 100 mVpp at 30 kHz
+       on the slave's lp during wake, about 15 mV of differential gate error
+       is stored at the peak. That gives about 16 mV of output offset, which
+       decays over 2 to 10 ms, against 2 mV at 1 ms. The wake bench keeps the
+       slave's inputs at vcm, so wake_lock still passes.
+     - Not built yet. Listed as todo:case:live_input_release in the pending
+       list.
+     - The slave's lp, bp and hp inputs are switched to vcm inside the tile
+       until wake is released.
+     - A wake run with 100 mVpp at 30 kHz on lp, released at the peak.

@@ -1,0 +1,56 @@
+# abode-tiles
+
+abode-tiles is a Python layout library for IHP SG13G2, written on klayout.db, and
+the filter tile built with it: a tunable second-order Gm-C biquad for duty-cycled
+sensor front ends at 0.8 V. Its transconductors are bulk-driven quasi-floating-gate
+(BD-QFG) PMOS pairs after Khateb et al., "Ultra-Low Voltage Tunable Transconductor
+Based on Bulk-Driven Quasi-Floating-Gate Technique" (sections 2 to 4). A
+phase-locked tuning loop sets a 6-bit Rset code after every wake, so that f0 lands
+within 5% of 30 kHz in under 1 ms.
+
+Every device is drawn by our own code on the kit's layers. The kit's PCells are
+read only for layers and rules. Each cell's schematic is a SPICE subcircuit
+rendered from a jinja2 template with the sizes that the sizing code returns, and
+the layout reads the same sizes.
+
+## Set-up
+
+    make          # installs the Python environment in .venv, then builds every netlist and layout into build/
+    make test     # pytest, then the sign-off of what make has just built
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Makefile sets
+`PDK=ihp-sg13g2` itself. The Python environment takes klayout, numpy, scipy,
+jinja2, lcapy and pytest from PyPI. Every package that the plan names is served
+there, so none is replaced.
+
+The flow also needs ngspice 45, Magic, Netgen and KLayout on the PATH, and the
+sign-off command `signoff`, which is already on the machine and is not part of
+this repository. `make test` runs `signoff run signoff/bdqfg.toml` over the whole
+configuration. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything still failing is on the pending list, signoff/pending,
+which `make test` prints.
+
+## Cells
+
+| cell | content |
+|---|---|
+| dev_pmos | one sg13_lv_pmos finger row in its n-well with an ntap |
+| dev_nmos | one sg13_lv_nmos finger row with a ptap |
+| dev_guard | an NMOS inside a p+ substrate ring and an n+ ring in n-well |
+| dev_via | an NMOS whose terminals are brought up through Via1 to Via4 |
+| pair_cc | common-centroid PMOS input pair (ABBA), A and B in their own n-wells, dummies, p+ ring |
+
+## Repository
+
+| folder | content |
+|---|---|
+| abode_tiles/ | tech (layers and rules), devices, primitives, sizing, build |
+| abode_tiles/templates/ | jinja2 netlist templates |
+| benches/ | ngspice decks and bench scripts |
+| signoff/ | bdqfg.toml, the locked copy bdqfg.limits.toml, pending |
+| doc/ | design review table and short reports |
+| tests/ | pytest; cases/ holds our own inputs, fixtures/ inputs taken from elsewhere, faults/ patches |
+
+The sizing figures are printed by `.venv/bin/python -m abode_tiles.sizing.report`.
+`.ci/run` runs the whole flow from a clean clone and prints each stage's time and
+the pending list.
