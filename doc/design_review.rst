@@ -40,9 +40,12 @@ Review findings
        gm at 30 kHz or better, but left the tail only 80 mV at ss and -40 C.
        No sink and input size in a sweep met both limits, so the tail or the
        sink bias has to change as well.
-     - Not yet covered. Planned: qfg_bias bench at every corner and crossing,
-       printing the QFG level, the coupling corner and the tail VSD, and
-       ota_gm at ff_hot.
+     - Partly covered. The QFG balance estimate of the sizing code
+       (tests/test_sizing_qfg.py, figures from the sizing report) shows the
+       trial 0.15/1 sink missing both limits with the kit's models: 74 mV of
+       tail VSD at ss_cold and a 779 Hz corner at ff_hot. Planned: qfg_bias
+       bench at every corner and crossing, printing the QFG level, the
+       coupling corner and the tail VSD, and ota_gm at ff_hot.
    * - R2
      - At DC the input devices are driven by their bulk alone, so their
        mismatch is multiplied by gm/gmb, about 5. This gives about 13 mV
