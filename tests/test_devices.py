@@ -124,3 +124,8 @@ def test_unknown_kit_fails():
 def test_unknown_rule_fails():
     with pytest.raises(KeyError, match="no layout rule"):
         tech.rule("Xyz.q")
+
+
+def test_rect_union_takes_the_outer_edges_in_both_orders():
+    small, large = Rect(1, 2, 3, 4), Rect(0, 3, 5, 6)
+    assert small.union(large) == large.union(small) == Rect(0, 2, 5, 6)
