@@ -149,8 +149,9 @@ Second review cases
 
 Reading the plan again raised four further cases. All of them concern parts
 that are not built yet, namely the comparator, the tuner, qfg_bias and the ota.
-These cases were entered by reading the plan and the specification, and none
-has been simulated yet because the parts they concern are not built.
+These cases were entered by reading the plan and the specification. Only S3
+has been simulated, on one input device at one corner, because the parts that
+the others concern are not built.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +201,11 @@ has been simulated yet because the parts they concern are not built.
        by nVt ln I0(1.6), about 19 mV. With only gmb correcting at DC the
        output moves by about 95 mV, and the shift depends on the amplitude.
        Neither lp_thd at 1 kHz nor the small-signal AC benches see it.
-     - Not built yet. Listed as todo:case:sink_rectification in the pending
-       list.
+     - Holds with the kit's models at tt. On one input device with its
+       0.1 pF Cin and the 0.15/1 sink, a 54 mV peak swing on the QFG lowers
+       its mean by 21 mV at 30 kHz and at 1 kHz (benches/cases/sink_rectification.sp,
+       note "Sink rectification at the QFG"). qfg_bias is not built yet, so
+       the case is listed as todo:case:sink_rectification in the pending list.
      - A QFG bias whose mean current does not depend on the signal swing,
        such as a symmetric element to a replica bias node.
      - An own row for the DC shift of out with 100 mVpp at f0 on lp.
