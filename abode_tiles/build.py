@@ -9,15 +9,9 @@ import klayout.db as kdb
 
 from . import devices as dv
 from . import tech
-from .primitives import device_cells, pair_cc
+from .primitives import cell_table
 
-CELLS = {
-    "dev_pmos": (device_cells.pmos_layout, device_cells.pmos_schematic),
-    "dev_nmos": (device_cells.nmos_layout, device_cells.nmos_schematic),
-    "dev_guard": (device_cells.guard_layout, device_cells.guard_schematic),
-    "dev_via": (device_cells.via_layout, device_cells.via_schematic),
-    "pair_cc": (pair_cc.layout, pair_cc.schematic),
-}
+CELLS = cell_table()
 
 
 def new_layout(name):
@@ -38,7 +32,7 @@ def write_gds(layout, path):
 def build(name, out):
     if name not in CELLS:
         raise KeyError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
-    draw, netlist = CELLS[name]
+    draw, netlist = CELLS[name][:2]
     layout, cell, drawer = new_layout(name)
     promise = draw(drawer)
     write_gds(layout, out / "gds" / f"{name}.gds")

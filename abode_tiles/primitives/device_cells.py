@@ -112,3 +112,11 @@ def via_layout(d):
 def via_schematic():
     return render("device.spice.j2", name="dev_via", model="sg13_lv_nmos", w=DEVICE_W * FINGERS, l=DEVICE_L,
                   ng=FINGERS)
+
+
+CELLS = {
+    "dev_pmos": (pmos_layout, pmos_schematic, ["d", "g", "s", "b"]),
+    "dev_nmos": (nmos_layout, nmos_schematic, ["d", "g", "s", "b"]),
+    "dev_guard": (guard_layout, guard_schematic, ["d", "g", "s", "b", "w"]),
+    "dev_via": (via_layout, via_schematic, ["d", "g", "s", "b"]),
+}

@@ -87,3 +87,6 @@ def STRAP(i):
 def schematic(sizes=None):
     sizes = sizes or cells.pair_cc()
     return render("pair_cc.spice.j2", name=NAME, ports=PORTS, **sizes)
+
+
+CELLS = {NAME: (layout, schematic, PORTS)}
