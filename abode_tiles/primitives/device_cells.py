@@ -12,7 +12,7 @@ FINGERS = 2
 HEAD_Y = 0.45       # gate head above the Activ
 
 
-def _device(d, kind, pins=True):
+def device(d, kind, pins=True):
     w, l = DEVICE_W, DEVICE_L
     row = dv.mos_row(d, kind, w, l, ["g"] * FINGERS, ["s", "d", "s"])
     bar_y0 = w + HEAD_Y - dv.GATE_HEAD / 2
@@ -48,13 +48,13 @@ def _device(d, kind, pins=True):
 
 
 def pmos_layout(d):
-    promise = _device(d, "pmos")
+    promise = device(d, "pmos")
     promise.pop("terminals")
     return promise
 
 
 def nmos_layout(d):
-    promise = _device(d, "nmos")
+    promise = device(d, "nmos")
     promise.pop("terminals")
     return promise
 
@@ -71,36 +71,13 @@ def nmos_schematic():
     return _schematic("dev_nmos", "sg13_lv_nmos")
 
 
-# GUARD RINGS
-def guard_layout(d):
-    """An NMOS inside a p+ substrate ring, inside an n+ ring in its own n-well."""
-    promise = _device(d, "nmos")
-    promise.pop("terminals")
-    box = d.cell.dbbox()
-    inner = Rect(box.left, box.bottom, box.right, box.top).grown(0.5)
-    p_outer = inner.grown(dv.TAP_WIDTH)
-    dv.ring(d, "ptap", p_outer)
-    n_inner = p_outer.grown(rule("pSD.c1") + rule("pSD.d") + 0.1 + rule("NW.e"))
-    n_outer = n_inner.grown(dv.TAP_WIDTH)
-    dv.ring(d, "ntap", n_outer)
-    dv.pin(d, tech.METAL1, Rect(n_outer.x1, n_outer.y1, n_outer.x1 + dv.TAP_WIDTH, n_outer.y1 + dv.TAP_WIDTH), "w")
-    promise["rings"] = [{"kind": "ptap", "net": "b", "outer": [p_outer.x1, p_outer.y1, p_outer.x2, p_outer.y2]},
-                        {"kind": "ntap", "net": "w", "outer": [n_outer.x1, n_outer.y1, n_outer.x2, n_outer.y2]}]
-    return promise
-
-
-def guard_schematic():
-    return render("device.spice.j2", name="dev_guard", model="sg13_lv_nmos", w=DEVICE_W * FINGERS, l=DEVICE_L,
-                  ng=FINGERS, extra_ports=["w"])
-
-
 # VIAS
 VIA_METALS = {"d": tech.METAL2, "s": tech.METAL3, "b": tech.METAL4, "g": tech.METAL5}
 
 
 def via_layout(d):
     """An NMOS whose terminals are brought up through Via1 to Via4, one metal each."""
-    promise = _device(d, "nmos", pins=False)
+    promise = device(d, "nmos", pins=False)
     for net, (x, y) in promise.pop("terminals").items():
         metal = VIA_METALS[net]
         dv.via(d, x, y, tech.METAL1, metal)
@@ -117,6 +94,5 @@ def via_schematic():
 CELLS = {
     "dev_pmos": (pmos_layout, pmos_schematic, ["d", "g", "s", "b"]),
     "dev_nmos": (nmos_layout, nmos_schematic, ["d", "g", "s", "b"]),
-    "dev_guard": (guard_layout, guard_schematic, ["d", "g", "s", "b", "w"]),
     "dev_via": (via_layout, via_schematic, ["d", "g", "s", "b"]),
 }

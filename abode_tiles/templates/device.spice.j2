@@ -1,5 +1,6 @@
+{% set ports = ports | default(["d", "g", "s", "b"]) %}
+{% set body = body | default("b") %}
 * {{ name }}: one {{ model }} finger row with its body tap
-.subckt {{ name }} d g s b{% for port in extra_ports | default([]) %} {{ port }}{% endfor %}
-
-XM1 d g s b {{ model }} w={{ w | um }} l={{ l | um }} ng={{ ng }} m=1
+.subckt {{ name }} {{ ports | join(" ") }}
+XM1 d g s {{ body }} {{ model }} w={{ w | um }} l={{ l | um }} ng={{ ng }} m=1
 .ends {{ name }}
