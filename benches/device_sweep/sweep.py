@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from abode_tiles.sizing import cells
+
 KIT = "ihp-sg13g2"
 REPO = Path(__file__).resolve().parents[2]
 TABLE = REPO / "abode_tiles" / "sizing" / "device_table.csv"
@@ -30,7 +32,7 @@ CONDITIONS = [
 ]
 
 # OPERATING POINTS
-INPUT_W, INPUT_L, INPUT_ID = 10.0, 0.3, 3e-6
+INPUT_W, INPUT_L, INPUT_ID = cells.INPUT_W_UM, cells.INPUT_L_UM, 3e-6
 INPUT_DRAIN_V = 0.30
 INPUT_GATE_V = [round(0.05 * k, 3) for k in range(9)]
 SINKS = [(0.15, 1.0)]
@@ -38,10 +40,10 @@ SINK_VSG_V = [round(0.025 * k, 3) for k in range(21)]
 MIRROR_ID = 3e-6
 MIRROR_VDS = 0.15
 OUTPUT_V = 0.40
-NMOS_MIRROR = (4.0, 2.0)
-NMOS_CASCODE = (4.0, 1.0)
-PMOS_MIRROR = (8.0, 2.0)
-PMOS_CASCODE = (8.0, 1.0)
+NMOS_MIRROR = (cells.MIRROR["nmos"]["w"], cells.MIRROR["nmos"]["l"])
+NMOS_CASCODE = (cells.MIRROR["nmos"]["cascode_w"], cells.MIRROR["nmos"]["cascode_l"])
+PMOS_MIRROR = (cells.MIRROR["pmos"]["w"], cells.MIRROR["pmos"]["l"])
+PMOS_CASCODE = (cells.MIRROR["pmos"]["cascode_w"], cells.MIRROR["pmos"]["cascode_l"])
 
 COLUMNS = ["kit", "role", "device", "w_um", "l_um", "mos", "temp_c", "vdd_v",
            "vg_v", "vs_v", "vd_v", "vb_v", "id_a", "gm_s", "gmb_s", "gds_s",
