@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 
 CONFIG := signoff/bdqfg.toml
 
-.PHONY: all venv build test pytest signoff pending clean
+.PHONY: all venv build test pytest signoff pending clean check-layout
 
 all: build
 
@@ -29,11 +29,15 @@ test: build
 	$(PY) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; \
 	[ $$status -eq 0 ] || exit $$status
+	@$(MAKE) --no-print-directory check-layout
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) | tee build/signoff.out; status=$${PIPESTATUS[0]}; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 	@$(MAKE) --no-print-directory pending
+
+check-layout: venv
+	$(PY) -m abode_tiles.checks build
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending

@@ -119,6 +119,20 @@ RULES = {r.name: r for r in [
     _rule("TM2.bR", 5.0, "TopMetal2 space beside lines wider than 5 um over a run above 50 um"),
     _rule("LU.a", 20.0, "max distance from P+Activ in NWell to an NWell tie"),
     _rule("LU.b", 20.0, "max distance from N+Activ in PWell to a substrate tie"),
+    _rule("MIM.a", 1.14, "min MIM width"),
+    _rule("MIM.b", 0.60, "min MIM space"),
+    _rule("MIM.c", 0.60, "min Metal5 enclosure of MIM"),
+    _rule("MIM.d", 0.36, "min MIM enclosure of TopVia1 and Vmim"),
+    _rule("MIM.e", 0.60, "min TopMetal1 space to MIM"),
+    _rule("MIM.f", 1.30, "min MIM area per MIM device, um2"),
+    _rule("MIM.g", 5625.0, "max MIM area per MIM device, um2"),
+    _rule("MIM.h", 1, "min TopVia1 or Vmim cuts over each MIM"),
+    _rule("TV1.a", 0.42, "TopVia1 and Vmim width"),
+    _rule("TV1.b", 0.42, "min TopVia1 space"),
+    _rule("TV1.c", 0.10, "min Metal5 enclosure of TopVia1"),
+    _rule("TV1.d", 0.42, "min TopMetal1 enclosure of TopVia1 and Vmim"),
+    _rule("TM1.a", 1.64, "min TopMetal1 width"),
+    _rule("TM1.b", 1.64, "min TopMetal1 space or notch"),
 ]}
 
 

@@ -49,3 +49,64 @@ def mirror_cas(kind, ratio=1):
             raise ValueError(f"{name} width {w} um does not split into {fingers} fingers on the 10 nm grid")
         plan[name] = {"w": w, "l": snap_size(sizes[l_key], f"{name} length"), "finger_w": finger_w}
     return plan
+
+
+# MIM CAPACITORS
+# cap_cmim in the kit's capacitors_mod.lib: CJ = cap_carea (1.5 fF/um2 at typ) and CJSW = 40 aF/um.
+CMIM_AREA_FF_UM2 = 1.5
+CMIM_PERIMETER_FF_UM = 0.04
+CMIM_MAX_AREA_UM2 = 5625.0      # MIM.g
+CMIM_MIN_AREA_UM2 = 1.30        # MIM.f
+CMIM_MIN_SIDE_UM = 1.14         # MIM.a
+
+BIQUAD_C_FF = 20000.0           # C1 and C2 of the biquad
+BIQUAD_UNITS = 16               # units per capacitor
+BIQUAD_ROWS = 4
+CIN_FF = 100.0                  # QFG input capacitor of the transconductor
+
+
+def cmim_capacitance(w_um, l_um):
+    """Typical cap_cmim value in fF from the kit's area and perimeter figures."""
+    return CMIM_AREA_FF_UM2 * w_um * l_um + CMIM_PERIMETER_FF_UM * 2 * (w_um + l_um)
+
+
+def cmim_side(c_ff):
+    """Side of the square unit closest to c_ff, on the 10 nm grid."""
+    if not isinstance(c_ff, (int, float)) or isinstance(c_ff, bool) or not c_ff > 0:
+        raise ValueError(f"capacitance must be a positive number of fF, got {c_ff!r}")
+    a, b = CMIM_AREA_FF_UM2, 4 * CMIM_PERIMETER_FF_UM
+    exact = (-b + (b * b + 4 * a * c_ff) ** 0.5) / (2 * a)
+    below = round(int(exact * 100) / 100, 2)
+    candidates = [below, round(below + 0.01, 2)]
+    return min(candidates, key=lambda side: abs(cmim_capacitance(side, side) - c_ff))
+
+
+def cmim_unit(w_um, l_um=None):
+    """One cap_cmim unit: sizes on the 10 nm grid, within MIM.a, MIM.f and MIM.g."""
+    w = snap_size(w_um, "MIM width")
+    l = snap_size(w_um if l_um is None else l_um, "MIM length")
+    if min(w, l) + 1e-9 < CMIM_MIN_SIDE_UM:
+        raise ValueError(f"MIM side {min(w, l)} um is below MIM.a ({CMIM_MIN_SIDE_UM} um)")
+    area = round(w * l, 6)
+    if area + 1e-9 < CMIM_MIN_AREA_UM2:
+        raise ValueError(f"MIM area {area} um2 is below MIM.f ({CMIM_MIN_AREA_UM2} um2)")
+    if area > CMIM_MAX_AREA_UM2 + 1e-9:
+        raise ValueError(f"MIM area {area} um2 ({w} x {l} um) is above MIM.g ({CMIM_MAX_AREA_UM2} um2): "
+                         "split it into units")
+    return {"w": w, "l": l, "area": area, "c_ff": cmim_capacitance(w, l)}
+
+
+def cmim_array(c_ff=BIQUAD_C_FF, units=BIQUAD_UNITS, rows=BIQUAD_ROWS):
+    """Two equal capacitors of units each, ABBA columns of rows units, one ring of dummy units."""
+    if not isinstance(units, int) or not isinstance(rows, int) or units < 1 or rows < 1 or units % rows:
+        raise ValueError(f"{units!r} units per capacitor do not fill columns of {rows!r} units")
+    columns = 2 * units // rows
+    if columns % 4:
+        raise ValueError(f"ABBA columns need a multiple of 4 columns, {units} units in {rows} rows give {columns}")
+    unit = cmim_unit(cmim_side(c_ff / units))
+    return {"unit": unit, "units": units, "rows": rows, "columns": columns, "c_ff": units * unit["c_ff"]}
+
+
+def cmim_single(c_ff=CIN_FF):
+    """One square unit for c_ff."""
+    return {"unit": cmim_unit(cmim_side(c_ff)), "units": 1}

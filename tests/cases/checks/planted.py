@@ -1,0 +1,181 @@
+import json
+import random
+
+import klayout.db as kdb
+
+from abode_tiles import build
+from abode_tiles import devices as dv
+from abode_tiles import tech
+from abode_tiles.devices import Rect
+
+
+def write(out, name, layout, promise=None):
+    build.write_gds(layout, out / "gds" / f"{name}.gds")
+    path = out / "promises" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(promise or {}, indent=1) + "\n")
+
+
+def drawn(name):
+    """A built cell drawn in memory: layout, top cell and its promise."""
+    layout, cell, drawer = build.new_layout(name)
+    promise = build.CELLS[name][0](drawer) or {}
+    return layout, cell, promise
+
+
+def cut(layout, cell, box, layers=(tech.ACTIV, tech.PSD, tech.NWELL, tech.METAL1)):
+    """Remove everything of the given layers inside box (um), and every contact touching it."""
+    hole = kdb.Region(kdb.DBox(*box).to_itype(layout.dbu))
+    for layer in layers:
+        index = layout.layer(layer.layer, layer.datatype)
+        kept = kdb.Region(cell.shapes(index)) - hole
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+    index = layout.layer(tech.CONT.layer, tech.CONT.datatype)
+    kept = kdb.Region(cell.shapes(index)).not_interacting(hole)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+
+
+# STRUCTURE CASES
+def clean(out, name="pair_cc"):
+    layout, cell, promise = drawn(name)
+    write(out, name, layout, promise)
+
+
+def ring_gap(out, name="pair_cc", ring=0):
+    """A 0.2 um gap across the middle of the ring's bottom side, on every layer of the ring."""
+    layout, cell, promise = drawn(name)
+    x1, y1, x2, y2 = promise["rings"][ring]["outer"]
+    middle = (x1 + x2) / 2
+    cut(layout, cell, (middle - 0.1, y1 - 0.5, middle + 0.1, y1 + dv.TAP_WIDTH + 0.05))
+    write(out, name, layout, promise)
+
+
+def ntap_ring(out, name="ntap_ring", well_gap=False):
+    """A lone n+ ring, optionally with its NWell cut across the right side."""
+    layout, cell, drawer = build.new_layout(name)
+    outer = Rect(0, 0, 6, 4)
+    dv.ring(drawer, "ntap", outer)
+    if well_gap:
+        cut(layout, cell, (outer.x2 - 1, 1.9, outer.x2 + 1, 2.1), layers=(tech.NWELL,))
+    write(out, name, layout, {"rings": [{"kind": "ntap", "net": "w", "outer": [0, 0, 6, 4]}]})
+
+
+def ring_missing(out, name="pair_cc", ring=0):
+    """The ring's annulus emptied on every layer; the promise still lists it."""
+    layout, cell, promise = drawn(name)
+    x1, y1, x2, y2 = promise["rings"][ring]["outer"]
+    margin = dv.TAP_WIDTH + 0.05
+    for box in ((x1 - 0.05, y1 - 0.05, x2 + 0.05, y1 + margin), (x1 - 0.05, y2 - margin, x2 + 0.05, y2 + 0.05),
+                (x1 - 0.05, y1 - 0.05, x1 + margin, y2 + 0.05), (x2 - margin, y1 - 0.05, x2 + 0.05, y2 + 0.05)):
+        cut(layout, cell, box)
+    write(out, name, layout, promise)
+
+
+def ring_side_without_contacts(out, name="pair_cc", ring=0):
+    """Only the contacts of the ring's left side removed; the ring is otherwise whole."""
+    layout, cell, promise = drawn(name)
+    x1, y1, x2, y2 = promise["rings"][ring]["outer"]
+    side = (x1 + 0.01, y1 + dv.TAP_WIDTH + 0.01, x1 + dv.TAP_WIDTH - 0.01, y2 - dv.TAP_WIDTH - 0.01)
+    cut(layout, cell, side, layers=())
+    write(out, name, layout, promise)
+
+
+def merged_well(out, name="pair_cc"):
+    """An NWell bridge that joins the first ba well to the bb well."""
+    layout, cell, promise = drawn(name)
+    ba = next(w for w in promise["wells"] if w["net"] == "ba")["box"]
+    bb = next(w for w in promise["wells"] if w["net"] == "bb")["box"]
+    left, right = sorted((ba, bb), key=lambda box: box[0])
+    bottom = max(left[1], right[1])
+    drawer = dv.Drawer(layout, cell)
+    drawer.box(tech.NWELL, left[2] - 0.1, bottom, right[0] + 0.1, bottom + 1.0)
+    write(out, name, layout, promise)
+
+
+def mim_units(out, name="mim_units", drop=None):
+    """Two MIM units and one dummy, drawn as promised except for the one named in drop."""
+    layout, cell, drawer = build.new_layout(name)
+    boxes = {"c1": (0, 0, 5, 5), "c2": (7, 0, 12, 5), "dummy": (14, 0, 19, 5)}
+    for role, box in boxes.items():
+        if role != drop:
+            drawer.box(tech.MIM, *box)
+    promise = {"units": {"c1": [[2.5, 2.5]], "c2": [[9.5, 2.5]]}, "dummies": [list(boxes["dummy"])]}
+    write(out, name, layout, promise)
+
+
+def missing_gds(out, name="pair_cc"):
+    clean(out, name)
+    (out / "gds" / f"{name}.gds").unlink()
+
+
+def garbled_gds(out, name="pair_cc"):
+    clean(out, name)
+    (out / "gds" / f"{name}.gds").write_bytes(random.Random(7).randbytes(4096))
+
+
+def garbled_promise(out, name="pair_cc"):
+    clean(out, name)
+    (out / "promises" / f"{name}.json").write_text('{"rings": [{"kind": "ptap", "net": "vss", "outer": [0, 0,\n')
+
+
+def missing_promise(out, name="pair_cc"):
+    clean(out, name)
+    (out / "promises" / f"{name}.json").unlink()
+
+
+def wrong_top_cell(out, name="pair_cc"):
+    layout, cell, promise = drawn(name)
+    cell.name = "pair_old"
+    write(out, name, layout, promise)
+
+
+# RULE CASES
+NARROW = 0.2
+
+
+def _layout(name):
+    layout, cell, drawer = build.new_layout(name)
+    return layout, drawer
+
+
+def wide_beside(out, name, metal, width, space, run, wide_first=True):
+    """A wide line and a 0.2 um neighbour beside it, facing it over the given run (um)."""
+    layout, drawer = _layout(name)
+    lines = [(width, 0.0, 2 * run + 10), (NARROW, run / 2, run)]
+    if not wide_first:
+        lines.reverse()
+    x = 0.0
+    for line_width, y0, length in lines:
+        drawer.box(metal, x, y0, x + line_width, y0 + length)
+        x += line_width + space
+    write(out, name, layout)
+
+
+def wide_notch(out, name, metal, width, space, length):
+    """One U-shaped polygon whose two wide arms face each other across a notch."""
+    layout, drawer = _layout(name)
+    drawer.box(metal, 0, 0, width, length)
+    drawer.box(metal, width + space, 0, 2 * width + space, length)
+    drawer.box(metal, 0, -width, 2 * width + space, 0)
+    write(out, name, layout)
+
+
+def substrate_ties(out, name, nplus_at, ties_at, nwell=None):
+    """1 um N+ Activ squares and 1 um ptap squares at the given lower left corners (um)."""
+    layout, drawer = _layout(name)
+    for x, y in nplus_at:
+        drawer.box(tech.ACTIV, x, y, x + 1, y + 1)
+    for x, y in ties_at:
+        drawer.box(tech.ACTIV, x, y, x + 1, y + 1)
+        drawer.box(tech.PSD, x - 0.03, y - 0.03, x + 1.03, y + 1.03)
+    if nwell:
+        drawer.box(tech.NWELL, *nwell)
+    write(out, name, layout)
+
+
+def empty_layout(out, name="empty"):
+    layout, _ = _layout(name)
+    write(out, name, layout)
+

@@ -36,9 +36,24 @@ which `make test` prints.
 |---|---|
 | dev_pmos | one sg13_lv_pmos finger row in its n-well with an ntap |
 | dev_nmos | one sg13_lv_nmos finger row with a ptap |
-| dev_guard | an NMOS inside a p+ substrate ring and an n+ ring in n-well |
 | dev_via | an NMOS whose terminals are brought up through Via1 to Via4 |
+| guard_ring | the ring generators: an NMOS inside a p+ substrate ring and an n+ ring in its own n-well |
 | pair_cc | common-centroid PMOS input pair (ABBA), A and B in their own n-wells, dummies, p+ ring |
+| mirror_cas_n, mirror_cas_p | cascode current mirrors 1:1, interdigitated mirror row with dummies, cascode row above, p+ ring |
+| cmim_20p | two 20 pF capacitors of 16 cap_cmim units each, ABBA columns, a ring of dummy units |
+| cmim_0p1 | one 0.1 pF cap_cmim unit for Cin |
+
+The guard ring cell holds a device because the sign-off LVS refuses a cell
+without one.
+
+## Own layout checks
+
+`make check-layout` (run by `make test` before the sign-off) reads every built
+GDS and fails on a guard ring that is missing or not closed, on an n-well split
+that is missing, on LU.b (N+ Activ outside an n-well more than 20 um from a
+substrate tie) and on the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR. What each generator promised about its rings and wells is written to
+build/promises/.
 
 ## Repository
 
