@@ -298,3 +298,53 @@ def gate_extension(d, row, index, y_to):
         d.box(tech.GATPOLY, g - l / 2, row.activ.y2, g + l / 2, y_to)
     else:
         d.box(tech.GATPOLY, g - l / 2, y_to, g + l / 2, row.activ.y1)
+
+
+# RHIGH STRIPS
+RHIGH_HEAD = rule("Cnt.d") + rule("Cnt.a") + rule("Rhi.d")     # contact head beyond each end of the body
+RHIGH_ENCLOSURE = rule("Rhi.c")                                 # pSD, nSD and EXTBlock around the poly
+
+
+@dataclass
+class Strip:
+    body: Rect
+    left: Rect          # Metal1 over the left head's contacts
+    right: Rect
+    outline: Rect       # implant and EXTBlock box
+
+
+def rhigh_strip(d, x0, y0, length, width, implants=True):
+    """Horizontal rhigh: PolyRes body of length x width between two contacted GatPoly heads.
+
+    The implant box (pSD and nSD drawn identically, Rhi.b) and EXTBlock are left to the caller
+    when implants is False, so that a row of strips can share one box.
+    """
+    length = snap_size(length, "rhigh body length")
+    width = snap_size(width, "rhigh width")
+    if width + 1e-9 < rule("Rhi.a"):
+        raise ValueError(f"rhigh width {width} um is below Rhi.a ({rule('Rhi.a')} um)")
+    if length + 1e-9 < rule("Rhi.f"):
+        raise ValueError(f"rhigh body {length} um is shorter than Rhi.f ({rule('Rhi.f')} um)")
+    head = RHIGH_HEAD
+    body = Rect(x0 + head, y0, x0 + head + length, y0 + width)
+    end = body.x2 + head
+    _draw(d, tech.POLYRES, body)
+    d.box(tech.SALBLOCK, body.x1, y0 - rule("Sal.c"), body.x2, y0 + width + rule("Sal.c"))
+    metals = []
+    for x1 in (x0, body.x2):
+        d.box(tech.GATPOLY, x1, y0, x1 + head, y0 + width)
+        cx = x1 + rule("Cnt.d") + rule("Cnt.a") / 2 if x1 == x0 else x1 + rule("Rhi.d") + rule("Cnt.a") / 2
+        c = rule("Cnt.a") / 2
+        contacts(d, Rect(cx - c, y0 + rule("Cnt.d"), cx + c, y0 + width - rule("Cnt.d")))
+        m = c + rule("M1.c1")
+        metals.append(Rect(cx - m, y0 + rule("Cnt.d") - rule("M1.c1"), cx + m, y0 + width - rule("Cnt.d") + rule("M1.c1")))
+        _draw(d, tech.METAL1, metals[-1])
+    outline = Rect(x0 - RHIGH_ENCLOSURE, y0 - rule("Sal.c"), end + RHIGH_ENCLOSURE, y0 + width + rule("Sal.c"))
+    if implants:
+        rhigh_implants(d, outline)
+    return Strip(body, metals[0], metals[1], outline)
+
+
+def rhigh_implants(d, r):
+    for layer in (tech.PSD, tech.NSD, tech.EXTBLOCK):
+        _draw(d, layer, r)

@@ -31,7 +31,7 @@ def gates(path):
 def schematic_devices(text):
     devices = []
     for line in text.splitlines():
-        if line.startswith("XM"):
+        if line.startswith("X") and " sg13_lv_" in line:
             values = dict(re.findall(r"(\w+)=([\w.]+)", line))
             devices.append((float(values["w"].rstrip("u")), float(values["l"].rstrip("u")), int(values["ng"])))
     return devices

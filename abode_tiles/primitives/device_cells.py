@@ -96,3 +96,25 @@ CELLS = {
     "dev_nmos": (nmos_layout, nmos_schematic, ["d", "g", "s", "b"]),
     "dev_via": (via_layout, via_schematic, ["d", "g", "s", "b"]),
 }
+
+
+# RHIGH
+RHIGH_L = 5.0
+RHIGH_W = 1.0
+
+
+def rhigh_layout(d):
+    strip = dv.rhigh_strip(d, 0.0, 0.0, RHIGH_L, RHIGH_W)
+    tap = Rect(strip.outline.x1, strip.outline.y2 + 0.6, strip.outline.x2, strip.outline.y2 + 0.6 + dv.TAP_WIDTH)
+    dv.tap(d, "ptap", tap)
+    dv.pin(d, tech.METAL1, strip.left, "a")
+    dv.pin(d, tech.METAL1, strip.right, "b")
+    dv.pin(d, tech.METAL1, tap, "vss")
+    return {"rings": [], "wells": []}
+
+
+def rhigh_schematic():
+    return render("rhigh.spice.j2", name="dev_rhigh", w=RHIGH_W, l=RHIGH_L)
+
+
+CELLS["dev_rhigh"] = (rhigh_layout, rhigh_schematic, ["a", "b", "vss"])
