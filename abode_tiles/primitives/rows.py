@@ -15,6 +15,7 @@ POLY_BAR = rule("Cnt.a") + 2 * rule("Cnt.d")
 BAR_METAL = rule("Cnt.a") + 2 * rule("M1.c1")
 TAP_GAP = 0.90          # gate bar to tap, room for the gate riser's via
 RISER_W = 0.22
+SHORT_BAR = 0.36        # shortest gate bar Metal1
 
 
 @dataclass
@@ -105,8 +106,10 @@ def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_
         g = island.gates[i]
         dv.gate_extension(d, island, i, bar_y0 + POLY_BAR / 2)
         d.box(tech.CONT, g - c, bar_y - c, g + c, bar_y + c)
-    d.box(tech.METAL1, first - c - rule("M1.c1"), bar_y - BAR_METAL / 2, last + c + rule("M1.c1"),
-          bar_y + BAR_METAL / 2)
+    # A short bar is widened so that it keeps M1.d's area and the Via1 endcap.
+    bar_x1, bar_x2 = first - c - rule("M1.c1"), last + c + rule("M1.c1")
+    short = max(0.0, SHORT_BAR - (bar_x2 - bar_x1)) / 2
+    d.box(tech.METAL1, bar_x1 - short, bar_y - BAR_METAL / 2, bar_x2 + short, bar_y + BAR_METAL / 2)
 
     # tap along the top
     tap_y0 = bar_y0 + POLY_BAR + TAP_GAP

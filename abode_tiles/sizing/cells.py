@@ -110,3 +110,25 @@ def cmim_array(c_ff=BIQUAD_C_FF, units=BIQUAD_UNITS, rows=BIQUAD_ROWS):
 def cmim_single(c_ff=CIN_FF):
     """One square unit for c_ff."""
     return {"unit": cmim_unit(cmim_side(c_ff)), "units": 1}
+
+
+# QFG BIAS
+# The sink carries only gate current: a PMOS with its gate on vss and source, drain and its own well on
+# the QFG. Its tunnelling tracks the input device's over corners and temperature (QFG study note).
+QFG_SINK = {"kind": "pmos", "connection": "channel", "well": "source", "w": 24.0, "l": 0.13, "fingers": 4,
+            "stack": 1, "bottom": "vss"}
+# The wake switch's well follows its gate: tied low it lowers the threshold so that the switch passes
+# 0.1 to 0.3 V when cold, tied to VDD it leaves the switch fully off.
+QFG_SWITCH = {"kind": "pmos", "well": "gate", "w": 1.0, "l": 0.13, "to": "vq"}
+QFG_INVERTER = {"pmos_w": 0.3, "pmos_l": 0.13, "nmos_w": 0.3, "nmos_l": 0.13}
+
+
+def qfg_bias(sink=None, switch=None, inverter=None):
+    """Sink stack, wake switch and its inverter for one QFG node, sizes on the 10 nm grid."""
+    plan = {"sink": dict(QFG_SINK, **(sink or {})), "switch": dict(QFG_SWITCH, **(switch or {})),
+            "inverter": dict(QFG_INVERTER, **(inverter or {}))}
+    for group in plan.values():
+        for key, value in group.items():
+            if key in ("w", "l") or key.endswith(("_w", "_l")):
+                group[key] = snap_size(value, f"qfg_bias {key}")
+    return plan

@@ -13,9 +13,9 @@ RHIGH_TYP_OHM_SQ = 1360.0
 # shortened by that much at the typical sheet resistance, so the taps keep their squares at tt.
 RHIGH_END_OHM_UM = 80.0
 
-# Tap switches: a PMOS with its n-well on the vbw port. The size is the ss_cold switch study's.
-SWITCH = {"kind": "pmos", "w": 8.0, "l": 0.13, "fingers": 4, "well": "vbw"}
-GROUP_SWITCH = {"kind": "pmos", "w": 16.0, "l": 0.13, "fingers": 8, "well": "vbw"}
+# Tap and group switches: transmission gates, their PMOS wells on the vbw port (ladder note).
+SWITCH = {"kind": "tg", "w": 4.0, "l": 0.13, "fingers": 2, "well": "vbw"}
+GROUP_SWITCH = {"kind": "tg", "w": 8.0, "l": 0.13, "fingers": 4, "well": "vbw"}
 SWITCH_KINDS = ("nmos", "pmos", "tg")
 
 

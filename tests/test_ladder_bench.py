@@ -1,0 +1,84 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "ladder"
+sys.path.insert(0, str(BENCH))
+
+import ngspice_run  # noqa: E402
+import rset_bench  # noqa: E402
+from abode_tiles.primitives import rset_ladder  # noqa: E402
+from abode_tiles.sizing import rset  # noqa: E402
+from abode_tiles.sizing.corners import TT  # noqa: E402
+
+CODES = (0, 30, 31, 63)
+TYPICAL_OHM_SQ = 1360.0
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("ladder") / "rset_ladder.spice"
+    path.write_text(rset_ladder.schematic("slave"))
+    return path
+
+
+@pytest.fixture(scope="module")
+def run_root(tmp_path_factory):
+    return tmp_path_factory.mktemp("run")
+
+
+@pytest.fixture(scope="module")
+def tt_result(netlist, run_root):
+    return rset_bench.run_case(TT, "slave", netlist, run_root, codes=CODES)
+
+
+# MEASURED AGAINST HAND VALUES
+def test_code_31_matches_its_squares_at_tt(tt_result):
+    # The strips are shortened by their two 80 ohm ends at 1360 ohm/sq, so at tt the tap holds
+    # exactly its squares times the sheet. Snapping lengths to 10 nm and the switch leakage stay
+    # below 0.1%, and a neighbouring tap lies 1.96% away, so 0.5% catches a wrong tap.
+    sizes = rset.rset_ladder("slave")
+    strips = rset.BASE_STRIPS + 31
+    hand = (sizes["taps_squares"][31] - 2 * strips * rset.end_squares()) * TYPICAL_OHM_SQ \
+        + 2 * strips * rset.RHIGH_END_OHM_UM / rset.STRIP_W_UM
+    measured = {row["code"]: row["rset_ohm"] for row in tt_result["rows"]}
+    assert hand == pytest.approx(248.35e3, rel=1e-3)
+    assert measured[31] == pytest.approx(hand, rel=5e-3)
+    assert measured[30] / measured[31] == pytest.approx(1 / 1.019615, rel=5e-3)
+
+
+def test_every_code_lies_on_the_table_at_tt(tt_result):
+    for row in tt_result["rows"]:
+        assert abs(row["deviation"]) < 5e-3, row
+
+
+def test_table_is_written(tt_result, run_root):
+    lines = (run_root / "tt" / "rset_slave.csv").read_text().splitlines()
+    assert lines[0].startswith("code,rset_ohm,table_ohm")
+    assert [int(line.split(",")[0]) for line in lines[1:]] == list(CODES)
+
+
+# FAILURES
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice_run.BenchError, match="missing"):
+        rset_bench.run_case(TT, "slave", tmp_path / "absent.spice", tmp_path, codes=(0,))
+
+
+def test_garbled_output_fails(tmp_path):
+    deck = "garbled\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"row 0 nonsense\"\n.endc\n.end\n"
+    with pytest.raises(ngspice_run.BenchError, match="garbled"):
+        ngspice_run.run_deck(tmp_path, "garbled", deck, expected=["0"])
+
+
+def test_missing_rows_fail(tmp_path):
+    deck = "short\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"row 0 1.0\"\n.endc\n.end\n"
+    with pytest.raises(ngspice_run.BenchError, match="missing"):
+        ngspice_run.run_deck(tmp_path, "short", deck, expected=["0", "1"])
+
+
+def test_netlist_without_the_ladder_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
+    with pytest.raises(ngspice_run.BenchError, match="no .subckt rset_ladder"):
+        rset_bench.run_case(TT, "slave", path, tmp_path, codes=(0,))
