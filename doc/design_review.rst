@@ -10,8 +10,9 @@ reading and hand calculation and found eleven faults, R1 to R11. The plan now
 carries their fixes. We keep the findings here in our own terms, together with
 the test or run that covers each, and we fill in that column as the tests land.
 
-In this first release only the checks of the sizing code and the stage timing
-of the CI script cover anything, and each of them only in part.
+The sizing code, the QFG bias study, the ladder benches and the stage timing of
+the CI script cover the findings marked below. The rest wait on the
+transconductor, the biquad and the tuner.
 
 Review findings
 ---------------
@@ -39,13 +40,14 @@ Review findings
        that is truly off when open. A 0.15/1 sink kept gm at 1 kHz at 0.84 of
        gm at 30 kHz or better, but left the tail only 80 mV at ss and -40 C.
        No sink and input size in a sweep met both limits, so the tail or the
-       sink bias has to change as well.
-     - Partly covered. The QFG balance estimate of the sizing code
-       (tests/test_sizing_qfg.py, figures from the sizing report) shows the
-       trial 0.15/1 sink missing both limits with the kit's models: 74 mV of
-       tail VSD at ss_cold and a 779 Hz corner at ff_hot. Planned: qfg_bias
-       bench at every corner and crossing, printing the QFG level, the
-       coupling corner and the tail VSD, and ota_gm at ff_hot.
+       sink bias has to change as well. We built a sink that carries only
+       gate tunnelling current instead, after 30 subthreshold sinks failed
+       in our own sweep.
+     - Covered by the QFG bias study (benches/qfg/study.py, note "QFG bias
+       study"). The chosen sink carries only gate tunnelling current and
+       holds the corner at or below 241 Hz and the tail VSD at or above
+       0.130 V in all nine cases. tests/test_qfg_study.py checks the corner
+       against Ig/(2 pi n Vt Ctot) at tt. ota_gm at ff_hot waits on the ota.
    * - R2
      - At DC the input devices are driven by their bulk alone, so their
        mismatch is multiplied by gm/gmb, about 5. This gives about 13 mV
@@ -66,8 +68,11 @@ Review findings
      - Blocking
      - A true Kelvin tap. A force mux and a sense mux both connect to the
        selected tap, and the ladder above it carries no current.
-     - Not yet covered. Planned: master transient at codes 0 and 63 at
-       ss_cold, printing the extremes of v(setf) and the branch VDS.
+     - Covered for the ladder. The force and sense muxes close on the same
+       tap (rset_ladder passes lvs), and the switch study
+       (benches/ladder/switch_study.py, note "Rset ladder") gives a force
+       drop of 56 mV at 0.3 uA at ss_cold. The master transient at codes 0
+       and 63 with the v(setf) extremes waits on the ota and tuner.
    * - R4
      - Releasing wake stores each input's momentary difference on its QFG.
        With the drive running or the integrators away from vcm the stored
@@ -91,10 +96,11 @@ Review findings
      - The ladder spans about 100 to 340 squares in 1.9% steps, with node
        parasitics counted. The sizing code checks that every corner and
        crossing lands at least one step inside the range.
-     - Partly covered. The ladder range check in the sizing code and its
-       tests (tests/test_sizing*.py) cover the check on the tables. The
-       extracted ladder and the final code printed by the wake bench, where 0
-       or 63 is a miss, are not yet covered.
+     - Covered. The sizing code's range check passes on the tap tables
+       (tests/test_sizing_ladder.py) and on Rset of all 64 codes measured on
+       the extracted ladders at every corner and crossing
+       (benches/ladder/rset_bench.py, note "Rset ladder"), with 3.97 steps of
+       least margin. The wake bench's final code waits on the tuner.
    * - R6
      - A 160 mVpp square drive compresses the master's pairs (tanh argument
        1.3). The loop then locks to the master's large-signal f0, and the
@@ -109,9 +115,10 @@ Review findings
        cost a full step of 1.9% rather than half a step.
      - Minor
      - The master's taps sit half a step away from the slave's.
-     - Partly covered. The ladder range and step check in the sizing code and
-       its tests (tests/test_sizing*.py) cover the tap tables. The extracted
-       ladder and the final code of the wake bench are not yet covered.
+     - Covered. The master ladder's taps sit half a step above the slave's
+       (tests/test_rset_ladder.py) and its extracted Rset passes the range
+       check at every case with 3.43 steps of least margin
+       (benches/ladder/rset_bench.py).
    * - R8
      - With Rout at 2 Mohm, Q is 0.848 and f0 is 7% high, not 13% as the plan
        first stated.
@@ -149,9 +156,9 @@ Second review cases
 
 Reading the plan again raised four further cases. All of them concern parts
 that are not built yet, namely the comparator, the tuner, qfg_bias and the ota.
-These cases were entered by reading the plan and the specification. Only S3
-has been simulated, on one input device at one corner, because the parts that
-the others concern are not built.
+These cases were entered by reading the plan and the specification. S2 and S3
+concern qfg_bias, which is now built and simulated. S1 and S4 concern the
+comparator and the tuner, which are not built.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +194,11 @@ the others concern are not built.
        10 ms. At 1 ms it is still tens of mV off, where 2 mV is required.
        The wake_lock row has no mismatch samples, f0_tuned_mc judges only f0,
        and the 1.5 ms window cannot show the final level.
-     - Not built yet. Listed as todo:case:slave_drift_mc in the pending
-       list.
+     - Level part fixed, precharge part open. The tunnelling sink's balance
+       level has 0.30 mV sigma over 20 mismatch seeds at tt (note "QFG bias
+       study"). The wake switch leaves the QFG 14.5 mV above its balance at
+       ss_cold from a 0.35 V start, and vq has no replica source yet. Listed
+       as todo:case:slave_drift_mc.
      - One device sets both the precharge level and the balance level of
        each gate.
      - An own row for t_lock_us under mismatch, with settling judged against
@@ -201,11 +211,12 @@ the others concern are not built.
        by nVt ln I0(1.6), about 19 mV. With only gmb correcting at DC the
        output moves by about 95 mV, and the shift depends on the amplitude.
        Neither lp_thd at 1 kHz nor the small-signal AC benches see it.
-     - Holds with the kit's models at tt. On one input device with its
-       0.1 pF Cin and the 0.15/1 sink, a 54 mV peak swing on the QFG lowers
-       its mean by 21 mV at 30 kHz and at 1 kHz (benches/cases/sink_rectification.sp,
-       note "Sink rectification at the QFG"). qfg_bias is not built yet, so
-       the case is listed as todo:case:sink_rectification in the pending list.
+     - Held for the trial sink and is fixed. On one input device at tt a
+       54 mV peak swing on the QFG moved the mean by 21 mV with the 0.15/1
+       diode (note "Sink rectification at the QFG"). The tunnelling sink of
+       qfg_bias moves it by 0.34 mV at tt and at most 4.8 mV in any case, and
+       tests/test_qfg_study.py holds the shift at tt under 2 mV while the
+       trial diode fails that bound.
      - A QFG bias whose mean current does not depend on the signal swing,
        such as a symmetric element to a replica bias node.
      - An own row for the DC shift of out with 100 mVpp at f0 on lp.

@@ -313,9 +313,77 @@ inside the table).
      - 40.19 (40.72)
      - pass (pass)
 
-These are schematic figures. The same command with ``--netlist`` and
-``--master-netlist`` on the extracted ladders repeats them once the layout
-exists.
+These are schematic figures.
+
+Extracted ladders
+-----------------
+
+The layout of both ladders passes drc, lvs and pex in the sign-off. The same
+bench on the netlists that ``signoff extract signoff/bdqfg.toml rset_ladder
+rset_ladder_m`` writes gives the table below::
+
+    python benches/ladder/rset_bench.py --netlist build/extracted/rset_ladder.spice \
+        --master-netlist build/extracted/rset_ladder_m.spice
+
+.. list-table:: Extracted ladders, slave (master in brackets)
+   :header-rows: 1
+
+   * - case
+     - worst against the table
+     - low margin, steps
+     - high margin, steps
+     - range check
+   * - tt
+     - -0.032% (+0.054%)
+     - 28.46 (27.93)
+     - 31.37 (31.90)
+     - pass (pass)
+   * - ss_cold
+     - -0.637% (-0.581%)
+     - 4.00 (3.46)
+     - 55.49 (56.03)
+     - pass (pass)
+   * - ff_hot
+     - -0.280% (-0.223%)
+     - 56.10 (55.59)
+     - 4.07 (4.58)
+     - pass (pass)
+   * - ss_cold_0v76
+     - -0.637% (-0.581%)
+     - 4.00 (3.46)
+     - 55.49 (56.03)
+     - pass (pass)
+   * - ff_hot_0v76
+     - -0.266% (-0.208%)
+     - 56.10 (55.59)
+     - 4.07 (4.58)
+     - pass (pass)
+   * - ss_passive_bcs_cold
+     - +0.991% (+1.029%)
+     - 40.93 (40.41)
+     - 19.24 (19.76)
+     - pass (pass)
+   * - ss_passive_bcs_hot
+     - -0.332% (-0.274%)
+     - 56.06 (55.56)
+     - 4.11 (4.62)
+     - pass (pass)
+   * - ff_passive_wcs_cold
+     - -0.605% (-0.555%)
+     - 3.97 (3.43)
+     - 55.52 (56.06)
+     - pass (pass)
+   * - ff_passive_wcs_hot
+     - -1.917% (-1.882%)
+     - 19.35 (18.82)
+     - 40.14 (40.66)
+     - pass (pass)
+
+The range check passes at every case on both extracted ladders. The least
+margin is 3.97 steps (slave) and 3.43 steps (master), both at
+ff_passive_wcs_cold, and the largest deviation from the table is -1.92% at
+ff_passive_wcs_hot (code 47). The extracted figures stay within 0.1% of the
+schematic ones, because the wiring adds almost nothing to kilohm strips.
 
 Misses
 ------

@@ -24,10 +24,13 @@ far better than a subthreshold current does. At 0.1 V to 0.25 V the sink current
 rises nearly in proportion to the voltage across it, so its conductance is about
 I/V and not I/(n Vt).
 
-The wake switch is a PMOS of 0.3/0.13 um from the QFG to the port vq, its well on
-VDD. A small inverter inside the cell drives its gate, so the gate sits at VSS
-while wake is high and at VDD otherwise. The ports are qfg, wake, vq, vdd and
-vss. Sizes come from ``cells.qfg_bias()``. The input device is unchanged.
+The wake switch is a PMOS of 1/0.13 um from the QFG to the port vq. A small
+inverter inside the cell drives its gate, so the gate sits at VSS while wake is
+high and at VDD otherwise. The switch has its own n-well, tied to its gate. While
+wake is high the well sits at VSS, which lowers the threshold enough for the
+switch to pass 0.1 V to 0.3 V when cold. While wake is low the well sits at VDD
+and the switch is fully off. The ports are qfg, wake, vq, vdd and vss. Sizes
+come from ``cells.qfg_bias()``. The input device is unchanged.
 
 Bench
 -----
@@ -129,10 +132,11 @@ devices and less tail current were not needed and were not swept.
 Results
 -------
 
-The table is printed by ``python benches/qfg/study.py --jobs 8`` with vq at
-VSS. The drift column with vq at VSS is printed by the same command, and the
-column with an ideal replica level on vq by
-``python benches/qfg/study.py --jobs 8 --precharge balance``.
+The table is printed by ``python benches/qfg/study.py --jobs 3 --swing
+--mismatch 20`` with vq at VSS. The last drift column comes from
+``python benches/qfg/study.py --jobs 3 --precharge balance --start 0.35``,
+where vq holds the undriven balance level, as a replica would give, and the
+QFG starts the precharge at 0.35 V.
 
 .. list-table:: Chosen qfg_bias, input device 10/0.3 um at 3 uA
    :header-rows: 1
@@ -147,89 +151,91 @@ column with an ideal replica level on vq by
      - drift, vq at balance
      - Ig
    * - tt
-     - 0.148 V
+     - 0.156 V
      - 44 Hz
      - 0.999
      - 62.2 uS
-     - 0.293 V
-     - 20.7 mV
-     - -0.19 mV
-     - 2.73 pA
+     - 0.287 V
+     - 46.8 mV
+     - -1.57 mV
+     - 2.69 pA
    * - ss_cold
-     - 0.204 V
+     - 0.210 V
      - 10 Hz
      - 1.000
-     - 78.9 uS
-     - 0.134 V
-     - 0.80 mV
-     - 0.06 mV
-     - 0.56 pA
+     - 78.8 uS
+     - 0.130 V
+     - 5.8 mV
+     - -1.18 mV
+     - 0.55 pA
    * - ff_hot
-     - 0.124 V
-     - 232 Hz
-     - 0.975
-     - 51.2 uS
-     - 0.428 V
-     - 83.1 mV
-     - -0.71 mV
-     - 12.70 pA
+     - 0.150 V
+     - 241 Hz
+     - 0.974
+     - 51.8 uS
+     - 0.407 V
+     - 117.2 mV
+     - -4.33 mV
+     - 11.78 pA
    * - ss_cold_0v76
-     - 0.204 V
+     - 0.210 V
      - 10 Hz
      - 1.000
-     - 78.9 uS
-     - 0.134 V
-     - 0.80 mV
-     - 0.06 mV
-     - 0.56 pA
+     - 78.8 uS
+     - 0.130 V
+     - 5.8 mV
+     - -1.18 mV
+     - 0.55 pA
    * - ff_hot_0v76
-     - 0.121 V
-     - 231 Hz
-     - 0.976
-     - 51.0 uS
-     - 0.357 V
-     - 83.5 mV
-     - -0.65 mV
-     - 12.56 pA
+     - 0.144 V
+     - 238 Hz
+     - 0.974
+     - 51.7 uS
+     - 0.339 V
+     - 112.5 mV
+     - -3.93 mV
+     - 11.73 pA
    * - ss_passive_bcs_cold
-     - 0.207 V
+     - 0.212 V
      - 11 Hz
      - 1.000
-     - 75.6 uS
-     - 0.169 V
-     - 0.88 mV
-     - 0.07 mV
+     - 75.5 uS
+     - 0.165 V
+     - 6.8 mV
+     - -1.15 mV
      - 0.56 pA
    * - ss_passive_bcs_hot
-     - 0.229 V
-     - 21 Hz
+     - 0.340 V
+     - 33 Hz
      - 1.000
-     - 55.2 uS
-     - 0.225 V
-     - 24.7 mV
-     - -0.16 mV
-     - 0.86 pA
+     - 55.9 uS
+     - 0.135 V
+     - 77.6 mV
+     - -1.74 mV
+     - 0.61 pA
    * - ff_passive_wcs_cold
-     - 0.142 V
+     - 0.149 V
      - 90 Hz
      - 0.996
      - 74.2 uS
-     - 0.303 V
-     - 19.2 mV
-     - -0.05 mV
-     - 6.03 pA
+     - 0.297 V
+     - 65.8 mV
+     - -2.35 mV
+     - 5.94 pA
    * - ff_passive_wcs_hot
-     - 0.122 V
-     - 202 Hz
-     - 0.981
-     - 53.3 uS
-     - 0.392 V
-     - 81.8 mV
-     - -0.57 mV
-     - 12.63 pA
+     - 0.147 V
+     - 208 Hz
+     - 0.980
+     - 53.9 uS
+     - 0.373 V
+     - 113.3 mV
+     - -3.51 mV
+     - 11.76 pA
 
-Both R1 targets hold in every case. The worst corner is 232 Hz at ff_hot and
-the least tail VSD is 0.134 V at ss_cold. The same bench gives the trial 0.15/1
+Both R1 targets hold in every case. The worst corner is 241 Hz at ff_hot and
+the least tail VSD is 0.130 V at ss_cold. At ss_passive_bcs_hot the open
+switch's drain junction to its well, now at VDD, leaks into the QFG and lifts it
+to 0.340 V, which still leaves 0.135 V of tail VSD. The same bench gives the trial 0.15/1
 diode 76 mV of tail VSD at ss_cold and 899 Hz at ff_hot
 (``python benches/qfg/study.py --trial --jobs 8``).
 
@@ -242,62 +248,91 @@ were already at 56 to 58 uS.
 Hand value
 ----------
 
-At ff_hot the bench prints Ig = 12.70 pA, n Vt = 65.0 mV and Ctot = 134.0 fF.
-Ig/(2 pi n Vt Ctot) is then 232 Hz, which matches the corner read from gm.
-All nine cases agree within 1%. The n Vt of 50 to 69 mV is two to three times
-the 12 to 22 mV that the same bench gives for the trial diode. That is why the
-corner falls by a factor of about four. The figures come from
-``python benches/qfg/study.py --jobs 8``.
+At ff_hot the bench prints Ig = 11.78 pA, n Vt = 58.0 mV and Ctot = 134.4 fF.
+Ig/(2 pi n Vt Ctot) is then 240 Hz, against 241 Hz read from gm. All nine cases
+agree within 1%. The n Vt of 58 to 67 mV is two to three times the 12 to 22 mV
+that the same bench gives for the trial diode, which is why the corner falls by
+a factor of about four. At ss_passive_bcs_hot the junction of the open switch
+carries most of the current and n Vt falls to 22.5 mV. The figures come from
+``python benches/qfg/study.py --jobs 3 --swing --mismatch 20``.
 
 S2 and S3
 ---------
 
 S3 is met. With 57 mV peak at 30 kHz on the input for 15 ms from the undriven
-balance, the mean QFG over the last 2 ms moves by at most 1.9 mV in any case
-(0.26 mV at tt, 45 mV peak at the QFG). With the trial diode the same run moves
-it by 16 to 25 mV (21.2 mV at tt, 54.5 mV peak). These figures come from
-``python benches/qfg/study.py --jobs 8 --swing`` and from the same command with
-``--trial``.
+balance, the mean QFG over the last 2 ms moves by at most 4.8 mV in any case
+(0.34 mV at tt, 45 mV peak at the QFG). With the trial diode the same run moves
+it by 16 to 25 mV (21.2 mV at tt, 54.5 mV peak). These figures come from the
+``--swing`` run above and from the same command with ``--trial``.
 
-The level part of S2 is met, but the precharge part is missed. Over 20 seeds of
-the kit's mismatch library at tt the balance level of the chosen sink has a
-sigma of 0.30 mV, against 4.7 mV for the trial diode. These figures come from
-``python benches/qfg/study.py --mismatch 20`` and the same command with
-``--trial``. The sink level therefore varies very little from gate to gate.
-Whatever sets vq sets the precharge level, and a common vq has no per-gate
-offset.
+The level part of S2 is met. Over 20 seeds of the kit's mismatch library at tt
+the balance level of the chosen sink has a sigma of 0.30 mV, against 4.7 mV for
+the trial diode (the ``--mismatch 20`` run above and the same with
+``--trial``). Whatever sets vq sets the precharge level, and a common vq adds
+no offset from gate to gate.
 
-The precharge itself does not meet S2.
+The precharge part of S2 is met only in part.
 
-- With vq at VSS the switch leaves the QFG near VSS, and the node then drifts
-  up by as much as 83.5 mV over the 2 ms window in the hot cases.
-- With vq at the balance level, as a replica would give, the drift stays under
-  0.71 mV in every case, but only when the QFG already starts at vq.
-- If the QFG starts at 0 V or 0.35 V instead, a 0.3/0.13 switch does not reach
-  vq within 100 us. At 0.35 V it stops 132 mV above the balance at ss_cold, and
-  the drift reaches 31 mV at ff_passive_wcs_cold
-  (``python benches/qfg/study.py --jobs 8 --precharge balance --start 0.35``,
-  and ``--start 0`` for the other start).
+- With vq at the balance level and the QFG starting at 0.35 V, which is about
+  where the wake ramp of vcm leaves it, the switch brings the QFG within
+  0.02 mV of vq in every case but two. At ss_cold it stops 14.5 mV above the
+  balance and at ss_passive_bcs_cold 10.6 mV above. The drift over the 2 ms
+  window then stays within 4.3 mV in every case.
+- Starting at 0 V, the switch reaches only 0.024 V at ss_cold within the
+  100 us of wake, because a PMOS cannot pass a level near VSS when cold.
+- With vq at VSS the switch leaves the QFG near VSS, and the node drifts up by
+  as much as 117 mV over the 2 ms window in the hot cases.
 
-A PMOS whose gate goes only to VSS is weak at a source level of 0.1 V to 0.3 V
-when cold. Widening it did not fix this. At 4 um it still stops 62 mV above the
-balance at ss_cold, and its leakage when open raises the hot balance from
-0.124 V to 0.236 V. That run was a one-off script around the bench and is not
-repeated by a command.
+We tried these wake switches, each from 0.35 V and from 0 V with vq at the
+balance level, at ss_cold, ss_passive_bcs_cold, ff_hot, ff_passive_wcs_hot and
+tt, by changing ``QFG_SWITCH`` and running the ``--precharge balance --start``
+command above.
+
+.. list-table:: Wake switches tried
+   :header-rows: 1
+
+   * - switch
+     - QFG at release, ss_cold, from 0.35 V
+     - from 0 V
+     - open balance at ff_hot
+   * - PMOS 0.3/0.13, well at VDD
+     - 0.337 V
+     - 0.001 V
+     - 0.124 V
+   * - NMOS 0.3/0.13, gate on wake
+     - 0.203 V
+     - 0.203 V
+     - 0.004 V
+   * - PMOS 0.3/0.13, well on its gate
+     - 0.255 V
+     - 0.005 V
+     - 0.124 V
+   * - PMOS 1/0.13, well on its gate (chosen)
+     - 0.224 V
+     - 0.024 V
+     - 0.150 V
+   * - PMOS 2/0.13, well on its gate
+     - 0.219 V
+     - 0.056 V
+     - 0.184 V
+
+The balance at ss_cold is 0.204 V to 0.216 V. The NMOS passes any level but
+leaks so much when open at ff_hot that it pulls the QFG to VSS, which also
+raises the corner far above 500 Hz. A wider PMOS precharges better but its
+leakage when open lifts the hot balance. We took 1 um.
 
 Misses and open items
 ---------------------
 
-- S2 precharge. The wake switch does not set the QFG to vq within 100 us at
-  the cold cases, and nothing on the tile yet gives vq at the balance level.
-  The best figures are under 0.71 mV of drift with an ideal replica on vq and a
-  settled start, and 83.5 mV with vq at VSS. Still to try are a longer wake
-  when cold, a switch whose well follows its gate, and a replica of one input
-  gate with its sink that drives vq.
+- S2 precharge. From 0.35 V the wake switch leaves the QFG 14.5 mV above its
+  balance at ss_cold, and from 0 V it cannot bring it up at all when cold.
+  Nothing on the tile yet gives vq at the balance level. Still to try are a
+  longer wake when cold and a replica of one input gate with its sink that
+  drives vq.
 - The sink's n-well sits on the QFG. Its junction to the substrate and its
   capacitance are not in the MOS model. The junction is reverse-biased by the
   QFG level, so its leakage leaves the node and adds to the sink.
-- gm at 30 kHz is 51 to 62 uS at tt and in the hot cases, below the 70 uS
+- gm at 30 kHz is 52 to 62 uS at tt and in the hot cases, below the 70 uS
   sizing target of the plan ("BD-QFG Gm-C filter tile on SG13G2", section
   Transconductor).
 - The balance rests on the model's gate current for both devices. That current

@@ -38,3 +38,30 @@ def test_figures_are_physical(tt):
     assert 0.0 < tt["qfg_v"] < 0.4
     assert 0.1 <= tt["tail_vsd_v"] < 0.8
     assert tt["corner_hz"] < 500
+
+
+# SECOND REVIEW CASE S3
+def _study():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("qfg_study", STUDY)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("sink, limit", [("chosen", 2e-3), ("trial", None)])
+def test_swing_at_f0_leaves_the_qfg_mean_in_place(tmp_path, sink, limit):
+    # The case gives about 19 mV of mean shift for an exponential sink; 2 mV is a tenth of it.
+    study = _study()
+    from abode_tiles.sizing import cells
+    from abode_tiles.sizing.corners import case_by_name
+
+    env, pdk_root = study.environment()
+    sizes = cells.qfg_bias(sink=study.TRIAL_SINK) if sink == "trial" else cells.qfg_bias()
+    point = study.run_swing(case_by_name("tt"), sizes, study.input_device(), tmp_path / sink, pdk_root, env)
+    shift = abs(point["swing_shift_v"])
+    assert 0.03 < point["swing_peak_v"] < 0.07
+    if limit is None:
+        assert shift > 10e-3, "the trial diode should show the rectification that the case describes"
+    else:
+        assert shift < limit

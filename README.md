@@ -37,11 +37,14 @@ which `make test` prints.
 | dev_pmos | one sg13_lv_pmos finger row in its n-well with an ntap |
 | dev_nmos | one sg13_lv_nmos finger row with a ptap |
 | dev_via | an NMOS whose terminals are brought up through Via1 to Via4 |
+| dev_rhigh | one rhigh strip with a substrate tap |
 | guard_ring | the ring generators: an NMOS inside a p+ substrate ring and an n+ ring in its own n-well |
 | pair_cc | common-centroid PMOS input pair (ABBA), A and B in their own n-wells, dummies, p+ ring |
 | mirror_cas_n, mirror_cas_p | cascode current mirrors 1:1, interdigitated mirror row with dummies, cascode row above, p+ ring |
 | cmim_20p | two 20 pF capacitors of 16 cap_cmim units each, ABBA columns, a ring of dummy units |
 | cmim_0p1 | one 0.1 pF cap_cmim unit for Cin |
+| qfg_bias | bias of one QFG node: a PMOS sink that carries only gate tunnelling current, and a PMOS wake switch to vq whose well follows its gate |
+| rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of transmission gates at the selected tap |
 
 The guard ring cell holds a device because the sign-off LVS refuses a cell
 without one.
@@ -66,6 +69,16 @@ build/promises/.
 | doc/ | design review table and short reports |
 | tests/ | pytest; cases/ holds our own inputs, fixtures/ inputs taken from elsewhere, faults/ patches |
 
-The sizing figures are printed by `.venv/bin/python -m abode_tiles.sizing.report`.
+## Studies
+
+| command | what it prints | engineering note |
+|---|---|---|
+| `.venv/bin/python -m abode_tiles.sizing.report` | hand equations, ladder range check, QFG balance estimate | Sizing of the filter tile |
+| `.venv/bin/python benches/device_sweep/sweep.py` | regenerates the device tables of the sizing code | Sizing of the filter tile |
+| `.venv/bin/python benches/qfg/study.py` | the qfg_bias bench at every corner and crossing | QFG bias study |
+| `.venv/bin/python benches/ladder/switch_study.py` | ladder switch candidates at ss_cold | Rset ladder |
+| `.venv/bin/python benches/ladder/rset_bench.py` | Rset for every code and the range check per case | Rset ladder |
+
+Each writes into its own folder under build/.
 `.ci/run` runs the whole flow from a clean clone and prints each stage's time and
 the pending list.
