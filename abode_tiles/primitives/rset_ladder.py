@@ -42,11 +42,6 @@ HEAD_STEP = 0.60        # upper sub-row's gate head left of the lower one's
 BUSES = ("fg", "sg", "setf", "sets", "tie")
 
 
-def _island_length(fingers, l):
-    return 2 * (rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")) + fingers * l + (fingers - 1) * (
-        2 * rule("Cnt.f") + rule("Cnt.a"))
-
-
 def _plan(fingers, outer, inner):
     return [outer if i % 2 == 0 else inner for i in range(fingers + 1)]
 
@@ -164,7 +159,7 @@ class _Line:
     def tap_column(self, x, group, select):
         """Force and sense switches of the tap whose node stands at x, in every sub-row."""
         spec = self.spec
-        length = _island_length(spec["fingers"], spec["l"])
+        length = rows.island_length(spec["fingers"], spec["l"])
         right = x
         for n, sub in enumerate(self.subrows):
             force = self._island(sub, x - ISLAND_GAP / 2 - length, spec, "fg", "t", {"fg": ("fg", group)})
@@ -213,7 +208,7 @@ class _Line:
 
     @staticmethod
     def group_width(spec, subrows):
-        width = dv.GATE_HEAD + (subrows - 1) * HEAD_STEP + 0.45 + 2 * _island_length(spec["fingers"], spec["l"]) + \
+        width = dv.GATE_HEAD + (subrows - 1) * HEAD_STEP + 0.45 + 2 * rows.island_length(spec["fingers"], spec["l"]) + \
             ISLAND_GAP + 0.4 + dv.TAP_WIDTH
         return width + (0.6 + EDGE_PITCH + rows.JUMPER_W if subrows > 1 else 0.0)
 
@@ -263,7 +258,7 @@ class _Line:
 
 
 def _extents(spec, subrows):
-    length = _island_length(spec["fingers"], spec["l"])
+    length = rows.island_length(spec["fingers"], spec["l"])
     left = ISLAND_GAP / 2 + length + 0.45 + (subrows - 1) * HEAD_STEP + dv.GATE_HEAD / 2
     right = ISLAND_GAP / 2 + length + 0.4 + dv.TAP_WIDTH
     return left, right

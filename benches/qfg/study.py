@@ -48,6 +48,18 @@ def input_device(w_um=cells.INPUT_W_UM, l_um=cells.INPUT_L_UM, fingers=cells.INP
 
 
 # DECK
+def header(title, case, sizes):
+    """Title, models and corner of a deck, and the qfg_bias subcircuit."""
+    return [title,
+            f".lib cornerMOSlv.lib mos_{case.mos}",
+            f".lib cornerCAP.lib cap_{case.cap}",
+            f".temp {case.temp_c:g}",
+            ".options abstol=1e-16 gmin=1e-15",
+            "",
+            qfg_bias.schematic(sizes).rstrip(),
+            ""]
+
+
 def deck(case, sizes, device, precharge="vss", start_v=None):
     """One input device with Cin and qfg_bias at one case.
 
@@ -57,14 +69,7 @@ def deck(case, sizes, device, precharge="vss", start_v=None):
     """
     vdd = case.vdd_v
     vcm = vdd / 2
-    lines = [f"qfg study {case.name}",
-             f".lib cornerMOSlv.lib mos_{case.mos}",
-             f".lib cornerCAP.lib cap_{case.cap}",
-             f".temp {case.temp_c:g}",
-             ".options abstol=1e-16 gmin=1e-15",
-             "",
-             qfg_bias.schematic(sizes).rstrip(),
-             "",
+    lines = header(f"qfg study {case.name}", case, sizes) + [
              "* SUPPLY AND BIAS",
              f"VDD vdd 0 {vdd}",
              f"VD d 0 {DRAIN_V}",
@@ -167,14 +172,7 @@ def swing_deck(case, sizes, device):
     vdd = case.vdd_v
     vcm = vdd / 2
     window = f"from={SWING_STOP_S - SWING_WINDOW_S:g} to={SWING_STOP_S:g}"
-    lines = [f"qfg swing {case.name}",
-             f".lib cornerMOSlv.lib mos_{case.mos}",
-             f".lib cornerCAP.lib cap_{case.cap}",
-             f".temp {case.temp_c:g}",
-             ".options abstol=1e-16 gmin=1e-15",
-             "",
-             qfg_bias.schematic(sizes).rstrip(),
-             "",
+    lines = header(f"qfg swing {case.name}", case, sizes) + [
              f"VDD vdd 0 {vdd}",
              f"VD d 0 {DRAIN_V}",
              f"ITAIL vdd s {device['tail_a']:g}",
