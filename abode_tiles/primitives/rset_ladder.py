@@ -93,10 +93,8 @@ class _Line:
         self.track_y = [top + (k + 1) * TRACK_PITCH for k in range(count)]
         self.strip_y = self.track_y[-1] + 0.75
         self.top = self.strip_y + sizes["width"] + rule("Sal.c")
-        self.bottom = y0
         self.vias1 = []
         self.vias2 = []
-        self.stacks = []
         self.strap_spans = {}
         self.x_min = self.x_max = None
         self.wells = []
@@ -175,7 +173,6 @@ class _Line:
                  if net == "t"]
         self.d.box(tech.METAL1, min(inner) - 0.11, self.tap_bar_y - PORT / 2, max(inner) + 0.11,
                    self.tap_bar_y + PORT / 2)
-        self.stacks.append((x, self.tap_bar_y))
         return right
 
     def group_column(self, x_left, group):

@@ -1,5 +1,4 @@
 import argparse
-import math
 
 from .corners import ALL_CASES
 from .equations import biquad_f0_hz, biquad_q, cascode_rout_ohm, effective_gm_s, lossy_biquad

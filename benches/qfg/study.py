@@ -103,7 +103,7 @@ def deck(case, sizes, device, precharge="vss", start_v=None):
              "set wr_singlescale",
              "set wr_vecnames",
              # undriven balance with the switch open
-             f"alter VW dc = 0",
+             "alter VW dc = 0",
              "op",
              "let qfg = v(qfg)",
              "let ig = i(VG)",
