@@ -9,9 +9,10 @@ import klayout.db as kdb
 
 from . import devices as dv
 from . import tech
-from .primitives import cell_table
+from .primitives import cell_table, schematic_table
 
 CELLS = cell_table()
+SCHEMATICS = schematic_table()
 
 
 def new_layout(name):
@@ -29,7 +30,16 @@ def write_gds(layout, path):
     layout.write(str(path), options)
 
 
+def write_schematic(name, out):
+    spice = out / "spice" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(SCHEMATICS[name][0]())
+
+
 def build(name, out):
+    if name in SCHEMATICS:
+        write_schematic(name, out)
+        return
     if name not in CELLS:
         raise KeyError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
     draw, netlist = CELLS[name][:2]
@@ -55,9 +65,10 @@ def main(argv=None):
     except ValueError as error:
         parser.error(str(error))
     out = Path(args.out)
-    for name in args.cells or CELLS:
-        if name not in CELLS:
-            parser.error(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
+    known = list(CELLS) + list(SCHEMATICS)
+    for name in args.cells or known:
+        if name not in known:
+            parser.error(f"unknown cell {name!r}; cells are {', '.join(known)}")
         build(name, out)
         print(f"built {name}")
     return 0

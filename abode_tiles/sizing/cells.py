@@ -132,3 +132,43 @@ def qfg_bias(sink=None, switch=None, inverter=None):
             if key in ("w", "l") or key.endswith(("_w", "_l")):
                 group[key] = snap_size(value, f"qfg_bias {key}")
     return plan
+
+
+# TRANSCONDUCTOR
+# Plain kit devices of the ota around its primitives. Currents follow the bias diode M8 (1 uA from ibias through
+# M13 and M7): each tail is TAIL_RATIO and each output source OUTPUT_RATIO copies of it.
+OTA_BIAS_A = 1e-6
+OTA_TAIL_RATIO = 6
+OTA_OUTPUT_RATIO = 3
+OTA_DEVICES = {
+    "bias_n": {"kind": "nmos", "w": 2.0, "l": 2.0, "fingers": 1},            # M13, M7 and the vcp sink M16
+    "bias_p": {"kind": "pmos", "w": 4.0, "l": 2.0, "fingers": 1},            # M8 and the vcn source M14
+    "tail": {"kind": "pmos", "w": 24.0, "l": 2.0, "fingers": 12},             # M5, M6
+    "source": {"kind": "pmos", "w": 12.0, "l": 2.0, "fingers": 6},            # M11, M12
+    "source_cascode": {"kind": "pmos", "w": 24.0, "l": 4.0, "fingers": 12},  # M11c, M12c
+    "sink": {"kind": "nmos", "w": 2.0, "l": 2.0, "fingers": 2},              # M9, M10, gates on the error node
+    "sink_cascode": {"kind": "nmos", "w": 24.0, "l": 6.0, "fingers": 12},    # M9c, M10c
+    "cascode_bias_n": {"kind": "nmos", "w": 0.5, "l": 6.0, "fingers": 1},    # diode that sets vcn
+    "cascode_bias_p": {"kind": "pmos", "w": 0.5, "l": 3.0, "fingers": 1},    # diode that sets vcp
+}
+OTA_COMPENSATION_UNITS = 4      # cmim_0p1 units from the error node to vss
+
+
+def ota(devices=None, compensation_units=OTA_COMPENSATION_UNITS):
+    """Plain devices of the transconductor, sizes on the 10 nm grid, and its compensation."""
+    plan = {name: dict(device) for name, device in OTA_DEVICES.items()}
+    for name, change in (devices or {}).items():
+        if name not in plan:
+            raise ValueError(f"ota has no device group {name!r}")
+        plan[name].update(change)
+    for name, device in plan.items():
+        if device["kind"] not in ("nmos", "pmos"):
+            raise ValueError(f"ota device {name} must be nmos or pmos, got {device['kind']!r}")
+        if not isinstance(device["fingers"], int) or device["fingers"] < 1:
+            raise ValueError(f"ota device {name} needs a whole number of fingers, got {device['fingers']!r}")
+        device["w"] = snap_size(device["w"], f"ota {name} width")
+        device["l"] = snap_size(device["l"], f"ota {name} length")
+        device["model"] = f"sg13_lv_{device['kind']}"
+    if not isinstance(compensation_units, int) or compensation_units < 0:
+        raise ValueError(f"compensation needs a whole number of units, got {compensation_units!r}")
+    return {"devices": plan, "compensation_units": compensation_units}

@@ -1,0 +1,44 @@
+ota self-transconductance at 1 kHz
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+VCM vcm 0 {vdd/2}
+IBIAS 0 ibias 1u
+VWAKE wake 0 0
+VQ vq 0 0
+
+* INPUTS, SET NODE AND OUTPUT
+* sets follows setf only at DC, through RHOLD, and CHOLD holds it at ref for the signal, as ref holds M3.
+* setf keeps its 160 kohm to ref, out is held at vcm by VOUT.
+VINP inp vcm dc 0 ac 0.5
+VINN inn vcm dc 0 ac 0.5 180
+VREF ref vcm 0
+RSET setf ref 160k
+RHOLD setf sets 1g
+CHOLD sets ref 1
+VOUT out vcm 0
+XDUT inp inn ref setf sets out wake ibias vq vdd 0 ota
+
+* OPTIONS
+* Newton needs more than the default iterations and a start near the QFG balance when cold, where the
+* sinks carry well under a pA.
+.options abstol=1e-16 gmin=1e-15 itl1=1000
+.nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
+.nodeset v(setf)={vdd/2} v(xdut.error)=0.4 v(xdut.diode)=0.4 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
+.nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
+.control
+set num_threads=1
+op
+* OUTPUT CASCODES FOR EQ. 8
+echo "m10_gds_s = $&@n.xdut.xm10.nsg13_lv_nmos[gds]"
+echo "m10c_gds_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gds]"
+echo "m10c_gm_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gm]"
+echo "m10c_gmb_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gmb]"
+echo "m12_gds_s = $&@n.xdut.xm12.nsg13_lv_pmos[gds]"
+echo "m12c_gds_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gds]"
+echo "m12c_gm_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gm]"
+echo "m12c_gmb_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gmb]"
+ac lin 1 1k 1k
+let gm = mag(i(VOUT))*1e6
+echo "gm_self_us = $&gm"
+.endc
+.end
