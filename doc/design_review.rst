@@ -47,7 +47,9 @@ Review findings
        study"). The chosen sink carries only gate tunnelling current and
        holds the corner at or below 241 Hz and the tail VSD at or above
        0.130 V in all nine cases. tests/test_qfg_study.py checks the corner
-       against Ig/(2 pi n Vt Ctot) at tt. ota_gm at ff_hot waits on the ota.
+       against Ig/(2 pi n Vt Ctot) at tt. On the transconductor schematic
+       ota_gm gives Gm times Rset of 0.976 at 160 kohm and 1.006 at
+       320 kohm at ff_hot (note "Transconductor (ota)").
    * - R2
      - At DC the input devices are driven by their bulk alone, so their
        mismatch is multiplied by gm/gmb, about 5. This gives about 13 mV
