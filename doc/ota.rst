@@ -116,17 +116,26 @@ Benches
 -------
 
 The decks are in ``benches/ota``. Each feeds ibias from a source outside VDD,
-so idd_ua is the VDD current without the 1 uA of ibias. Wake is low and vq is
-at VSS. The gm bench holds out at vcm with a 0 V source and divides its AC
-current by the differential input; Rset runs from setf and sets, tied
-together, to ref. ota_rout drives out at 1 kHz with the inputs at vcm and
-160 kohm on setf. ota_noise integrates the input-referred noise with the bench
-Rset of 160 kohm included. ota_self_gm holds sets at ref for the signal through
-1 F while 1 Gohm keeps the DC loop closed, and prints the op point of M10,
-M10c, M12 and M12c for Eq. 8.
+so idd_ua is the VDD current without the 1 uA of ibias. Apart from ota_gm,
+wake is low and vq is at VSS. ota_rout drives out at 1 kHz with the inputs at
+vcm and 160 kohm on setf. ota_noise integrates the input-referred noise with
+the bench Rset of 160 kohm included. ota_self_gm holds sets at ref for the
+signal through 1 F while 1 Gohm keeps the DC loop closed, and prints the op
+point of M10, M10c, M12 and M12c for Eq. 8.
+
+ota_gm measures Gm from a transient, as the ota starts. Its operating point is
+taken with wake high and vq at 0.2 V, where the wake switches hold the QFG
+nodes; wake falls at 80 us and the nodes settle to their balance for 290 ms.
+A 5 mV differential sine at 1 kHz then runs for ten periods, and the bench
+takes the fundamental of the out current against it. Rset runs from setf and
+sets, tied together, to ref, and out is held at vcm. The bench also prints the
+QFG levels and both tail VSDs over the last ten periods. vq at VSS holds the
+nodes too weakly for Newton in some cold samples, and 0.2 V is near the
+balance, as a replica would give. The deck's DC values keep wake low and vq
+at VSS, so a plain op and ac on its circuit see the same bench as before.
 
 Newton needs itl1=1000 and nodesets near the expected levels when cold; the
-decks carry both.
+DC decks carry both.
 
 Results
 -------
@@ -134,6 +143,9 @@ Results
 Each figure comes from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
 --schematic --corner CORNER``, with ``--samples 20`` for the mismatch rows; the
 0.6 V column comes from the same ota_gm run (the row's ``at = {vdd = 0.6}``).
+The gm rows come from the transient ota_gm; at tt and ff_hot, where Newton
+finds every sample's operating point, they agree with the earlier AC bench
+within 0.001.
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +167,20 @@ Each figure comes from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
      - 1.008
      - 1.006
    * - gm_160k_mc, 20 samples
-     - 0.948 to 1.026
-     - see misses
-     - 0.945 to 1.003
+     - 0.949 to 1.026
+     - 0.943 to 1.045
+     - 0.945 to 1.002
    * - gm_320k_mc, 20 samples
-     - 0.966 to 1.046
-     - see misses
-     - 0.974 to 1.032
+     - 0.967 to 1.046
+     - 0.957 to 1.060
+     - 0.973 to 1.032
    * - rout_1k (Mohm)
      - 20.9
      - 23.6
      - 17.3
    * - gm_160k_0v6 (stretch)
-     - 1.003
-     - 1.079
+     - 1.002
+     - 1.081
      - 1.032
    * - noise_in (uVrms, stretch)
      - 431
@@ -207,6 +219,22 @@ Each figure comes from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
      - -48
      - -85
 
+.. list-table:: QFG settling in ota_gm, 20 mismatch samples
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - QFG levels (V)
+     - 0.168 to 0.173
+     - 0.223 to 0.230
+     - 0.155 to 0.159
+   * - tail VSD (V)
+     - 0.265 to 0.275
+     - 0.112 to 0.123
+     - 0.389 to 0.397
+
 ``PDK=ihp-sg13g2 signoff run signoff/bdqfg.toml --only spec`` judges the
 mismatch rows at tt only. There every ROW/schematic item of ota_idd, gm_160k,
 gm_320k, gm_160k_mc, gm_320k_mc and rout_1k passes. The rows themselves stay
@@ -215,30 +243,161 @@ open, because the ota has no layout.
 Misses and open items
 ---------------------
 
-- Mismatch at ss_cold. Of the 20 samples, 13 find their operating point by
-  Newton and give Gm·Rset of 0.943 to 1.045 (160 kohm) and 0.957 to 1.061
-  (320 kohm). Six fall back to the transient op and land in a wrong state
-  (figures from 0.75 to 70.8), and one (seed 2) has no operating point. In an
-  ota_dc mismatch run at ss_cold with vq at 0.2 V, some samples settled with
-  QFG levels up to 0.33 V and tail VSD down to 0.03 V, so there is a second DC
-  state with the tails squeezed. With vq at 0.2 V, a DC sweep of wake from high
-  to low on seed 2 reaches a sound state (QFG 0.20 to 0.22 V), so the
-  precharge selects the right one, but an AC deck cannot start from it. We tried vq at
-  VSS and at 0.2 V, with and without nodesets on the QFG nodes, itl1 up to
-  5000, KLU, more gmin and source steps, and 2 uA instead of 3 uA per input
-  device; none cleared all samples. Still to try: a transient Gm bench that
-  starts from the precharge, and more tail headroom.
-- The tail VSD at ss_cold is 0.118 V, above the 0.1 V floor but with little
-  margin, which is where the second state comes from.
-- noise_in (stretch) is missed by a factor of 6 to 18. Nearly all of it is the
-  gate noise of the four QFG nodes: the sink's channel and gate-current noise,
-  the wake switches and the input devices' gate current. The node is a
-  kT/C-like noise source of about 170 uV per node for 143 fF, and with its
-  corner at 40 to 240 Hz most of it falls inside 100 Hz to 100 kHz. Meeting
-  50 uV would need a corner of a few Hz or far larger Cin.
+- The earlier misses of mismatch at ss_cold came from the DC solver, not from
+  a second state. The QFG nodes hold only pA of tunnelling current, and when
+  cold they settle with time constants of 20 to 100 ms. In 7 of 20 samples
+  Newton failed, and ngspice's fallback, a transient of 10 us, returned the
+  nodes where they stood (figures from 0.75 to 70.8; seed 2 had no operating
+  point). We ran start-up transients of 300 ms on seeds 1, 2, 7, 13, 14 and 19
+  and the nominal sample: supply, ibias and vcm ramped, wake high to 80 us.
+  We precharged to 0.21 V (vq at VSS, the lowest the switch reaches when
+  cold), 0.35 V and 0.45 V, or left wake low, where coupling through Cin
+  lifts the nodes to 0.34 V. Every start ended in the same state (seed 2: QFG
+  0.225 to 0.226 V, tail VSD 0.119 V, Gm·Rset 1.003 to 1.004; seed 14: 0.229
+  V, 0.112 V, 0.970). The squeezed state, QFG at 0.33 V with the tails at
+  0.03 V, is the start of that settling and decays within about 50 ms. No
+  circuit change was needed; the ota_gm bench now measures from the transient
+  (see Benches).
+- The ota takes about 100 ms at ss_cold to settle within 1 mV at the QFG nodes
+  when the precharge is 30 to 200 mV off the balance, and longer for its
+  output offset (seed 2: 450 mV at setf at 1 ms, 387 mV at 290 ms, with vcm
+  at 380 mV). A replica for vq that tracks the balance would shorten this.
+- The tail VSD at ss_cold is 0.112 V in the worst of the 20 samples, above the
+  0.1 V floor with little margin.
+- ota_dc, ota_rout, ota_noise and ota_self_gm still take a DC operating point
+  and can land in an unsettled state in cold mismatch samples; only their
+  nominal runs are reported.
+- noise_in (stretch) is missed by a factor of 6 to 18. At tt about two thirds
+  of the noise power is the shot noise of the gate currents on the four QFG
+  nodes, some 160 uV per node at 144 fF, most of it inside 100 Hz to 100 kHz
+  because the node corner lies at 40 to 240 Hz. The other third is current
+  noise of M9 to M12, mostly flicker noise of M9 and M10 (2/2 um), times
+  Rset (see the proof section below). Meeting 50 uV would need a QFG corner
+  of a few Hz or far larger Cin, and longer output devices.
 - Rout is 17.3 Mohm at ff_hot, short of the 20 Mohm target and well above the
   2 Mohm limit. M10 (2/2, held to half the mirror diode) dominates Eq. 8.
 - vq is tied by the benches; no replica exists yet.
 - The loop's gain and phase above 1 kHz are not measured yet. The 0.4 pF on
   the error node was not tuned for the phase at 30 kHz, which the biquad
   needs.
+
+Proof against the hand equations
+--------------------------------
+
+The proof runs are part of the tests (``tests/test_ota_proof.py``), not of
+signoff. ``python benches/ota/proof.py``, run from the project's venv with
+PDK_ROOT set, printed every figure below at tt. It puts the tt models,
+temperature and vdd ahead of the benches of ``benches/ota`` and runs them with
+the kit's .spiceinit, one ngspice thread a run; its figures at 160 kohm are
+those of ``signoff sim`` at tt.
+
+Gm is the ota_gm measurement with the bench resistor rewritten for each Rset
+and an ammeter in series with it. The hand value is Eq. 6, 1/(1/gm + Rset),
+with gm = 276.6 uS from ota_self_gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rset (kohm)
+     - Gm measured (uS)
+     - 1/(1/gm + Rset) (uS)
+     - error
+     - Rset/Rout
+   * - 80
+     - 12.040
+     - 11.960
+     - +0.67%
+     - 0.38%
+   * - 120
+     - 8.159
+     - 8.090
+     - +0.85%
+     - 0.57%
+   * - 160
+     - 6.176
+     - 6.112
+     - +1.04%
+     - 0.76%
+   * - 200
+     - 4.972
+     - 4.911
+     - +1.23%
+     - 0.96%
+   * - 240
+     - 4.163
+     - 4.105
+     - +1.42%
+     - 1.15%
+   * - 280
+     - 3.583
+     - 3.526
+     - +1.61%
+     - 1.34%
+   * - 320
+     - 3.146
+     - 3.090
+     - +1.80%
+     - 1.53%
+
+Most of the error is the set branch's own output resistance, which shunts
+Rset: out copies the whole set-branch current, Rset/Rout more than the
+resistor takes. The measured ratio of the out current to the Rset current
+equals 1 + Rset/Rout within 0.02%, so the copy error itself is that small.
+What remains is a gain residual of +0.27% to +0.29% that does not change with
+Rset. The test takes Rset/Rout off the error and accepts 0.75%. A doubled gm
+would move the 80 kohm point by 2.2% and a halved one by 4.5%, so either
+fails, as does a factor of 2 in Gm.
+
+Rout is compared with Eq. 8 on the operating point that ota_self_gm prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - Rout at 1 kHz, ota_rout
+     - 20.92 Mohm
+   * - Eq. 8
+     - 19.97 Mohm
+   * - measured over Eq. 8
+     - 1.048
+   * - Eq. 8 with ro + ro_c of each side kept
+     - 20.88 Mohm
+
+Eq. 8 keeps only the gain term of each cascode, so it reads low by about 1/A
+of the weaker side, where A = (gm + gmb)/gds is 39 for M10c and 111 for M12c.
+With the dropped terms kept, the hand value lands within 0.2% of the
+measurement. The test accepts Rout from Eq. 8 to 10% above it.
+
+The hand noise estimate has two groups. Each QFG node carries the shot noise
+2qI of the gate currents on it (input device, sink and wake switch, 6.6 pA
+in all) over its Ctot of 144 fF. Above the node's corner this integrates to
+2qI/(2 pi Ctot)^2 (1/100 Hz - 1/100 kHz), about 160 uVrms a node, referred to
+the input by gm/(gmb + k gm) = 1.12 with k = Cin/Ctot = 0.69. The current noise
+of M9 to M12 reaches out either directly or through the loop, and is referred
+to the input by Rset; its thermal and flicker densities are the model's own
+at the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term, 100 Hz to 100 kHz
+     - uVrms
+   * - four QFG nodes
+     - 359
+   * - M9 to M12
+     - 250
+   * - Rset
+     - 16
+   * - hand estimate
+     - 438
+   * - ota_noise
+     - 431
+
+The measurement is 0.98 of the hand estimate. The estimate leaves out the QFG
+corner, some tens of Hz at tt, which makes it a few percent high, and the
+channel noise of the input devices and loads, which makes it a few percent
+low. The test accepts 15% on the rms value; leaving out either group misses
+that by at least 20%, so a factor of 2 fails by far. The branch devices carry
+a third of the noise power, mostly as flicker noise and most of it in M9 and
+M10 (2/2 um).

@@ -1,40 +1,63 @@
-ota gm times rset at 1 kHz
+ota gm times rset at 1 kHz, from a start-up transient
 * SUPPLY AND BIAS
+* The operating point is taken with wake high, the QFG nodes held by the wake switches at vq. Wake falls
+* at 80 us, as it does after power-up, and the QFG nodes settle to their balance. vq at 0.2 V is near the
+* balance, as a replica would give; with vq at VSS the switches hold the nodes too weakly for Newton.
+* The DC values, wake low and vq at VSS, and the AC inputs serve a plain op and ac on this circuit.
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IBIAS 0 ibias 1u
-VWAKE wake 0 0
-VQ vq 0 0
+VWAKE wake 0 dc 0 pwl(0 {vdd} 80u {vdd} 81u 0)
+VQ vq 0 dc 0 pwl(0 0.2 1 0.2)
 
 * INPUTS, RSET AND OUTPUT
-* out is held at vcm by VOUT, whose current is the output current
-VINP inp vcm dc 0 ac 0.5
-VINN inn vcm dc 0 ac 0.5 180
+* out is held at vcm by VOUT, whose current is the output current. The 5 mV differential sine starts
+* after 290 ms of settling and runs for ten periods.
+VINP inp vcm dc 0 ac 0.5 sin(0 2.5m 1k 290m)
+VINN inn vcm dc 0 ac 0.5 180 sin(0 -2.5m 1k 290m)
 VREF ref vcm 0
 RSET setf ref 160k
 VOUT out vcm 0
 XDUT inp inn ref setf setf out wake ibias vq vdd 0 ota
 
 * OPTIONS
-* Newton needs more than the default iterations and a start near the QFG balance when cold, where the
-* sinks carry well under a pA.
-.options abstol=1e-16 gmin=1e-15 itl1=1000
-.nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
-.nodeset v(setf)={vdd/2} v(xdut.error)=0.4 v(xdut.diode)=0.4 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
-.nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
+* The QFG nodes settle with time constants of tens of ms when cold, and no DC solver finds their balance
+* in every mismatch sample; the transient does.
+.options abstol=1e-15 gmin=1e-15 itl1=1000 method=gear
 .control
 set num_threads=1
-op
-ac lin 1 1k 1k
-let gm = mag(i(VOUT))*160e3
-let phase = 180/pi*ph(i(VOUT))
+let start = 290e-3
+let stop = 300e-3
+let amplitude = 5e-3
+
+* RSET 160 KOHM
+tran 10u 300m 0 20u
+let in_phase = i(VOUT)*sin(2*pi*1e3*(time-start))
+let quadrature = i(VOUT)*cos(2*pi*1e3*(time-start))
+meas tran out_sine_as integ in_phase from=$&start to=$&stop
+meas tran out_cosine_as integ quadrature from=$&start to=$&stop
+let gm = 2/(stop-start)*sqrt(out_sine_as^2+out_cosine_as^2)/amplitude*160e3
+let phase = 180/pi*atan(out_cosine_as/out_sine_as)
 echo "gm_rset_160k = $&gm"
 echo "phase_160k_deg = $&phase"
+meas tran qfg1_v avg v(xdut.qfg1) from=$&start to=$&stop
+meas tran qfg2_v avg v(xdut.qfg2) from=$&start to=$&stop
+meas tran qfg3_v avg v(xdut.qfg3) from=$&start to=$&stop
+meas tran qfg4_v avg v(xdut.qfg4) from=$&start to=$&stop
+let vsd1 = v(vdd)-v(xdut.tail1)
+let vsd2 = v(vdd)-v(xdut.tail2)
+meas tran tail1_vsd_v avg vsd1 from=$&start to=$&stop
+meas tran tail2_vsd_v avg vsd2 from=$&start to=$&stop
+
+* RSET 320 KOHM
 alter RSET = 320k
-op
-ac lin 1 1k 1k
-let gm = mag(i(VOUT))*320e3
-let phase = 180/pi*ph(i(VOUT))
+tran 10u 300m 0 20u
+let in_phase = i(VOUT)*sin(2*pi*1e3*(time-start))
+let quadrature = i(VOUT)*cos(2*pi*1e3*(time-start))
+meas tran out_sine_as integ in_phase from=$&start to=$&stop
+meas tran out_cosine_as integ quadrature from=$&start to=$&stop
+let gm = 2/(stop-start)*sqrt(out_sine_as^2+out_cosine_as^2)/amplitude*320e3
+let phase = 180/pi*atan(out_cosine_as/out_sine_as)
 echo "gm_rset_320k = $&gm"
 echo "phase_320k_deg = $&phase"
 .endc
