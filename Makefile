@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 
 CONFIG := signoff/bdqfg.toml
 
-.PHONY: all venv build test pytest signoff pending clean check-layout
+.PHONY: all venv build test pending clean check-layout
 
 all: build
 

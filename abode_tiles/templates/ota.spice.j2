@@ -1,4 +1,4 @@
-{% macro device(name, d, g, s, b, size, m=1) %}
+{% macro device(name, d, g, s, b, size) %}
 {{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ size.model }} w={{ size.w | um }} l={{ size.l | um }} ng={{ size.fingers }} m=1
 {% endmacro %}
 * {{ name }}: BD-QFG transconductor, two input pairs into one error node, set and out branches driven from it
