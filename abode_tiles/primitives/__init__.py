@@ -7,23 +7,20 @@ import importlib
 import pkgutil
 
 
-def cell_table():
+def _collect(attribute):
     table = {}
     for module in sorted(info.name for info in pkgutil.iter_modules(__path__)):
-        cells = getattr(importlib.import_module(f"{__name__}.{module}"), "CELLS", {})
-        for name, entry in cells.items():
+        entries = getattr(importlib.import_module(f"{__name__}.{module}"), attribute, {})
+        for name, entry in entries.items():
             if name in table:
                 raise ValueError(f"cell {name!r} is defined twice")
             table[name] = entry
     return table
 
 
+def cell_table():
+    return _collect("CELLS")
+
+
 def schematic_table():
-    table = {}
-    for module in sorted(info.name for info in pkgutil.iter_modules(__path__)):
-        schematics = getattr(importlib.import_module(f"{__name__}.{module}"), "SCHEMATICS", {})
-        for name, entry in schematics.items():
-            if name in table:
-                raise ValueError(f"schematic {name!r} is defined twice")
-            table[name] = entry
-    return table
+    return _collect("SCHEMATICS")

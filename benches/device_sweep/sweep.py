@@ -2,11 +2,10 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from abode_tiles import sim
 from abode_tiles.sizing import cells
 
 KIT = "ihp-sg13g2"
@@ -137,21 +136,15 @@ def build_deck(mos, temp, vdd):
     return "\n".join(lines), probes
 
 
-def run_condition(run_dir, mos, temp, vdd, env):
+def run_condition(run_dir, mos, temp, vdd):
     deck, probes = build_deck(mos, temp, vdd)
     stem = f"sweep_{mos}_{temp}_{int(round(vdd * 100))}".replace("-", "m")
-    path = run_dir / f"{stem}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env,
-                            capture_output=True, text=True, timeout=300)
-    (run_dir / f"{stem}.log").write_text(result.stdout + result.stderr)
-    found = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^row (\d+) (.*)$", line.strip())
-        if match:
-            found[int(match.group(1))] = [float(x) for x in match.group(2).split()]
-    if result.returncode != 0 or len(found) != len(probes):
-        sys.exit(f"ngspice failed on {path} ({len(found)} of {len(probes)} rows), see {stem}.log")
+    try:
+        text = sim.run(run_dir, stem, deck, timeout=300)
+        found = {int(key): values for key, values in sim.rows(text, run_dir / f"{stem}.log").items()}
+        sim.missing(found, range(len(probes)), run_dir / f"{stem}.log")
+    except sim.SimulationError as error:
+        sys.exit(str(error))
 
     rows = []
     for n, probe in enumerate(probes):
@@ -199,15 +192,10 @@ def main():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not (Path(pdk_root) / KIT).is_dir():
         sys.exit(f"set PDK_ROOT to the folder that holds {KIT}")
-    env = dict(os.environ, PDK=KIT)
-
     run_dir = Path(args.run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
-
     rows = []
     for mos, temp, vdd in CONDITIONS:
-        rows += run_condition(run_dir, mos, temp, vdd, env)
+        rows += run_condition(run_dir, mos, temp, vdd)
 
     table_dir = Path(args.table_dir)
     table_dir.mkdir(parents=True, exist_ok=True)

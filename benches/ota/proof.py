@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from abode_tiles import sim
 from abode_tiles.primitives import cell_table, schematic_table
 from abode_tiles.sizing.corners import TT
 from abode_tiles.sizing.equations import cascode_rout_ohm, effective_gm_s
 
-KIT = "ihp-sg13g2"
+KIT = sim.KIT
 COMMAND = "python benches/ota/proof.py"
 BENCHES = Path(__file__).resolve().parent
 CELLS = ("pair_cc", "cmim_0p1", "qfg_bias", "mirror_cas_n")
@@ -40,19 +38,10 @@ SINK_FIGURES = ("cgg", "cgsol", "cgdol", "igs", "igd")
 WAKE_FIGURES = ("cgdol", "cjd", "igd")
 BRANCH_FIGURES = ("sid", "sfl")
 
-FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
 
 
-class ProofError(RuntimeError):
-    pass
-
-
-# DECKS
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-        raise ProofError(f"set PDK_ROOT to the folder that holds {KIT}")
-    return Path(pdk_root)
+ProofError = sim.SimulationError
+kit_root = sim.kit_root
 
 
 def cells_netlist():
@@ -139,40 +128,11 @@ def noise_op_deck():
 # RUNS
 def run(folder, stem, deck, case, cells, expected, timeout=120):
     """One ngspice run in its own folder; returns the figures it echoed, all of them finite."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    root = kit_root()
-    shutil.copy(root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "cells.spice").write_text(cells)
-    (folder / f"{stem}.sp").write_text(with_header(deck, case))
-    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise ProofError("ngspice is not on the PATH") from None
-    log = folder / f"{stem}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ProofError(f"ngspice returned {result.returncode} on {stem}.sp, see {log}")
-    if re.search(r"^\s*Error\b", result.stdout + result.stderr, re.M | re.I):
-        raise ProofError(f"ngspice reported an error on {stem}.sp, see {log}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ProofError(f"{log}: garbled figure {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ProofError(f"{log}: figure {match.group(1)} is {value}")
-        figures[match.group(1)] = value
-    missing = [name for name in expected if name not in figures]
-    if missing:
-        raise ProofError(f"{log}: {len(missing)} of {len(expected)} figures missing, first {missing[0]}")
-    return figures
+    log = Path(folder) / f"{stem}.log"
+    found = sim.figures(sim.run(folder, stem, with_header(deck, case), timeout=timeout,
+                                files={"cells.spice": cells}), log)
+    sim.missing(found, expected, log)
+    return found
 
 
 def noise_op_names():

@@ -2,13 +2,11 @@
 import argparse
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from abode_tiles import sim
 from abode_tiles.primitives import qfg_bias
 from abode_tiles.sizing import cells
 from abode_tiles.sizing.corners import ALL_CASES, case_by_name
@@ -282,25 +280,11 @@ def figures(found, folder):
 def simulate(text, folder, pdk_root, env, needed, timeout=600):
     """Run one deck in folder and return its `name = value` lines; a missing figure is an error."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(pdk_root), folder / ".spiceinit")
     for stale in ("gm.txt", "node.txt"):
         (folder / stale).unlink(missing_ok=True)
-    (folder / "study.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=timeout)
-    (folder / "study.log").write_text(result.stdout + result.stderr)
-    found = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    missing = sorted(set(needed) - {key for key, value in found.items() if math.isfinite(value)})
-    if result.returncode != 0 or missing:
-        raise RuntimeError(f"ngspice failed in {folder} (missing {', '.join(missing) or 'none'}, "
-                           f"exit {result.returncode}), see study.log")
+    log = folder / "study.log"
+    found = sim.figures(sim.run(folder, "study", text, timeout=timeout), log)
+    sim.missing(found, needed, log)
     return found
 
 

@@ -1,0 +1,91 @@
+"""ngspice runs of our own benches, each in its own folder beside the kit's .spiceinit."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .tech import KIT
+
+ERROR_LINE = re.compile(r"^\s*error\b", re.M | re.I)
+FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
+ROW = re.compile(r"^row (\S+) (.*)$")
+
+
+class SimulationError(RuntimeError):
+    """A run that did not give what it should; the check that asked for it fails."""
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise SimulationError(f"set PDK_ROOT to the folder that holds {KIT}")
+    return Path(pdk_root)
+
+
+def run(folder, stem, deck, timeout=600, files=None):
+    """Writes stem.sp (and files) into folder, runs ngspice on one thread, returns its standard output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    root = kit_root()
+    shutil.copy(root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    (folder / f"{stem}.sp").write_text(deck)
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=env, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s on {folder / stem}.sp") from None
+    log = folder / f"{stem}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice returned {result.returncode} on {stem}.sp, see {log}")
+    if ERROR_LINE.search(result.stdout + result.stderr):
+        raise SimulationError(f"ngspice reported an error on {stem}.sp, see {log}")
+    return result.stdout
+
+
+def figures(text, log="the run"):
+    """Every 'name = number' line; a garbled or non-finite number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{log}: garbled figure {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{log}: figure {match.group(1)} is {value}")
+        found[match.group(1)] = value
+    return found
+
+
+def rows(text, log="the run"):
+    """Every 'row NAME numbers' line as {NAME: [numbers]}; a garbled or NaN row fails."""
+    found = {}
+    for line in text.splitlines():
+        match = ROW.match(line.strip())
+        if not match:
+            continue
+        try:
+            values = [float(field) for field in match.group(2).split()]
+        except ValueError:
+            raise SimulationError(f"{log}: garbled row {line.strip()!r}") from None
+        if any(value != value for value in values):
+            raise SimulationError(f"{log}: row {match.group(1)} holds NaN")
+        found[match.group(1)] = values
+    return found
+
+
+def missing(found, expected, log="the run"):
+    lost = [name for name in expected if name not in found]
+    if lost:
+        raise SimulationError(f"{log}: {len(lost)} of {len(expected)} figures missing, first {lost[0]}")

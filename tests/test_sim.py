@@ -1,0 +1,46 @@
+import pytest
+
+from abode_tiles import sim
+
+GOOD = "title\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"gain = 2.5\"\necho \"row a 1 2\"\n.endc\n.end\n"
+
+
+def test_figures_and_rows_of_a_run(tmp_path):
+    text = sim.run(tmp_path, "good", GOOD)
+    assert sim.figures(text) == {"gain": 2.5}
+    assert sim.rows(text) == {"a": [1.0, 2.0]}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(sim.SimulationError, match="1 of 2 figures missing"):
+        sim.missing({"gain": 1.0}, ["gain", "phase"])
+
+
+@pytest.mark.parametrize("line", ["gain = 2.5x", "gain = nan", "gain = inf"])
+def test_garbled_or_nonfinite_figure_fails(line):
+    with pytest.raises(sim.SimulationError, match="gain"):
+        sim.figures(line)
+
+
+@pytest.mark.parametrize("line", ["row a 1 two", "row a 1 nan"])
+def test_garbled_row_fails(line):
+    with pytest.raises(sim.SimulationError, match="row"):
+        sim.rows(line)
+
+
+def test_deck_with_an_error_fails(tmp_path):
+    deck = "title\nX1 a b no_such_model\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(sim.SimulationError, match="ngspice"):
+        sim.run(tmp_path, "broken", deck)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sim.SimulationError, match="PDK_ROOT"):
+        sim.run(tmp_path, "good", GOOD)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sim.SimulationError, match="not on the PATH"):
+        sim.run(tmp_path, "good", GOOD)
