@@ -44,6 +44,7 @@ which `make test` prints.
 | cmim_20p | two 20 pF capacitors of 16 cap_cmim units each, ABBA columns, a ring of dummy units |
 | cmim_0p1 | one 0.1 pF cap_cmim unit for Cin |
 | qfg_bias | bias of one QFG node: a PMOS sink that carries only gate tunnelling current, and a PMOS wake switch to vq whose well follows its gate |
+| ota | BD-QFG transconductor, schematic only so far: two pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, cascoded set and out branches |
 | rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of transmission gates at the selected tap |
 
 The guard ring cell holds a device because the sign-off LVS refuses a cell
@@ -78,6 +79,8 @@ build/promises/.
 | `.venv/bin/python benches/qfg/study.py` | the qfg_bias bench at every corner and crossing | QFG bias study |
 | `.venv/bin/python benches/ladder/switch_study.py` | ladder switch candidates at ss_cold | Rset ladder |
 | `.venv/bin/python benches/ladder/rset_bench.py` | Rset for every code and the range check per case | Rset ladder |
+| `signoff sim signoff/bdqfg.toml ota_gm --schematic --corner tt` | one transconductor bench at one corner (also ota_dc, ota_rout, ota_noise, ota_self_gm) | Transconductor (ota) |
+| `.venv/bin/python benches/ota/proof.py` | Gm over Rset, Rout and noise against the hand equations | Transconductor (ota) |
 
 Each writes into its own folder under build/.
 `.ci/run` runs the whole flow from a clean clone and prints each stage's time and
