@@ -48,6 +48,9 @@ class Drawer:
         self.cell.shapes(self.index(layer, datatype)).insert(shape)
         return shape
 
+    def rect(self, layer, r, datatype=None):
+        return self.box(layer, r.x1, r.y1, r.x2, r.y2, datatype)
+
     def region(self, layer, region, datatype=None):
         self.cell.shapes(self.index(layer, datatype)).insert(region)
 
@@ -76,10 +79,6 @@ class Rect:
 
     def union(self, other):
         return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
-
-
-def _draw(d, layer, r, datatype=None):
-    return d.box(layer, r.x1, r.y1, r.x2, r.y2, datatype)
 
 
 # CONTACTS AND VIAS
@@ -149,7 +148,7 @@ def wire(d, metal, x1, y1, x2, y2, width):
 
 def pin(d, metal, r, net):
     """Port: a pin shape on the metal's pin purpose and a label at its centre."""
-    _draw(d, metal, r, tech.PIN_DATATYPE)
+    d.rect(metal, r, tech.PIN_DATATYPE)
     d.text(metal, r.cx, r.cy, net, tech.LABEL_DATATYPE)
 
 
@@ -164,14 +163,14 @@ def tap(d, kind, r, well=True):
     enclosure = rule("Cnt.c")
     if min(r.x2 - r.x1, r.y2 - r.y1) + 1e-9 < TAP_WIDTH:
         raise ValueError(f"{kind} narrower than {TAP_WIDTH} um")
-    _draw(d, tech.ACTIV, r)
+    d.rect(tech.ACTIV, r)
     contacts(d, r.grown(-enclosure))
-    _draw(d, tech.METAL1, r)
+    d.rect(tech.METAL1, r)
     if kind == "ptap":
         narrow = min(r.x2 - r.x1, r.y2 - r.y1)
-        _draw(d, tech.PSD, r.grown(max(rule("pSD.c1"), (rule("pSD.a") - narrow) / 2)))
+        d.rect(tech.PSD, r.grown(max(rule("pSD.c1"), (rule("pSD.a") - narrow) / 2)))
     elif well:
-        _draw(d, tech.NWELL, r.grown(rule("NW.e")))
+        d.rect(tech.NWELL, r.grown(rule("NW.e")))
     return r
 
 
@@ -249,7 +248,7 @@ def mos_row(d, kind, w, l, gate_nets, column_nets, x0=0.0, y0=0.0):
     nf = len(gate_nets)
     length = 2 * end + nf * l + (nf - 1) * inner
     activ = Rect(x0, y0, x0 + length, y0 + w)
-    _draw(d, tech.ACTIV, activ)
+    d.rect(tech.ACTIV, activ)
 
     row = MosRow(kind, w, l, activ, gate_nets=list(gate_nets), column_nets=list(column_nets))
     x = x0 + end
@@ -264,7 +263,7 @@ def mos_row(d, kind, w, l, gate_nets, column_nets, x0=0.0, y0=0.0):
     for cx in row.columns:
         contacts(d, Rect(cx - half, y0 + rule("Cnt.c"), cx + half, y0 + w - rule("Cnt.c")))
     if kind == "pmos":
-        _draw(d, tech.PSD, activ.grown(rule("pSD.i")))
+        d.rect(tech.PSD, activ.grown(rule("pSD.i")))
     return row
 
 
@@ -328,7 +327,7 @@ def rhigh_strip(d, x0, y0, length, width, implants=True):
     head = RHIGH_HEAD
     body = Rect(x0 + head, y0, x0 + head + length, y0 + width)
     end = body.x2 + head
-    _draw(d, tech.POLYRES, body)
+    d.rect(tech.POLYRES, body)
     d.box(tech.SALBLOCK, body.x1, y0 - rule("Sal.c"), body.x2, y0 + width + rule("Sal.c"))
     metals = []
     for x1 in (x0, body.x2):
@@ -338,7 +337,7 @@ def rhigh_strip(d, x0, y0, length, width, implants=True):
         contacts(d, Rect(cx - c, y0 + rule("Cnt.d"), cx + c, y0 + width - rule("Cnt.d")))
         m = c + rule("M1.c1")
         metals.append(Rect(cx - m, y0 + rule("Cnt.d") - rule("M1.c1"), cx + m, y0 + width - rule("Cnt.d") + rule("M1.c1")))
-        _draw(d, tech.METAL1, metals[-1])
+        d.rect(tech.METAL1, metals[-1])
     outline = Rect(x0 - RHIGH_ENCLOSURE, y0 - rule("Sal.c"), end + RHIGH_ENCLOSURE, y0 + width + rule("Sal.c"))
     if implants:
         rhigh_implants(d, outline)
@@ -347,4 +346,4 @@ def rhigh_strip(d, x0, y0, length, width, implants=True):
 
 def rhigh_implants(d, r):
     for layer in (tech.PSD, tech.NSD, tech.EXTBLOCK):
-        _draw(d, layer, r)
+        d.rect(layer, r)

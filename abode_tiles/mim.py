@@ -28,10 +28,6 @@ class MimUnit:
         return [self.mim.x1, self.mim.y1, self.mim.x2, self.mim.y2]
 
 
-def _draw(d, layer, r, datatype=None):
-    return d.box(layer, r.x1, r.y1, r.x2, r.y2, datatype)
-
-
 def check_size(w, l):
     """The unit's MIM sizes, refused when off the grid or outside MIM.a, MIM.f and MIM.g."""
     unit = cells.cmim_unit(w, l)
@@ -48,11 +44,11 @@ def cmim_unit(d, cx, cy, w, l=None):
     """
     w, l = check_size(w, w if l is None else l)
     mim = Rect(cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
-    _draw(d, tech.MIM, mim)
+    d.rect(tech.MIM, mim)
     bottom = mim.grown(rule("MIM.c"))
-    _draw(d, tech.METAL5, bottom)
+    d.rect(tech.METAL5, bottom)
     top = mim
-    _draw(d, tech.TOPMETAL1, top)
+    d.rect(tech.TOPMETAL1, top)
     inset = max(rule("TV1.d"), rule("MIM.d"))
     cuts = dv.cut_array(d, tech.VMIM, mim.grown(-inset), rule("TV1.a"), VMIM_SPACE)
     return MimUnit(mim, bottom, top, cuts)
@@ -88,8 +84,8 @@ def tie(d, unit, side):
         tab = Rect(m.cx - half, edge, m.cx + half, edge + dy * reach)
         via = (m.cx, edge + dy * centre)
     tab = Rect(min(tab.x1, tab.x2), min(tab.y1, tab.y2), max(tab.x1, tab.x2), max(tab.y1, tab.y2))
-    _draw(d, tech.TOPMETAL1, tab)
-    _draw(d, tech.METAL5, tab)
+    d.rect(tech.TOPMETAL1, tab)
+    d.rect(tech.METAL5, tab)
     c = rule("TV1.a") / 2
     d.box(tech.TOPVIA1, via[0] - c, via[1] - c, via[0] + c, via[1] + c)
     return tab, via

@@ -26,10 +26,6 @@ PIN_LENGTH = 2.0
 EXIT = 3.0              # buses beyond the dummy ties on the left
 
 
-def _draw(d, layer, r, datatype=None):
-    return d.box(layer, r.x1, r.y1, r.x2, r.y2, datatype)
-
-
 # PLACEMENT
 def pattern(columns):
     """Capacitor of each inner column: ABBA repeated."""
@@ -76,14 +72,14 @@ def array_layout(d, sizes=None):
     def strip(row_from, row_to, column):
         """Metal5 joining the plates of one column."""
         lo, hi = unit(row_from, column).bottom, unit(row_to, column).bottom
-        return _draw(d, tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
+        return d.rect(tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
 
     # inner columns
     for column in range(1, columns + 1):
         strip(1, rows, column)
         for row in range(1, rows):
             a, b = unit(row, column).mim, unit(row + 1, column).mim
-            _draw(d, tech.TOPMETAL1, Rect(a.cx - STRAP_WIDTH / 2, a.cy, a.cx + STRAP_WIDTH / 2, b.cy))
+            d.rect(tech.TOPMETAL1, Rect(a.cx - STRAP_WIDTH / 2, a.cy, a.cx + STRAP_WIDTH / 2, b.cy))
 
     # buses
     # c1 leaves through the channel below the inner rows and c2 through the one above, both to the left.
@@ -99,19 +95,19 @@ def array_layout(d, sizes=None):
         "c2t": (tech.TOPMETAL1, Rect(left, m5_high + BUS_WIDTH, right, m5_high + 2 * BUS_WIDTH)),
     }
     for layer, r in buses.values():
-        _draw(d, layer, r)
+        d.rect(layer, r)
 
     for column in range(1, columns + 1):
         role = grid[1, column][0]
         if role == "c1":
             plate, mim_box = unit(1, column).bottom, unit(1, column).mim
-            _draw(d, tech.METAL5, Rect(plate.x1, buses["c1b"][1].y1, plate.x2, plate.y1))
-            _draw(d, tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, buses["c1t"][1].y1,
+            d.rect(tech.METAL5, Rect(plate.x1, buses["c1b"][1].y1, plate.x2, plate.y1))
+            d.rect(tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, buses["c1t"][1].y1,
                                           mim_box.cx + STRAP_WIDTH / 2, mim_box.cy))
         else:
             plate, mim_box = unit(rows, column).bottom, unit(rows, column).mim
-            _draw(d, tech.METAL5, Rect(plate.x1, plate.y2, plate.x2, buses["c2b"][1].y2))
-            _draw(d, tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, mim_box.cy,
+            d.rect(tech.METAL5, Rect(plate.x1, plate.y2, plate.x2, buses["c2b"][1].y2))
+            d.rect(tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, mim_box.cy,
                                           mim_box.cx + STRAP_WIDTH / 2, buses["c2t"][1].y2))
 
     # dummies
@@ -129,7 +125,7 @@ def array_layout(d, sizes=None):
         ties[row, column] = mim.tie(d, drawn, side)
     for row in (0, last_row):
         lo, hi = unit(row, 0).bottom, unit(row, last_column).bottom
-        _draw(d, tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
+        d.rect(tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
     strip(0, last_row, last_column)
     strip(1, rows, 0)
 
@@ -138,7 +134,7 @@ def array_layout(d, sizes=None):
     ends = []
     for row in (0, 1):
         tab, _ = ties[row, 0]
-        _draw(d, tech.METAL5, Rect(jumper_x - dv.LANDING / 2, tab.y1, tab.x2, tab.y2))
+        d.rect(tech.METAL5, Rect(jumper_x - dv.LANDING / 2, tab.y1, tab.x2, tab.y2))
         dv.via(d, jumper_x, tab.cy, tech.METAL4, tech.METAL5)
         ends.append(tab.cy)
     dv.wire(d, tech.METAL4, jumper_x, ends[0], jumper_x, ends[1], JUMPER_WIDTH)
@@ -179,7 +175,7 @@ def single_layout(d, sizes=None):
     plate = drawn.bottom
     half = BUS_WIDTH / 2
     tab = Rect(plate.x1 - TAB_LENGTH, plate.cy - half, plate.x1, plate.cy + half)
-    _draw(d, tech.METAL5, tab)
+    d.rect(tech.METAL5, tab)
     dv.pin(d, tech.METAL5, tab, "b")
     dv.pin(d, tech.TOPMETAL1, drawn.top, "t")
     return {"rings": [], "wells": [], "units": {"c1": [[drawn.mim.cx, drawn.mim.cy]]}, "dummies": []}

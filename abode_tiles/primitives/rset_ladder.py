@@ -147,7 +147,7 @@ class _Line:
     def _implant(self, sub, force, sense):
         """One pSD box over a PMOS pair of islands, so that the gap between them leaves no notch."""
         if sub.kind == "pmos":
-            dv._draw(self.d, tech.PSD, Rect(force.activ.x1, sub.island_y, sense.activ.x2,
+            self.d.rect(tech.PSD, Rect(force.activ.x1, sub.island_y, sense.activ.x2,
                                             sub.island_y + sub.finger_w).grown(rule("pSD.i")))
 
     def _riser(self, x, y_from, track):
