@@ -53,6 +53,27 @@ def test_every_code_lies_on_the_table_at_tt(tt_result):
         assert abs(row["deviation"]) < 5e-3, row
 
 
+def test_rset_leads_at_every_code(tt_result):
+    # node and sets capacitance can only make 1/Rset lead
+    for row in tt_result["rows"]:
+        assert row["lead_rad"] > 0, row
+
+
+# SELECT LEVELS
+def test_closed_switches_take_the_select_level():
+    sizes = rset.rset_ladder("slave")
+    kinds = rset_bench.port_kinds(rset.ports(sizes), sizes)
+    levels = rset_bench.gate_levels(rset.tap_of(3, 5), sizes, kinds, TT.vdd_v)
+    closed = {name: level for name, level in levels.items() if level != 0.0}
+    assert closed == {"gl5": rset.SELECT_HIGH_V, "gh3": rset.SELECT_HIGH_V}
+    assert set(levels) == {f"gl{k}" for k in range(8)} | {f"gh{g}" for g in range(8)}
+
+
+def test_deck_drives_no_well_without_a_well_port(netlist):
+    deck = rset_bench.build_deck(TT, "slave", netlist.read_text(), (0,), rset_bench.TEST_CURRENT_A)
+    assert not any(line.split()[:1] == ["vbw"] for line in deck.splitlines())
+
+
 def test_table_is_written(tt_result, run_root):
     lines = (run_root / "tt" / "rset_slave.csv").read_text().splitlines()
     assert lines[0].startswith("code,rset_ohm,table_ohm")

@@ -6,6 +6,7 @@ import pytest
 from abode_tiles import build
 from abode_tiles.primitives import rset_ladder
 from abode_tiles.sizing import ladder, rset
+from abode_tiles.sizing.corners import ALL_CASES
 
 from test_build import gates, schematic_devices
 
@@ -91,6 +92,24 @@ def test_unknown_switch_kind_fails():
 def test_pmos_switch_needs_a_known_well():
     with pytest.raises(ValueError, match="well"):
         rset.rset_ladder(switch={**rset.SWITCH, "kind": "pmos", "well": "vcm"})
+
+
+@pytest.mark.parametrize("variant", ["slave", "master"])
+def test_switches_are_single_nmos_on_vss(variant):
+    sizes = rset.rset_ladder(variant)
+    assert rset.ports(sizes) == ["ref", "setf", "sets"] + [f"gl{k}" for k in range(8)] + \
+        [f"gh{g}" for g in range(8)] + ["vss"]
+    switches = [line.split() for line in rset_ladder.schematic(variant).splitlines() if line.startswith(("XS", "XG"))]
+    assert len(switches) == 2 * 64 + 2 * 8
+    for fields in switches:
+        assert fields[4:6] == ["vss", "sg13_lv_nmos"], fields
+        assert "ng=1" in fields, fields
+
+
+def test_select_level_lies_above_every_supply_and_under_the_device_rating():
+    # sg13_lv devices are rated for 1.2 V; the pump's level keeps 0.1 V from it
+    assert max(case.vdd_v for case in ALL_CASES) < rset.SELECT_HIGH_V
+    assert rset.SELECT_HIGH_V + 0.1 <= 1.2 + 1e-9
 
 
 def test_ports_follow_the_switch_kind():

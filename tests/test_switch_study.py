@@ -12,10 +12,13 @@ from ngspice_run import run_deck  # noqa: E402
 from abode_tiles.sizing import rset  # noqa: E402
 from abode_tiles.sizing.corners import FF_HOT, SS_COLD  # noqa: E402
 
-CHOSEN = (rset.SWITCH["kind"], "law", rset.SWITCH["w"], rset.GROUP_SWITCH["w"])
-TAG = study.tag_of(*CHOSEN)
-SENSE_STEP_A = 0.5e-9
-FORCE_STEP_A = 3e-9
+CHOSEN = study.Candidate(rset.SWITCH["kind"], None, rset.SWITCH["w"], rset.GROUP_SWITCH["w"], rset.SELECT_HIGH_V)
+UNIT = CHOSEN._replace(tap=1.0, group=0.0)
+TAG = study.tag_of(CHOSEN)
+# The rows carry six digits, 1 uV at the bus level, so each step moves sets by a few hundred
+# microvolts, still far below the 40 mV thermal scale of the channels.
+SENSE_STEP_A = 50e-9
+FORCE_STEP_A = 50e-9
 OMEGA = 2 * math.pi * study.PHASE_FREQUENCY_HZ
 
 
@@ -30,7 +33,7 @@ class HeldDeck(study.Deck):
 def sense_steps(case):
     deck = HeldDeck(case)
     for tag, current in (("sense_plus", SENSE_STEP_A), ("sense_minus", -SENSE_STEP_A), ("sense_probe", 0.0)):
-        study.sense_path(deck, tag, *CHOSEN)
+        study.sense_path(deck, tag, CHOSEN)
         # sets node from the load line
         out = deck.lines[-1].split()[1]
         deck.lines.append(f"i{tag} 0 {out} dc {current:g}")
@@ -53,7 +56,7 @@ def force_steps(case):
         for sign, side in ((1, "up"), (-1, "down")):
             for direction, current in (("plus", FORCE_STEP_A), ("minus", -FORCE_STEP_A)):
                 tag = f"force_{side}_{direction}"
-                study.force_path(deck, tag, *CHOSEN, sign)
+                study.force_path(deck, tag, CHOSEN, sign)
                 # sets node from the source line
                 out = deck.lines[-1].split()[2]
                 deck.lines.append(f"i{tag} 0 {out} {current:g}")
@@ -96,16 +99,16 @@ def force_second(run_root):
 
 # CHOSEN SWITCH
 def test_study_sizes_are_the_chosen_switches():
-    kind, well, tap_w, group_w = CHOSEN
-    for sizes, w in ((rset.SWITCH, tap_w), (rset.GROUP_SWITCH, group_w)):
-        assert sizes == study.spec(kind, well, w)
+    assert CHOSEN == study.CHOSEN
+    assert CHOSEN in study.CANDIDATES and UNIT in study.UNITS
+    for sizes, w in ((rset.SWITCH, CHOSEN.tap), (rset.GROUP_SWITCH, CHOSEN.group)):
+        assert sizes == study.spec(CHOSEN, w)
 
 
 # SENSE PHASE AGAINST THE PATH RC
 def sets_capacitance(node_capacitance):
     """Load plus the eight group switches on sets, scaled by width from two open tap switches."""
-    _, _, tap_w, group_w = CHOSEN
-    per_group_switch = node_capacitance / 2 * group_w / tap_w
+    per_group_switch = node_capacitance / 2 * CHOSEN.group / CHOSEN.tap
     return study.SENSE_LOAD_F + (study.OFF_PER_BUS + 1) * per_group_switch
 
 
@@ -115,7 +118,10 @@ def test_sense_phase_matches_the_path_rc(results, sense_second):
     # for that and still fails a factor of 2 in R or C. The hand capacitance treats the closed
     # group switch as an open one and leaves out the bus, which 20% covers.
     resistance, capacitance = sense_second["resistance"], sense_second["capacitance"]
-    assert 0.5e6 < resistance < 2e6
+    # path resistance from the unit switch at vcm
+    unit = results[SS_COLD.name][study.tag_of(UNIT)]["unit_ron"]
+    hand_resistance = unit / CHOSEN.tap + unit / CHOSEN.group
+    assert 0.5 * hand_resistance < resistance < 2 * hand_resistance
 
     # capacitance on sets
     # approx adds an absolute 1e-12 unless told otherwise, more than any capacitance in farads
@@ -125,16 +131,16 @@ def test_sense_phase_matches_the_path_rc(results, sense_second):
     # phase and equivalent resistance
     lag = -results[SS_COLD.name][TAG]["sense_phase"]
     assert lag == pytest.approx(math.atan(OMEGA * resistance * capacitance), rel=0.15)
-    row = study.figures(results, *CHOSEN)
+    row = study.figures(results, CHOSEN)
     assert row["r_sense"] == pytest.approx(resistance * capacitance / study.SENSE_LOAD_F, rel=0.15)
 
 
 # FORCE DROP AGAINST THE SMALL-SIGNAL RESISTANCE
 def test_force_drop_matches_the_small_signal_resistance(results, force_second):
-    # ff_hot, because its drop of under 1 mV is far below the 40 mV thermal scale of the channels,
-    # so the path stays linear. At ss_cold the 56 mV drop turns up the gate drive of the leading
-    # device, and the small-signal value comes out near four times the drop. The forced current
-    # lost to wells (0.1%) and the offset of the open switches (1 uV) leave 5% as margin.
+    # ff_hot, because its drop of 1 to 2 mV is far below the 40 mV thermal scale of the channels,
+    # so the path stays linear. At ss_cold the NMOS works near threshold, and with the tap 70 mV
+    # above vcm its own drop cuts its gate drive further. The forced current lost to junctions
+    # (under 0.01%) and the offset of the open switches (1 uV) leave 5% as margin.
     hot = results[FF_HOT.name][TAG]
     for side in ("up", "down"):
         assert 1e3 < force_second[side] < 10e3
@@ -155,7 +161,7 @@ def test_drop_follows_the_current_and_sets_lags_the_tap(results, sense_second, f
     assert min(force_second.values()) > 0
 
     # report
-    row = study.figures(results, *CHOSEN)
+    row = study.figures(results, CHOSEN)
     assert row["drop"] > 0
     assert row["sense"] == pytest.approx(-results[SS_COLD.name][TAG]["sense_phase"])
     assert row["r_sense"] > 0

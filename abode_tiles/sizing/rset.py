@@ -13,9 +13,14 @@ RHIGH_TYP_OHM_SQ = 1360.0
 # shortened by that much at the typical sheet resistance, so the taps keep their squares at tt.
 RHIGH_END_OHM_UM = 80.0
 
-# Tap and group switches: transmission gates, their PMOS wells on the vbw port (ladder note).
-SWITCH = {"kind": "tg", "w": 4.0, "l": 0.13, "fingers": 2, "well": "vbw"}
-GROUP_SWITCH = {"kind": "tg", "w": 8.0, "l": 0.13, "fingers": 4, "well": "vbw"}
+# Tap and group switches: single NMOS devices, body on vss (ladder note).
+SWITCH = {"kind": "nmos", "w": 1.0, "l": 0.13, "fingers": 1}
+GROUP_SWITCH = {"kind": "nmos", "w": 2.0, "l": 0.13, "fingers": 1}
+
+# Closed select level; open is 0 V. The selects come from a charge pump above VDD, because at
+# 0.76 V and -40 C a gate at VDD leaves the switches in weak inversion. 1.1 V keeps 0.1 V of
+# margin to the 1.2 V rating of the sg13_lv devices.
+SELECT_HIGH_V = 1.1
 SWITCH_KINDS = ("nmos", "pmos", "tg")
 
 

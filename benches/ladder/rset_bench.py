@@ -14,6 +14,7 @@ from abode_tiles.sizing import ladder, rset  # noqa: E402
 from abode_tiles.sizing.corners import ALL_CASES, case_by_name  # noqa: E402
 from abode_tiles.sizing.tables import load_rhigh_table  # noqa: E402
 from ngspice_run import BenchError, model_libraries, run_deck  # noqa: E402
+from switch_study import PHASE_FREQUENCY_HZ, SENSE_LOAD_F, code_in_use  # noqa: E402
 from well_bias import vbw_level  # noqa: E402
 
 COMMAND = "python benches/ladder/rset_bench.py"
@@ -78,7 +79,10 @@ def port_kinds(ports, sizes):
 
 # SELECT LEVELS
 def gate_levels(code, sizes, kinds, vdd):
-    """Levels of every select line for one code, a switch closed on its own kind's level."""
+    """Levels of every select line for one code, a switch closed on its own kind's level.
+
+    A lone NMOS closes at the pumped select level, the gates of a transmission gate at the rails.
+    """
     group, select = divmod(code, sizes["per_group"])
     levels = {}
     for prefix, count, chosen, kind in (("gl", sizes["per_group"], select, kinds["switch"]),
@@ -87,6 +91,8 @@ def gate_levels(code, sizes, kinds, vdd):
             closed = k == chosen
             if kind == "pmos":
                 levels[f"{prefix}{k}"] = 0.0 if closed else vdd
+            elif kind == "nmos":
+                levels[f"{prefix}{k}"] = rset.SELECT_HIGH_V if closed else 0.0
             else:
                 levels[f"{prefix}{k}"] = vdd if closed else 0.0
             if kind == "tg":
@@ -107,11 +113,13 @@ def build_deck(case, variant, netlist, codes, current_a):
              *model_libraries(case.mos, case.res, case.cap),
              f".temp {case.temp_c:g}",
              netlist,
-             f"vsupply vdd 0 {vdd}",
-             f"vbw vbw 0 {vbw_level(vdd, case.temp_c):.6g}",
-             f"vref ref 0 {vcm}",
-             f"iforce 0 setf {current_a:g}",
-             "rsenseload sets 0 1e15"]
+             f"vsupply vdd 0 {vdd}"]
+    if "vbw" in ports:
+        lines.append(f"vbw vbw 0 {vbw_level(vdd, case.temp_c):.6g}")
+    lines += [f"vref ref 0 {vcm}",
+              f"iforce 0 setf dc {current_a:g} ac 1",
+              "rsenseload sets 0 1e15",
+              f"csenseload sets 0 {SENSE_LOAD_F:g}"]
     first = gate_levels(codes[0], sizes, kinds, vdd)
     for port in ports:
         if port in nets:
@@ -133,7 +141,9 @@ def build_deck(case, variant, netlist, codes, current_a):
         # each op opens a new plot, so every result is echoed before the next op
         control += ["alter iforce = 0", "op", "let offset = v(sets)-v(ref)", f"echo \"row {code}z $&offset\"",
                     f"alter iforce = {current_a:g}", "op", "let sense = v(sets)-v(ref)",
-                    "let force = v(setf)-v(ref)", f"echo \"row {code} $&sense $&force\""]
+                    "let force = v(setf)-v(ref)", f"echo \"row {code} $&sense $&force\"",
+                    f"ac lin 1 {PHASE_FREQUENCY_HZ:g} {PHASE_FREQUENCY_HZ:g}", "let lead = -ph(v(sets))",
+                    f"echo \"row {code}p $&lead\""]
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
@@ -173,28 +183,28 @@ def run_case(case, variant="slave", netlist_path=None, run_root="build/ladder_be
     netlist, source = ladder_netlist(variant, netlist_path, run_dir)
     deck = build_deck(case, variant, netlist, codes, current_a)
     stem = f"rset_{variant}"
-    rows = run_deck(run_dir, stem, deck, expected=[f"{code}{tail}" for code in codes for tail in ("", "z")])
+    rows = run_deck(run_dir, stem, deck, expected=[f"{code}{tail}" for code in codes for tail in ("", "z", "p")])
     table, drawn, sheet = expected(case, variant, rhigh)
     results = []
     for code in codes:
-        values, zero = rows[str(code)], rows[f"{code}z"]
-        if len(values) != 2 or len(zero) != 1:
+        values, zero, phase = rows[str(code)], rows[f"{code}z"], rows[f"{code}p"]
+        if len(values) != 2 or len(zero) != 1 or len(phase) != 1:
             raise BenchError(f"{run_dir / stem}.log: rows of code {code} have the wrong number of values")
-        (sense, force), (offset,) = values, zero
+        (sense, force), (offset,), (lead,) = values, zero, phase
         measured = sense / current_a
         if not math.isfinite(measured) or measured <= 0:
             raise BenchError(f"{run_dir / stem}.log: code {code} gives Rset {measured:.4g} ohm")
         results.append(dict(code=code, rset_ohm=measured, table_ohm=table[code], drawn_ohm=drawn[code],
                             deviation=measured / table[code] - 1, drawn_deviation=measured / drawn[code] - 1,
-                            offset_v=offset, force_v=force))
+                            offset_v=offset, force_v=force, lead_rad=lead))
     with open(run_dir / f"{stem}.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["code", "rset_ohm", "table_ohm", "drawn_ohm", "deviation", "drawn_deviation",
-                         "offset_v", "force_v"])
+                         "offset_v", "force_v", "lead_rad"])
         for r in results:
             writer.writerow([r["code"], f"{r['rset_ohm']:.6g}", f"{r['table_ohm']:.6g}", f"{r['drawn_ohm']:.6g}",
                              f"{r['deviation']:.5f}", f"{r['drawn_deviation']:.5f}", f"{r['offset_v']:.4g}",
-                             f"{r['force_v']:.4g}"])
+                             f"{r['force_v']:.4g}", f"{r['lead_rad']:.4g}"])
     check = None
     if codes == CODES:
         check = check_measured([r["rset_ohm"] for r in results], case, rhigh)
@@ -213,6 +223,10 @@ def report(result):
             f"{table_worst['deviation'] * 100:+7.3f}% (code {table_worst['code']:2d}) "
             f"{drawn_worst['drawn_deviation'] * 100:+7.3f}% (code {drawn_worst['code']:2d}) "
             f"{offset['offset_v'] * 1e6:+8.1f} uV")
+    # phase lead at the code the case uses
+    in_use = code_in_use(result["case"])
+    leads = [r["lead_rad"] for r in rows if r["code"] == in_use]
+    line += f" {leads[0] * 1e3:6.2f} ({in_use:2d})" if leads else f" {'-':>11s}"
     check = result["check"]
     if check is not None:
         line += (f" {check.low_margin_steps:6.2f} {check.high_margin_steps:6.2f} "
@@ -235,7 +249,7 @@ def main(argv=None):
     variants = ("slave", "master") if args.variant == "both" else (args.variant,)
     paths = {"slave": args.netlist, "master": args.master_netlist}
     print(f"{'ladder':6s} {'case':20s} {'ohm/sq':>7s} {'worst vs table':>20s} {'worst vs strips':>20s} "
-          f"{'offset':>11s} {'low':>6s} {'high':>6s}")
+          f"{'offset':>11s} {'lead mrad':>11s} {'low':>6s} {'high':>6s}")
     verdict = True
     sources = {}
     try:

@@ -2,6 +2,7 @@
 import argparse
 import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
@@ -32,21 +33,31 @@ SENSE_PHASE_MAX_RAD = 0.01
 
 # CANDIDATES
 # Well levels are offsets below vcm in volts, "vdd", or "law" for the vbw generator of well_bias.py.
+# A select level in volts closes an NMOS above VDD; without one every switch closes at VDD.
+Candidate = namedtuple("Candidate", "kind well tap group select", defaults=(None,))
 REFERENCE_SIZE = (4.0, 8.0)
 REFERENCE_KINDS = [("nmos", None), ("pmos", "vdd"), ("pmos", 0.0), ("pmos", 0.15), ("tg", "vdd"), ("tg", 0.0)]
 TG_WELLS = [0.10, 0.15, 0.20]
 TG_SIZES = [(1.0, 4.0), (2.0, 4.0), (2.0, 8.0), (4.0, 8.0), (4.0, 16.0), (8.0, 16.0)]
-UNIT_KINDS = REFERENCE_KINDS + [("tg", well) for well in TG_WELLS] + [("tg", "law")]
-CANDIDATES = ([(kind, well, *REFERENCE_SIZE) for kind, well in REFERENCE_KINDS]
-              + [("tg", well, tap_w, group_w) for well in TG_WELLS for tap_w, group_w in TG_SIZES]
-              + [("tg", "law", tap_w, group_w) for tap_w, group_w in TG_SIZES])
+SELECT_LEVELS = [1.0, 1.05, rset.SELECT_HIGH_V, 1.2]
+BOOSTED_SIZES = [(1.0, 2.0), (1.0, 1.0), (2.0, 4.0)]
+CHOSEN = Candidate("nmos", None, 1.0, 2.0, rset.SELECT_HIGH_V)
+UNITS = ([Candidate(kind, well, 1.0, 0.0) for kind, well in REFERENCE_KINDS]
+         + [Candidate("tg", well, 1.0, 0.0) for well in TG_WELLS] + [Candidate("tg", "law", 1.0, 0.0)]
+         + [Candidate("nmos", None, 1.0, 0.0, level) for level in SELECT_LEVELS])
+CANDIDATES = ([Candidate(kind, well, *REFERENCE_SIZE) for kind, well in REFERENCE_KINDS]
+              + [Candidate("tg", well, tap_w, group_w) for well in TG_WELLS for tap_w, group_w in TG_SIZES]
+              + [Candidate("tg", "law", tap_w, group_w) for tap_w, group_w in TG_SIZES]
+              + [Candidate("nmos", None, tap_w, group_w, rset.SELECT_HIGH_V) for tap_w, group_w in BOOSTED_SIZES]
+              + [CHOSEN._replace(select=level) for level in SELECT_LEVELS if level != CHOSEN.select])
 FINGER_W_UM = 2.0
 L_UM = 0.13
 
 
-def kind_label(kind, well):
+def kind_label(candidate):
+    kind, well = candidate.kind, candidate.well
     if kind == "nmos":
-        return "nmos"
+        return "nmos gate vdd" if candidate.select is None else f"nmos gate {candidate.select:g} V"
     if well == "vdd":
         return f"{kind} well vdd"
     if well == "law":
@@ -54,10 +65,18 @@ def kind_label(kind, well):
     return f"{kind} well vcm-{round(well * 1000):d}mV"
 
 
-def spec(kind, well, w):
-    fingers = max(2, 2 * int(round(w / (2 * FINGER_W_UM))))
-    return {"kind": kind, "w": w, "l": L_UM, "fingers": fingers,
-            "well": None if kind == "nmos" else ("vdd" if well == "vdd" else "vbw")}
+def spec(candidate, w):
+    """Switch of width w; boosted NMOS switches are single fingers, as the ladder draws them."""
+    if candidate.select is not None:
+        if candidate.kind != "nmos":
+            raise ValueError(f"a select level above VDD is for NMOS switches only, not {candidate.kind}")
+        fingers = 1
+    else:
+        fingers = max(2, 2 * int(round(w / (2 * FINGER_W_UM))))
+    sw = {"kind": candidate.kind, "w": w, "l": L_UM, "fingers": fingers}
+    if candidate.kind != "nmos":
+        sw["well"] = "vdd" if candidate.well == "vdd" else "vbw"
+    return sw
 
 
 # DECK
@@ -75,6 +94,7 @@ class Deck:
         self.measures = []
         self.ac_measures = []
         self.count = 0
+        self.levels = {0.0: "vss", self.vdd: "vdd"}
 
     def node(self, prefix):
         self.count += 1
@@ -84,6 +104,13 @@ class Deck:
         name = f"v{node}"
         self.lines.append(f"{name} {node} 0 dc {level:.6g}" + (" ac 1" if ac else ""))
         return name
+
+    def level_net(self, level):
+        if level not in self.levels:
+            net = f"sel{round(level * 1000):d}"
+            self.source(net, level)
+            self.levels[level] = net
+        return self.levels[level]
 
     def well_net(self, well, own=False):
         if well == "vdd":
@@ -98,15 +125,16 @@ class Deck:
         self.source(net, self.vcm - well)
         return net
 
-    def switch(self, a, b, sw, well, closed):
-        """One switch from a to b, its gates driven closed or open."""
+    def switch(self, a, b, sw, well, closed, select=None):
+        """One switch from a to b, its gates driven closed or open; an NMOS closes at select if given."""
         devices = []
         if sw["kind"] in ("nmos", "tg"):
-            devices.append(("sg13_lv_nmos", self.vdd if closed else 0.0, "vss"))
+            high = self.vdd if select is None else select
+            devices.append(("sg13_lv_nmos", high if closed else 0.0, "vss"))
         if sw["kind"] in ("pmos", "tg"):
             devices.append(("sg13_lv_pmos", 0.0 if closed else self.vdd, well))
         for model, gate_level, body in devices:
-            gate = "vdd" if gate_level > 0 else "vss"
+            gate = self.level_net(gate_level)
             name = self.node("xs")
             self.lines.append(f"{name} {a} {gate} {b} {body} {model} w={sw['w']:g}u l={sw['l']:g}u "
                               f"ng={sw['fingers']} m=1")
@@ -126,31 +154,35 @@ class Deck:
 
 
 # BLOCKS
-def unit_ron(deck, tag, kind, well):
-    sw = {**spec(kind, well, 1.0), "fingers": 1}
+def well_of(deck, candidate, own=False):
+    return None if candidate.kind == "nmos" else deck.well_net(candidate.well, own)
+
+
+def unit_ron(deck, tag, candidate):
+    sw = {**spec(candidate, 1.0), "fingers": 1}
     low, high = deck.node("ua"), deck.node("ub")
     deck.source(low, deck.vcm)
     high_source = deck.source(high, deck.vcm + RON_STEP_V)
-    deck.switch(high, low, sw, deck.well_net(well) if kind != "nmos" else None, True)
+    deck.switch(high, low, sw, well_of(deck, candidate), True, candidate.select)
     deck.measure(f"{tag}.unit_ron", f"{RON_STEP_V}/abs(i({high_source}))")
 
 
-def force_path(deck, tag, kind, well, tap_w, group_w, sign):
+def force_path(deck, tag, candidate, sign):
     """Full current through both switches at the signal extreme of its sign, out of the tap for -1.
 
     The open switches end on held nodes at vcm, so the current that reaches none of the held
     nodes is what the switches lose to wells, gates and substrate.
     """
-    tap_sw, group_sw = spec(kind, well, tap_w), spec(kind, well, group_w)
-    wnet = deck.well_net(well) if kind != "nmos" else None
+    tap_sw, group_sw = spec(candidate, candidate.tap), spec(candidate, candidate.group)
+    wnet = well_of(deck, candidate)
     tap, bus, out = deck.node("ft"), deck.node("fb"), deck.node("fo")
     held = [deck.source(tap, deck.vcm + sign * SIGNAL_SWING_V)]
-    deck.switch(bus, tap, tap_sw, wnet, True)
+    deck.switch(bus, tap, tap_sw, wnet, True, candidate.select)
     for _ in range(OFF_PER_BUS):
         other = deck.node("fx")
         held.append(deck.source(other, deck.vcm))
         deck.switch(bus, other, tap_sw, wnet, False)
-    deck.switch(out, bus, group_sw, wnet, True)
+    deck.switch(out, bus, group_sw, wnet, True, candidate.select)
     for _ in range(OFF_PER_BUS):
         other = deck.node("fy")
         held.append(deck.source(other, deck.vcm))
@@ -162,18 +194,18 @@ def force_path(deck, tag, kind, well, tap_w, group_w, sign):
     deck.measure(f"{tag}.loss_{side}", f"{sign * FORCE_CURRENT_A:g}-({returned})")
 
 
-def sense_path(deck, tag, kind, well, tap_w, group_w):
+def sense_path(deck, tag, candidate):
     """Selected tap at vcm, every off switch held 70 mV higher so their leakage adds."""
-    tap_sw, group_sw = spec(kind, well, tap_w), spec(kind, well, group_w)
-    wnet = deck.well_net(well) if kind != "nmos" else None
+    tap_sw, group_sw = spec(candidate, candidate.tap), spec(candidate, candidate.group)
+    wnet = well_of(deck, candidate)
     tap, bus, out = deck.node("st"), deck.node("sb"), deck.node("so")
     deck.source(tap, deck.vcm, ac=True)
-    deck.switch(bus, tap, tap_sw, wnet, True)
+    deck.switch(bus, tap, tap_sw, wnet, True, candidate.select)
     for _ in range(OFF_PER_BUS):
         other = deck.node("sx")
         deck.source(other, deck.vcm + SIGNAL_SWING_V)
         deck.switch(bus, other, tap_sw, wnet, False)
-    deck.switch(out, bus, group_sw, wnet, True)
+    deck.switch(out, bus, group_sw, wnet, True, candidate.select)
     for _ in range(OFF_PER_BUS):
         other = deck.node("sy")
         deck.source(other, deck.vcm + SIGNAL_SWING_V)
@@ -184,10 +216,10 @@ def sense_path(deck, tag, kind, well, tap_w, group_w):
     deck.measure(f"{tag}.sense_gain", f"mag(v({out}))", ac=True)
 
 
-def tap_load(deck, tag, kind, well, tap_w):
+def tap_load(deck, tag, candidate):
     """Capacitance and well current that two open tap switches hang on one ladder node."""
-    tap_sw = spec(kind, well, tap_w)
-    wnet = deck.well_net(well, own=True) if kind != "nmos" else None
+    tap_sw = spec(candidate, candidate.tap)
+    wnet = well_of(deck, candidate, own=True)
     tap = deck.node("lt")
     tap_source = deck.source(tap, deck.vcm, ac=True)
     for _ in range(2):
@@ -200,37 +232,39 @@ def tap_load(deck, tag, kind, well, tap_w):
         deck.measure(f"{tag}.tap_well", f"i(v{wnet})")
 
 
-def group_well(deck, tag, kind, well, group_w):
-    group_sw = spec(kind, well, group_w)
-    if kind == "nmos":
+def group_well(deck, tag, candidate):
+    if candidate.kind == "nmos":
         return
-    wnet = deck.well_net(well, own=True)
+    group_sw = spec(candidate, candidate.group)
+    wnet = well_of(deck, candidate, own=True)
     a, b = deck.node("ga"), deck.node("gb")
     deck.source(a, deck.vcm)
     deck.source(b, deck.vcm)
-    deck.switch(a, b, group_sw, wnet, True)
+    deck.switch(a, b, group_sw, wnet, True, candidate.select)
     deck.measure(f"{tag}.group_well", f"i(v{wnet})")
 
 
-def tag_of(kind, well, tap_w, group_w=0.0):
+def tag_of(candidate):
+    well = candidate.well
     if well is None or well in ("vdd", "law"):
         well_tag = well or "x"
     else:
         well_tag = f"o{round(well * 1000):d}"
-    return f"{kind}_{well_tag}_{tap_w:g}_{group_w:g}"
+    tag = f"{candidate.kind}_{well_tag}_{candidate.tap:g}_{candidate.group:g}"
+    return tag if candidate.select is None else f"{tag}_s{round(candidate.select * 1000):d}"
 
 
 def build(case):
     deck = Deck(case)
-    for kind, well in UNIT_KINDS:
-        unit_ron(deck, tag_of(kind, well, 1.0), kind, well)
-    for kind, well, tap_w, group_w in CANDIDATES:
-        tag = tag_of(kind, well, tap_w, group_w)
-        force_path(deck, tag, kind, well, tap_w, group_w, 1)
-        force_path(deck, tag, kind, well, tap_w, group_w, -1)
-        sense_path(deck, tag, kind, well, tap_w, group_w)
-        tap_load(deck, tag, kind, well, tap_w)
-        group_well(deck, tag, kind, well, group_w)
+    for unit in UNITS:
+        unit_ron(deck, tag_of(unit), unit)
+    for candidate in CANDIDATES:
+        tag = tag_of(candidate)
+        force_path(deck, tag, candidate, 1)
+        force_path(deck, tag, candidate, -1)
+        sense_path(deck, tag, candidate)
+        tap_load(deck, tag, candidate)
+        group_well(deck, tag, candidate)
     return deck
 
 
@@ -268,46 +302,45 @@ def ladder_phase(tap_cap_f, case):
 
 
 # REPORT
-def figures(results, kind, well, tap_w, group_w):
-    tag = tag_of(kind, well, tap_w, group_w)
+def figures(results, candidate):
+    tag = tag_of(candidate)
     cold, hot = results[SS_COLD.name][tag], results[FF_HOT.name][tag]
     sense = -cold["sense_phase"]
     wells = 0.0
-    if kind != "nmos":
+    if candidate.kind != "nmos":
         wells = TAP_SWITCHES * hot["tap_well"] / 2 + GROUP_SWITCHES * hot["group_well"]
-    width = TAP_SWITCHES * tap_w + GROUP_SWITCHES * group_w
+    width = TAP_SWITCHES * candidate.tap + GROUP_SWITCHES * candidate.group
     ladder_lead = ladder_phase(cold["tap_cap"], SS_COLD)
     drop = max(cold["drop_up"], cold["drop_down"])
     return dict(
-        kind=kind_label(kind, well), tap=tap_w, group=group_w, drop=drop, sense=sense,
+        kind=kind_label(candidate), tap=candidate.tap, group=candidate.group, drop=drop, sense=sense,
         r_sense=math.tan(sense) / (2 * math.pi * PHASE_FREQUENCY_HZ * SENSE_LOAD_F),
         cap=cold["tap_cap"], ladder=ladder_lead, total=sense + ladder_lead,
         shift=hot["sense_shift"], loss=max(hot["loss_up"], hot["loss_down"], key=abs),
-        wells=wells, width=width * (2 if kind == "tg" else 1),
+        wells=wells, width=width * (2 if candidate.kind == "tg" else 1),
         ok=drop < FORCE_DROP_MAX_V and sense < SENSE_PHASE_MAX_RAD)
 
 
 def summarize(results):
     names = list(results)
-    lines = ["unit switch 1/0.13 um, one finger, at vcm, Ron in Mohm",
+    lines = ["unit switch 1/0.13 um, one finger, at vcm, Ron in kohm",
              f"{'kind':24s}" + "".join(f"{name:>10s}" for name in names)]
-    for kind, well in UNIT_KINDS:
-        tag = tag_of(kind, well, 1.0)
-        lines.append(f"{kind_label(kind, well):24s}"
-                     + "".join(f"{results[name][tag]['unit_ron'] / 1e6:10.2f}" for name in names))
+    for unit in UNITS:
+        lines.append(f"{kind_label(unit):24s}"
+                     + "".join(f"{results[name][tag_of(unit)]['unit_ron'] / 1e3:10.1f}" for name in names))
     lines += ["", f"tap and group switch widths in um, L {L_UM} um; drop, phases and node capacitance at "
               f"ss_cold (ladder phase at code {code_in_use(SS_COLD)}); shift, loss and well current at ff_hot",
               f"{'kind':24s}{'tap':>5s}{'group':>6s}{'drop mV':>9s}{'sense mrad':>11s}{'Rsense kohm':>12s}"
               f"{'node fF':>8s}{'ladder mrad':>12s}{'total mrad':>11s}{'shift uV':>9s}{'loss pA':>9s}"
               f"{'wells nA':>9s}{'width um':>9s}{'met':>5s}"]
     rows = []
-    for kind, well, tap_w, group_w in CANDIDATES:
-        row = figures(results, kind, well, tap_w, group_w)
+    for candidate in CANDIDATES:
+        row = figures(results, candidate)
         rows.append(row)
-        lines.append(f"{row['kind']:24s}{tap_w:5g}{group_w:6g}{row['drop'] * 1e3:9.1f}{row['sense'] * 1e3:11.1f}"
-                     f"{row['r_sense'] / 1e3:12.0f}{row['cap'] * 1e15:8.1f}{row['ladder'] * 1e3:12.1f}"
-                     f"{row['total'] * 1e3:11.1f}{row['shift'] * 1e6:9.1f}{row['loss'] * 1e12:9.1f}"
-                     f"{row['wells'] * 1e9:9.2f}{row['width']:9.0f}{'yes' if row['ok'] else 'no':>5s}")
+        lines.append(f"{row['kind']:24s}{candidate.tap:5g}{candidate.group:6g}{row['drop'] * 1e3:9.1f}"
+                     f"{row['sense'] * 1e3:11.2f}{row['r_sense'] / 1e3:12.0f}{row['cap'] * 1e15:8.1f}"
+                     f"{row['ladder'] * 1e3:12.1f}{row['total'] * 1e3:11.1f}{row['shift'] * 1e6:9.1f}"
+                     f"{row['loss'] * 1e12:9.1f}{row['wells'] * 1e9:9.2f}{row['width']:9.0f}{'yes' if row['ok'] else 'no':>5s}")
     return "\n".join(lines), rows
 
 
