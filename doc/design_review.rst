@@ -73,7 +73,7 @@ Review findings
      - Covered for the ladder. The force and sense muxes close on the same
        tap (rset_ladder passes lvs), and the switch study
        (benches/ladder/switch_study.py, note "Rset ladder") gives a force
-       drop of 56 mV at 0.3 uA at ss_cold. The master transient at codes 0
+       drop of 5.9 mV at 0.3 uA at ss_cold. The master transient at codes 0
        and 63 with the v(setf) extremes waits on the ota and tuner.
    * - R4
      - Releasing wake stores each input's momentary difference on its QFG.
@@ -101,7 +101,7 @@ Review findings
      - Covered. The sizing code's range check passes on the tap tables
        (tests/test_sizing_ladder.py) and on Rset of all 64 codes measured on
        the extracted ladders at every corner and crossing
-       (benches/ladder/rset_bench.py, note "Rset ladder"), with 3.97 steps of
+       (benches/ladder/rset_bench.py, note "Rset ladder"), with 3.99 steps of
        least margin. The wake bench's final code waits on the tuner.
    * - R6
      - A 160 mVpp square drive compresses the master's pairs (tanh argument
@@ -119,7 +119,7 @@ Review findings
      - The master's taps sit half a step away from the slave's.
      - Covered. The master ladder's taps sit half a step above the slave's
        (tests/test_rset_ladder.py) and its extracted Rset passes the range
-       check at every case with 3.43 steps of least margin
+       check at every case with 3.45 steps of least margin
        (benches/ladder/rset_bench.py).
    * - R8
      - With Rout at 2 Mohm, Q is 0.848 and f0 is 7% high, not 13% as the plan

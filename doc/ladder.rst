@@ -11,7 +11,8 @@ eight groups has a force switch from its fg bus to setf and a sense switch from
 its sg bus to sets, gated by gh. Code c closes group c div 8 and select
 c mod 8. The force current flows only through the ladder below the selected
 tap, and sets senses the tap itself, so the force path's drop lands on setf and
-not on Rset.
+not on Rset. Every switch is a single NMOS with its body on vss, open at 0 V
+and closed at 1.1 V.
 
 The strip lengths are shortened by the kit's end resistance (80 ohm um at each
 end), counted at 1360 ohm/sq, so the taps hold their squares exactly at the
@@ -20,65 +21,88 @@ typical sheet.
 Switch study
 ------------
 
-At ss_cold (ss, -40 C, 0.76 V) the ladder sits near vcm = 0.38 V, where every
-thin-oxide switch is in weak inversion. The study runs single switches and
-force and sense assemblies (one closed tap switch and one closed group switch,
-seven open switches on each bus) at the three CI corners::
+At ss_cold (ss, -40 C, 0.76 V) the ladder sits near vcm = 0.38 V, where a
+thin-oxide switch whose gate stops at VDD is in weak inversion. The study runs
+single switches and force and sense assemblies (one closed tap switch and one
+closed group switch, seven open switches on each bus) at the three CI
+corners::
 
     python benches/ladder/switch_study.py
 
-It takes about 30 s. The force drop is the worst of both current signs at
+It takes about 50 s. The force drop is the worst of both current signs at
 0.3 uA with the tap 70 mV off vcm. The sense phase is that of sets against the
 tap at 30 kHz with 0.12 pF on sets, the bus junctions included. The node
 capacitance is what two open tap switches hang on one ladder node, and the
 ladder phase is the phase lead it gives 1/Rset at the code ss_cold uses
 (code 6), where nearly every node hangs on the selected tap. The loss is the
-forced current that returns through no ladder node at ff_hot, and the well
-current is that of all 144 switches at ff_hot.
+forced current that returns through no ladder node at ff_hot (negative where
+the open switches add current), and the well current is that of all 144
+switches at ff_hot. The rows with wells are the candidates we compared before
+the boosted selects; vbw(T) is their well law, 200 mV below vcm at -40 C
+falling to 50 mV below at 85 C.
 
-.. list-table:: Unit switch 1/0.13 um at vcm, one finger, Ron in Mohm
+.. list-table:: Unit switch 1/0.13 um at vcm, one finger, Ron in kohm
    :header-rows: 1
 
-   * - kind and well
+   * - kind, well or gate level
      - tt
      - ss_cold
      - ff_hot
-   * - NMOS
-     - 0.43
-     - 58.0
-     - 0.03
-   * - PMOS, well at VDD
-     - 0.38
-     - 69.3
-     - 0.03
-   * - PMOS, well at vcm
-     - 0.09
-     - 9.14
-     - 0.02
-   * - PMOS, well 150 mV below vcm
-     - 0.06
-     - 3.80
-     - 0.01
-   * - transmission gate, well at VDD
-     - 0.20
+   * - NMOS, gate at VDD
+     - 432
+     - 58 029
      - 31.6
-     - 0.02
+   * - PMOS, well at VDD
+     - 382
+     - 69 254
+     - 33.2
+   * - PMOS, well at vcm
+     - 94.8
+     - 9 138
+     - 15.8
+   * - PMOS, well 150 mV below vcm
+     - 58.0
+     - 3 796
+     - 12.2
+   * - transmission gate, well at VDD
+     - 203
+     - 31 573
+     - 16.2
    * - transmission gate, well 200 mV below vcm
-     - 0.04
-     - 2.67
-     - 0.01
+     - 44.4
+     - 2 671
+     - 8.2
+   * - NMOS, gate at 1.0 V
+     - 8.8
+     - 19.6
+     - 5.1
+   * - NMOS, gate at 1.05 V
+     - 5.4
+     - 9.4
+     - 3.7
+   * - NMOS, gate at 1.1 V
+     - 3.7
+     - 5.5
+     - 2.8
+   * - NMOS, gate at 1.2 V
+     - 2.2
+     - 2.7
+     - 1.9
 
-A single-kind switch cannot carry the force current. With the current leaving
-the tap, a PMOS's source is the tap and its VSG is fixed near 0.31 V, so it
-saturates below 0.3 uA and setf runs away (more than 2 V of drop in the
-simulation at 4/8 um). An NMOS fails the same way with the
-opposite sign. A transmission gate is self-correcting, because whichever
-device sees the larger gate drive grows stronger as the drop grows.
+A switch whose gate stops at the rail cannot carry the force current alone.
+With the current leaving the tap, a PMOS's source is the tap and its VSG is
+fixed near 0.31 V, so it saturates below 0.3 uA and setf runs away (more than
+2 V of drop at 4/8 um). An NMOS with its gate at VDD fails the same way with
+the opposite sign. The transmission gates carry it, but at ss_cold each of
+their halves still works in weak inversion. A select level above VDD gives the
+NMOS alone 0.65 V of gate drive at the top of the swing when it is 1.1 V. At
+1.0 V that drive is 0.55 V, and the force path saturates again with the tap
+70 mV above vcm.
 
 .. list-table:: Sized switches at ss_cold, leakage at ff_hot (tap and group width in um, L 0.13 um)
    :header-rows: 1
 
-   * - kind and well
+   * - kind, well or gate level
      - tap / group
      - force drop
      - sense phase
@@ -141,7 +165,7 @@ device sees the larger gate drive grows stronger as the drop grows.
      - 90 mrad
      - 10.0 nA
      - 29.4 nA
-   * - TG, vbw(T), 0.2 V cold, 0.05 V hot
+   * - TG, vbw(T)
      - 4 / 8
      - 56 mV
      - 42 mrad
@@ -150,50 +174,112 @@ device sees the larger gate drive grows stronger as the drop grows.
      - 77 mrad
      - 0.35 nA
      - 0.82 nA
+   * - NMOS, gate at VDD
+     - 4 / 8
+     - fails
+     - 448 mrad
+     - 6.8 fF
+     - 18 mrad
+     - 466 mrad
+     - 58 pA
+     - none
+   * - NMOS, gate at 1.1 V
+     - 1 / 1
+     - 8.7 mV
+     - 0.28 mrad
+     - 1.9 fF
+     - 5.0 mrad
+     - 5.3 mrad
+     - -11 pA
+     - none
+   * - NMOS, gate at 1.1 V
+     - 1 / 2
+     - 5.9 mV
+     - 0.21 mrad
+     - 1.9 fF
+     - 5.0 mrad
+     - 5.3 mrad
+     - -19 pA
+     - none
+   * - NMOS, gate at 1.1 V
+     - 2 / 4
+     - 2.3 mV
+     - 0.10 mrad
+     - 3.8 fF
+     - 10.0 mrad
+     - 10.1 mrad
+     - -46 pA
+     - none
+   * - NMOS, gate at 1.0 V
+     - 1 / 2
+     - fails
+     - 0.73 mrad
+     - 1.9 fF
+     - 5.0 mrad
+     - 5.8 mrad
+     - 12 pA
+     - none
+   * - NMOS, gate at 1.05 V
+     - 1 / 2
+     - 16.8 mV
+     - 0.36 mrad
+     - 1.9 fF
+     - 5.0 mrad
+     - 5.4 mrad
+     - -10 pA
+     - none
+   * - NMOS, gate at 1.2 V
+     - 1 / 2
+     - 2.0 mV
+     - 0.10 mrad
+     - 1.9 fF
+     - 5.0 mrad
+     - 5.2 mrad
+     - -51 pA
+     - none
 
-The sense phase has a floor that size does not remove. Wider switches lower
-Ron but add junction capacitance on the sg bus and on sets in proportion (eight
-tap switches on each bus, eight group switches on sets), and wider tap switches
-add capacitance on every ladder node. Both phases lead, so they add, and the
-total is the figure to minimize.
-
-The sense shift at ff_hot stays within 2 uV for every candidate, so the open
-switches do not disturb the sense level.
+With the boosted selects the sense path is a few kilohms, so the sense phase
+falls by two orders of magnitude, and the ladder phase is set by the tap
+switch junctions alone. Doubling both widths halves the drop but doubles the
+node capacitance and the ladder phase. The sense shift at ff_hot stays within
+2 uV for every candidate, so the open switches do not disturb the sense level.
 
 Choice
 ------
 
-- Tap switch: transmission gate, 4/0.13 um in two fingers for each device.
-- Group switch: transmission gate, 8/0.13 um in four fingers for each device.
-- PMOS wells on vbw, 200 mV below vcm at -40 C, falling linearly to 50 mV below
-  vcm at 85 C (120 mV at 27 C). The benches drive vbw with this law.
-- The transmission gates take complementary selects (gl and glb, gh and ghb),
-  so the controller must drive 32 select lines.
+- Tap switch: NMOS 1/0.13 um, one finger, body on vss.
+- Group switch: NMOS 2/0.13 um, one finger, body on vss.
+- Selects at 0 V open and 1.1 V closed, 16 lines (gl0 to gl7, gh0 to gh7), no
+  complementary lines and no well port. 1.1 V keeps 0.1 V of margin to the
+  1.2 V rating of the sg13_lv devices.
+- The closed level comes from a select-level charge pump with level shifters,
+  which is not designed yet. The benches drive the select lines from sources.
 
-At ss_cold the force drop is 56 mV at 0.3 uA, the sense phase 42 mrad (an
-equivalent 1.8 Mohm with 0.12 pF), the ladder phase 35 mrad, and the total
-77 mrad. At ff_hot the force path loses 0.35 nA (0.12% of 0.3 uA) and the
-wells draw 0.82 nA from vbw. The switches take 1280 um of gate width, both
-devices of every gate counted.
+At ss_cold the force drop is 5.9 mV at 0.3 uA, the sense phase 0.21 mrad (an
+equivalent 9 kohm with 0.12 pF), the ladder phase 5.0 mrad and the total
+5.3 mrad. At ff_hot the loss is -19 pA, so the open switches add 0.006% of
+0.3 uA, and no well draws current. The switches take 160 um of gate width
+against 1280 um for the transmission gates. We chose 1/2 over 1/1 for the
+smaller drop at the same node capacitance, and over 2/4 for half the ladder
+phase.
 
-The vbw generator is not designed. We propose a replica p+ to n-well junction
-with its p+ at vcm, pulled down by a small current, which gives a large
-forward bias when cold and little when hot, with a clamp at 200 mV below vcm. A
-bare replica is not enough: at 0.1 pA/um it sits 5 mV below vcm at ff_hot but
-527 mV below at ss_cold. Note that the PSP model holds no vertical PNP, so the
-current a forward-biased p+ injects into the substrate is missing from these
-figures.
+The pump must hold the closed level between 1.05 V, where the drop is
+16.8 mV, and the 1.2 V rating. At 1.0 V the force path fails at ss_cold.
+
+The layout draws one NMOS sub-row in each line of the ladder. The sign-off
+gives 10 995 um² for rset_ladder and 11 120 um² for rset_ladder_m.
 
 Rset against the table
 ----------------------
 
 The bench forces 0.1 uA into setf with ref at vcm, reads sets through the
 sense mux, and takes Rset = (V(sets) - V(ref))/I for all 64 codes at every
-case, with vbw on the law above::
+case, with the closed selects at 1.1 V. It also takes the phase lead of 1/Rset
+at 30 kHz with 0.12 pF on sets, at the code each case uses::
 
     python benches/ladder/rset_bench.py
 
-It runs in about 6 minutes and writes one CSV per case and ladder. Its default
+It runs in about 7 minutes and writes one CSV per case and ladder. Its default
 netlists are the built schematics, rendered afresh while they are missing or
 older than the sizes. ``--netlist`` and ``--master-netlist`` take the
 extracted ones. The table value is the tap's squares times the sheet
@@ -209,58 +295,71 @@ typical sheet the table is off by that amount.
      - against the table
      - against the strips
      - offset at zero current
+     - lead (code)
    * - tt
      - 1360
-     - +0.020% (+0.082%)
-     - +0.045% (+0.046%)
-     - +18 uV (+18 uV)
+     - -0.028% (+0.046%)
+     - +0.009% (+0.009%)
+     - +4 uV (+4 uV)
+     - 19.4 mrad (30)
    * - ss_cold
      - 1978
-     - -0.634% (-0.579%)
-     - +0.012% (+0.011%)
-     - +7 uV (+7 uV)
+     - -0.639% (-0.584%)
+     - +0.003% (+0.003%)
+     - +1 uV (+1 uV)
+     - 20.3 mrad (6)
    * - ff_hot
      - 891
-     - +0.169% (+0.205%)
-     - -0.849% (-0.854%)
-     - -93 uV (-94 uV)
+     - +0.988% (+1.026%)
+     - +0.010% (+0.010%)
+     - +6 uV (+6 uV)
+     - 15.6 mrad (58)
    * - ss_cold_0v76
      - 1978
-     - -0.634% (-0.579%)
-     - +0.012% (+0.011%)
-     - +7 uV (+7 uV)
+     - -0.639% (-0.584%)
+     - +0.003% (+0.003%)
+     - +1 uV (+1 uV)
+     - 20.3 mrad (6)
    * - ff_hot_0v76
      - 891
-     - +0.179% (+0.216%)
-     - -0.837% (-0.843%)
-     - -92 uV (-93 uV)
+     - +1.035% (+1.075%)
+     - +0.065% (+0.065%)
+     - +18 uV (+18 uV)
+     - 15.6 mrad (58)
    * - ss_passive_bcs_cold
      - 1187
-     - +0.995% (+1.033%)
-     - +0.013% (+0.013%)
-     - +4 uV (+4 uV)
+     - +0.987% (+1.025%)
+     - +0.002% (+0.002%)
+     - +0.5 uV (+0.5 uV)
+     - 19.5 mrad (43)
    * - ss_passive_bcs_hot
      - 891
-     - -0.321% (-0.262%)
-     - -0.952% (-0.955%)
-     - -138 uV (-140 uV)
+     - +0.979% (+1.017%)
+     - -0.007% (-0.007%)
+     - -1 uV (-1 uV)
+     - 16.0 mrad (58)
    * - ff_passive_wcs_cold
      - 1978
-     - -0.569% (-0.523%)
-     - +0.128% (+0.127%)
-     - +68 uV (+68 uV)
+     - -0.623% (-0.569%)
+     - +0.030% (+0.030%)
+     - +21 uV (+21 uV)
+     - 19.8 mrad (6)
    * - ff_passive_wcs_hot
      - 1485
-     - -1.832% (-1.797%)
-     - -1.226% (-1.237%)
-     - -151 uV (-152 uV)
+     - -0.629% (-0.575%)
+     - +0.028% (+0.028%)
+     - +20 uV (+20 uV)
+     - 18.4 mrad (20)
 
-The strip column shows what the switches add. It stays within 0.13% at -40 C and 27 C,
-and reaches -0.85% at ff_hot and -1.23% at ff with rhigh wcs and 85 C, where the
-forward well junctions and the open switches draw current from the ladder nodes.
-The largest deviation against the table, -1.83% in that case, is the end
-resistance and this leakage together. The least range margin is 4.00 steps
-(slave) and 3.40 steps (master), at the cold, high-sheet end.
+The lead column is the slave's. The strip column stays within 0.07% at every
+case: the switches have no wells, and the open ones draw almost nothing from
+the ladder nodes. The deviation against the table is then the end resistance
+alone, -0.64% at the cold, high-sheet end and up to +1.08% (master) at the hot,
+low-sheet end. The lead at the code in use is 16 to 20 mrad; at ss_cold it is
+20.3 mrad, about four times the study's total of 5.3 mrad. It also holds the strips' own capacitance and the buses of the
+other groups: gl is shared, so the tap switch at the selected place is closed
+in every group, and each unselected group's fg and sg buses hang on one
+ladder node.
 
 Range check on the measured ladder
 ----------------------------------
@@ -277,50 +376,52 @@ inside the table).
      - high margin
      - verdict
    * - tt
-     - 28.45 (27.92)
-     - 31.38 (31.91)
+     - 28.46 (27.93)
+     - 31.37 (31.90)
      - pass (pass)
    * - ss_cold
-     - 4.00 (3.46)
-     - 55.49 (56.03)
+     - 4.00 (3.47)
+     - 55.49 (56.02)
      - pass (pass)
    * - ff_hot
-     - 56.05 (55.54)
-     - 4.12 (4.62)
+     - 55.65 (55.13)
+     - 4.53 (5.04)
      - pass (pass)
    * - ss_cold_0v76
-     - 4.00 (3.46)
-     - 55.49 (56.03)
+     - 4.00 (3.47)
+     - 55.49 (56.02)
      - pass (pass)
    * - ff_hot_0v76
-     - 56.05 (55.55)
-     - 4.12 (4.62)
+     - 55.63 (55.11)
+     - 4.54 (5.05)
      - pass (pass)
    * - ss_passive_bcs_cold
      - 40.93 (40.41)
      - 19.24 (19.76)
      - pass (pass)
    * - ss_passive_bcs_hot
-     - 56.06 (55.55)
-     - 4.11 (4.62)
+     - 55.65 (55.14)
+     - 4.52 (5.03)
      - pass (pass)
    * - ff_passive_wcs_cold
-     - 3.94 (3.40)
-     - 55.55 (56.08)
+     - 3.99 (3.45)
+     - 55.50 (56.04)
      - pass (pass)
    * - ff_passive_wcs_hot
-     - 19.29 (18.76)
-     - 40.19 (40.72)
+     - 18.76 (18.23)
+     - 40.73 (41.26)
      - pass (pass)
 
-These are schematic figures.
+These are schematic figures. The least margin is 3.99 steps (slave) and
+3.45 steps (master), both at ff_passive_wcs_cold.
 
 Extracted ladders
 -----------------
 
-The layout of both ladders passes drc, lvs and pex in the sign-off. The same
-bench on the netlists that ``signoff extract signoff/bdqfg.toml rset_ladder
-rset_ladder_m`` writes gives the table below::
+The layout of both ladders passes drc, lvs and pex in the sign-off
+(``signoff run signoff/bdqfg.toml --only drc,lvs,pex``). The same bench on the
+netlists that ``signoff extract signoff/bdqfg.toml rset_ladder
+rset_ladder_m`` writes gives the table below; it takes about 20 minutes::
 
     python benches/ladder/rset_bench.py --netlist build/extracted/rset_ladder.spice \
         --master-netlist build/extracted/rset_ladder_m.spice
@@ -330,69 +431,80 @@ rset_ladder_m`` writes gives the table below::
 
    * - case
      - worst against the table
+     - lead (code)
      - low margin, steps
      - high margin, steps
      - range check
    * - tt
-     - -0.032% (+0.054%)
+     - -0.026% (+0.047%)
+     - 32.1 mrad (32.6 mrad) (30)
      - 28.46 (27.93)
      - 31.37 (31.90)
      - pass (pass)
    * - ss_cold
-     - -0.637% (-0.581%)
-     - 4.00 (3.46)
-     - 55.49 (56.03)
+     - -0.639% (-0.583%)
+     - 33.2 mrad (33.7 mrad) (6)
+     - 4.00 (3.47)
+     - 55.49 (56.02)
      - pass (pass)
    * - ff_hot
-     - -0.280% (-0.223%)
-     - 56.10 (55.59)
-     - 4.07 (4.58)
+     - +1.003% (+1.042%)
+     - 27.6 mrad (28.0 mrad) (58)
+     - 55.64 (55.13)
+     - 4.53 (5.04)
      - pass (pass)
    * - ss_cold_0v76
-     - -0.637% (-0.581%)
-     - 4.00 (3.46)
-     - 55.49 (56.03)
+     - -0.639% (-0.583%)
+     - 33.2 mrad (33.7 mrad) (6)
+     - 4.00 (3.47)
+     - 55.49 (56.02)
      - pass (pass)
    * - ff_hot_0v76
-     - -0.266% (-0.208%)
-     - 56.10 (55.59)
-     - 4.07 (4.58)
+     - +1.045% (+1.085%)
+     - 27.6 mrad (28.0 mrad) (58)
+     - 55.62 (55.11)
+     - 4.55 (5.06)
      - pass (pass)
    * - ss_passive_bcs_cold
-     - +0.991% (+1.029%)
+     - +0.987% (+1.025%)
+     - 33.0 mrad (33.5 mrad) (43)
      - 40.93 (40.41)
      - 19.24 (19.76)
      - pass (pass)
    * - ss_passive_bcs_hot
-     - -0.332% (-0.274%)
-     - 56.06 (55.56)
-     - 4.11 (4.62)
+     - +0.980% (+1.017%)
+     - 28.2 mrad (28.6 mrad) (58)
+     - 55.65 (55.14)
+     - 4.52 (5.03)
      - pass (pass)
    * - ff_passive_wcs_cold
-     - -0.605% (-0.555%)
-     - 3.97 (3.43)
-     - 55.52 (56.06)
+     - -0.618% (-0.565%)
+     - 32.4 mrad (32.9 mrad) (6)
+     - 3.99 (3.45)
+     - 55.50 (56.04)
      - pass (pass)
    * - ff_passive_wcs_hot
-     - -1.917% (-1.882%)
-     - 19.35 (18.82)
-     - 40.14 (40.66)
+     - -0.615% (-0.562%)
+     - 30.2 mrad (30.7 mrad) (20)
+     - 18.75 (18.22)
+     - 40.74 (41.27)
      - pass (pass)
 
 The range check passes at every case on both extracted ladders. The least
-margin is 3.97 steps (slave) and 3.43 steps (master), both at
-ff_passive_wcs_cold, and the largest deviation from the table is -1.92% at
-ff_passive_wcs_hot (code 47). The extracted figures stay within 0.1% of the
-schematic ones, because the wiring adds almost nothing to kilohm strips.
+margin is 3.99 steps (slave) and 3.45 steps (master), both at
+ff_passive_wcs_cold, and the largest deviation from the table is +1.09% at
+ff_hot_0v76 (master, code 31). Rset stays within 0.02% of the schematic
+figures. The wiring raises the lead at the code in use to 28 to 34 mrad, the
+most at ss_cold.
 
 Misses
 ------
 
-- The sense phase misses its 10 mrad target at ss_cold by a factor of four
-  (42 mrad). No candidate meets it; the best was 30 mrad (TG 8/16, well 200 mV
-  below vcm), at 1.7 times the node capacitance.
-- The total phase lead of 77 mrad per transconductor lowers Q to about
-  1/(1 + 2 x 0.077) = 0.87 at ss_cold, under the 0.9 floor. Either a stronger
-  switch (select levels beyond the rails from a charge pump) or fewer switches
-  on each bus is needed. The latter changes the mux structure.
-- The vbw generator is a proposal, and its law is assumed by the benches.
+- The sense phase now meets its 10 mrad target: 0.21 mrad at ss_cold in the
+  study, where the transmission gates gave 42 mrad.
+- The phase lead of 1/Rset on the extracted ladders is 33 mrad at ss_cold
+  (34 mrad master). By the estimate Q = 1/(1 + 2 x 0.034), which gave 0.87 for
+  the transmission gates' 77 mrad, Q is about 0.94, above the 0.9 floor.
+- The select-level charge pump and its level shifters are not designed. The
+  benches drive the selects from ideal sources, and the pump must hold the
+  closed level between 1.05 V and 1.2 V.

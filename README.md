@@ -45,7 +45,7 @@ which `make test` prints.
 | cmim_0p1 | one 0.1 pF cap_cmim unit for Cin |
 | qfg_bias | bias of one QFG node: a PMOS sink that carries only gate tunnelling current, and a PMOS wake switch to vq whose well follows its gate |
 | ota | BD-QFG transconductor, schematic only so far: two pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, cascoded set and out branches |
-| rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of transmission gates at the selected tap |
+| rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of single NMOS switches, selects closed at 1.1 V, at the selected tap |
 
 The guard ring cell holds a device because the sign-off LVS refuses a cell
 without one.
