@@ -95,11 +95,12 @@ def test_array_capacitors_match_the_hand_value(tmp_path):
     assert set(found) == {("c1t", "c1b"), ("c2t", "c2b"), ("dum", "dum")}
 
 
-def test_input_capacitor_matches_the_hand_value(tmp_path):
-    netlist = extract(cmim_array.SINGLE, tmp_path)
+@pytest.mark.parametrize("name", sorted(cmim_array.SINGLES))
+def test_single_capacitors_match_the_hand_value(name, tmp_path):
+    netlist = extract(name, tmp_path)
     found, counts = capacitance_by_pair(netlist)
     assert counts == {("t", "b"): 1}
-    assert found["t", "b"] == pytest.approx(cells.CIN_FF, rel=TOLERANCE)
+    assert found["t", "b"] == pytest.approx(cmim_array.SINGLES[name], rel=TOLERANCE)
 
 
 # PLACEMENT
@@ -176,6 +177,9 @@ def test_unit_sizes_land_on_their_targets():
     assert unit["area"] < tech.rule("MIM.g")
     single = cells.cmim_single()["unit"]
     assert single["c_ff"] == pytest.approx(cells.CIN_FF, abs=0.2)
+    miller = cells.cmim_single(cells.MILLER_FF)["unit"]
+    assert miller["c_ff"] == pytest.approx(cells.MILLER_FF, abs=1.0)
+    assert miller["area"] < tech.rule("MIM.g")
 
 
 def test_capacitance_must_be_positive():

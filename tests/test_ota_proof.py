@@ -36,15 +36,16 @@ def figures(outcome):
 # GM AGAINST 1/RSET
 def test_gm_follows_eq6_at_every_rset(outcome):
     runs = figures(outcome)
-    # Eq. 6 is the loop alone. The set branch's own output resistance shunts Rset, so the set branch, and
-    # out with it, carries Rset/Rout more than the resistor (0.4% at 80 kohm to 1.5% at 320 kohm); this share
-    # is taken off before the band. What stays is at most 0.02% of copy error and a gain residual of about
+    # Eq. 6 is the loop alone. The set branch's own output resistance shunts Rset, so the set branch carries
+    # Rset/Rout_set more than the resistor (Rout_set from M9, M9c, M11 and M11c at the operating point), and out
+    # copies it by gm10/gm9 (M9 and M10 sit at drain voltages some 20 mV apart). This share is taken off before
+    # the band. What stays is at most 0.02% of copy error and a gain residual of about
     # +0.3% that does not change with Rset. The band of 0.75% covers both with margin, and is a third of the
     # 2.2% that a doubled gm moves the 80 kohm point.
     points = proof.gm_points(runs)
     assert [point["rset_ohm"] for point in points] == list(range(80_000, 320_001, 40_000))
     for point in points:
-        assert abs(point["error"] - point["rout_share"]) < GM_BAND, point
+        assert abs(point["error"] - point["copy_share"]) < GM_BAND, point
         assert point["gm_s"] == pytest.approx(1 / point["rset_ohm"], rel=0.1), point
 
 
@@ -54,18 +55,18 @@ def test_gm_band_rejects_a_factor_of_two(outcome):
     points = proof.gm_points(runs)
     for scale in (0.5, 2.0):
         misses = [point for point in points
-                  if abs(point["gm_s"] / effective_gm_s(scale * gm_s, point["rset_ohm"]) - 1 - point["rout_share"])
+                  if abs(point["gm_s"] / effective_gm_s(scale * gm_s, point["rset_ohm"]) - 1 - point["copy_share"])
                   >= GM_BAND]
         assert misses, f"a gm {scale} times the measured one stays inside the band"
         wrong_gm = [point for point in points
-                    if abs(scale * point["gm_s"] / point["hand_s"] - 1 - point["rout_share"]) >= GM_BAND]
+                    if abs(scale * point["gm_s"] / point["hand_s"] - 1 - point["copy_share"]) >= GM_BAND]
         assert len(wrong_gm) == len(points)
 
 
-def test_copy_ratio_is_the_rout_share(outcome):
+def test_copy_ratio_is_the_copy_share(outcome):
     runs = figures(outcome)
     for point in proof.gm_points(runs):
-        assert point["copy_ratio"] - 1 == pytest.approx(point["rout_share"], abs=COPY_BAND), point
+        assert point["copy_ratio"] - 1 == pytest.approx(point["copy_share"], abs=COPY_BAND), point
 
 
 # ROUT AGAINST EQ. 8
@@ -83,11 +84,7 @@ def test_rout_follows_eq8(outcome):
 def test_rout_excess_is_the_dropped_terms(outcome):
     runs = figures(outcome)
     operating = runs["self_gm"]
-    lower = 1 / operating["m10_gds_s"] + 1 / operating["m10c_gds_s"] \
-        + (operating["m10c_gm_s"] + operating["m10c_gmb_s"]) / (operating["m10_gds_s"] * operating["m10c_gds_s"])
-    upper = 1 / operating["m12_gds_s"] + 1 / operating["m12c_gds_s"] \
-        + (operating["m12c_gm_s"] + operating["m12c_gmb_s"]) / (operating["m12_gds_s"] * operating["m12c_gds_s"])
-    full_ohm = lower * upper / (lower + upper)
+    full_ohm = proof.branch_rout_ohm(operating, "m10", "m10c", "m12", "m12c")
     assert runs["rout"]["rout_1k_mohm"] * 1e6 == pytest.approx(full_ohm, rel=0.02)
 
 

@@ -10,7 +10,7 @@ from .render import render
 
 ARRAY = "cmim_20p"
 ARRAY_PORTS = ["c1t", "c1b", "c2t", "c2b", "dum"]
-SINGLE = "cmim_0p1"
+SINGLES = {"cmim_0p1": cells.CIN_FF, "cmim_2p": cells.MILLER_FF}
 SINGLE_PORTS = ["t", "b"]
 
 CAPACITORS = {"A": "c1", "B": "c2"}
@@ -168,9 +168,8 @@ def array_schematic(sizes=None):
 TAB_LENGTH = 2.0
 
 
-def single_layout(d, sizes=None):
+def single_layout(d, sizes):
     """One unit with its bottom plate brought out to a Metal5 tab on the left."""
-    sizes = sizes or cells.cmim_single()
     drawn = mim.cmim_unit(d, 0.0, 0.0, sizes["unit"]["w"], sizes["unit"]["l"])
     plate = drawn.bottom
     half = BUS_WIDTH / 2
@@ -181,13 +180,20 @@ def single_layout(d, sizes=None):
     return {"rings": [], "wells": [], "units": {"c1": [[drawn.mim.cx, drawn.mim.cy]]}, "dummies": []}
 
 
-def single_schematic(sizes=None):
-    sizes = sizes or cells.cmim_single()
-    return render("cmim.spice.j2", name=SINGLE, ports=SINGLE_PORTS, units=[{"name": "XC1", "top": "t", "bottom": "b"}],
+def single_schematic(name, sizes):
+    return render("cmim.spice.j2", name=name, ports=SINGLE_PORTS, units=[{"name": "XC1", "top": "t", "bottom": "b"}],
                   about="one unit", **sizes["unit"])
 
 
-CELLS = {
-    ARRAY: (array_layout, array_schematic, ARRAY_PORTS),
-    SINGLE: (single_layout, single_schematic, SINGLE_PORTS),
-}
+def _single(name, c_ff):
+    def layout(d, sizes=None):
+        return single_layout(d, sizes or cells.cmim_single(c_ff))
+
+    def schematic(sizes=None):
+        return single_schematic(name, sizes or cells.cmim_single(c_ff))
+
+    return layout, schematic, SINGLE_PORTS
+
+
+CELLS = {ARRAY: (array_layout, array_schematic, ARRAY_PORTS)}
+CELLS.update({name: _single(name, c_ff) for name, c_ff in SINGLES.items()})

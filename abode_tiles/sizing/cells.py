@@ -26,8 +26,10 @@ def pair_cc(w_um=INPUT_W_UM, l_um=INPUT_L_UM, fingers=INPUT_FINGERS):
 # CASCODE MIRRORS
 # Candidates of the device sweep (mirror and cascode at 3 uA). They give 6 to 11 Mohm by
 # Eq. 8, short of the 20 Mohm target, and are revisited when the transconductor is closed.
+# The NMOS mirror is the ota's first-stage load; its mirror devices keep twice the width of the ota's
+# M9 and M10 at twice their current, so the error and diode nodes sit together.
 MIRROR = {
-    "nmos": {"w": 4.0, "l": 2.0, "cascode_w": 4.0, "cascode_l": 1.0},
+    "nmos": {"w": 16.0, "l": 2.0, "cascode_w": 4.0, "cascode_l": 1.0},
     "pmos": {"w": 8.0, "l": 2.0, "cascode_w": 8.0, "cascode_l": 1.0},
 }
 MIRROR_UNITS_IN = 2         # input device units, two fingers each, placed symmetrically
@@ -63,6 +65,7 @@ BIQUAD_C_FF = 20000.0           # C1 and C2 of the biquad
 BIQUAD_UNITS = 16               # units per capacitor
 BIQUAD_ROWS = 4
 CIN_FF = 100.0                  # QFG input capacitor of the transconductor
+MILLER_FF = 2000.0              # set-loop compensation of the transconductor
 
 
 def cmim_capacitance(w_um, l_um):
@@ -146,15 +149,18 @@ OTA_DEVICES = {
     "tail": {"kind": "pmos", "w": 24.0, "l": 2.0, "fingers": 12},             # M5, M6
     "source": {"kind": "pmos", "w": 12.0, "l": 2.0, "fingers": 6},            # M11, M12
     "source_cascode": {"kind": "pmos", "w": 24.0, "l": 4.0, "fingers": 12},  # M11c, M12c
-    "sink": {"kind": "nmos", "w": 2.0, "l": 2.0, "fingers": 2},              # M9, M10, gates on the error node
-    "sink_cascode": {"kind": "nmos", "w": 24.0, "l": 6.0, "fingers": 12},    # M9c, M10c
+    "sink": {"kind": "nmos", "w": 8.0, "l": 2.0, "fingers": 4},              # M9, M10, gates on the error node
+    "set_cascode": {"kind": "nmos", "w": 8.0, "l": 2.0, "fingers": 4},       # M9c, inside the set loop
+    "sink_cascode": {"kind": "nmos", "w": 24.0, "l": 6.0, "fingers": 12},    # M10c
     "cascode_bias_n": {"kind": "nmos", "w": 0.5, "l": 6.0, "fingers": 1},    # diode that sets vcn
     "cascode_bias_p": {"kind": "pmos", "w": 0.5, "l": 3.0, "fingers": 1},    # diode that sets vcp
 }
-OTA_COMPENSATION_UNITS = 4      # cmim_0p1 units from the error node to vss
+OTA_COMPENSATION_UNITS = 1      # cmim_0p1 units from the error node to vss
+# Nulling resistor in series with the Miller capacitor (cmim_2p) from setf to the error node
+OTA_NULLING = {"w": 1.0, "l": 13.0}
 
 
-def ota(devices=None, compensation_units=OTA_COMPENSATION_UNITS):
+def ota(devices=None, compensation_units=OTA_COMPENSATION_UNITS, nulling=None):
     """Plain devices of the transconductor, sizes on the 10 nm grid, and its compensation."""
     plan = {name: dict(device) for name, device in OTA_DEVICES.items()}
     for name, change in (devices or {}).items():
@@ -171,4 +177,6 @@ def ota(devices=None, compensation_units=OTA_COMPENSATION_UNITS):
         device["model"] = f"sg13_lv_{device['kind']}"
     if not isinstance(compensation_units, int) or compensation_units < 0:
         raise ValueError(f"compensation needs a whole number of units, got {compensation_units!r}")
-    return {"devices": plan, "compensation_units": compensation_units}
+    nulling = dict(OTA_NULLING, **(nulling or {}))
+    nulling = {key: snap_size(value, f"ota nulling resistor {key}") for key, value in nulling.items()}
+    return {"devices": plan, "compensation_units": compensation_units, "nulling": nulling}

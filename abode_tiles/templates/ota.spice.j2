@@ -26,9 +26,15 @@ XN1 diode error vcn vss mirror_cas_n
 XCE{{ unit + 1 }} error vss cmim_0p1
 {% endfor %}
 
+* SET-LOOP COMPENSATION
+* Miller capacitor from setf with a nulling resistor. Its bottom plate sits on the resistor side, away from setf,
+* because every capacitive current out of setf is copied to out.
+XCC setf miller cmim_2p
+XRZ miller error vss rhigh w={{ nulling.w | um }} l={{ nulling.l | um }} b=0 m=1
+
 * SET AND OUT BRANCHES
 {{ device("XM9", "sink9", "error", "vss", "vss", devices.sink) -}}
-{{ device("XM9C", "setf", "vcn", "sink9", "vss", devices.sink_cascode) -}}
+{{ device("XM9C", "setf", "vcn", "sink9", "vss", devices.set_cascode) -}}
 {{ device("XM10", "sink10", "error", "vss", "vss", devices.sink) -}}
 {{ device("XM10C", "out", "vcn", "sink10", "vss", devices.sink_cascode) -}}
 {{ device("XM11", "source11", "pbias", "vdd", "vdd", devices.source) -}}

@@ -15,7 +15,7 @@ from abode_tiles.sizing.equations import cascode_rout_ohm, effective_gm_s
 KIT = sim.KIT
 COMMAND = "python benches/ota/proof.py"
 BENCHES = Path(__file__).resolve().parent
-CELLS = ("pair_cc", "cmim_0p1", "qfg_bias", "mirror_cas_n")
+CELLS = ("pair_cc", "cmim_0p1", "cmim_2p", "qfg_bias", "mirror_cas_n")
 
 RSET_OHM = tuple(range(80_000, 320_001, 40_000))
 BENCH_RSET_OHM = 160e3
@@ -150,6 +150,8 @@ def noise_op_names():
 
 EQ8_FIGURES = ("m10_gds_s", "m10c_gds_s", "m10c_gm_s", "m10c_gmb_s",
                "m12_gds_s", "m12c_gds_s", "m12c_gm_s", "m12c_gmb_s")
+SET_FIGURES = ("m9_gm_s", "m10_gm_s", "m9_gds_s", "m9c_gds_s", "m9c_gm_s", "m9c_gmb_s",
+               "m11_gds_s", "m11c_gds_s", "m11c_gm_s", "m11c_gmb_s")
 
 
 def simulate(folder, case=TT, workers=4):
@@ -157,7 +159,7 @@ def simulate(folder, case=TT, workers=4):
     folder = Path(folder)
     cells = cells_netlist()
     jobs = {f"gm_{rset // 1000}k": (gm_deck(rset), ("gm_s", "phase_deg", "copy_ratio")) for rset in RSET_OHM}
-    jobs["self_gm"] = (bench_text("ota_self_gm"), ("gm_self_us", *EQ8_FIGURES))
+    jobs["self_gm"] = (bench_text("ota_self_gm"), ("gm_self_us", *EQ8_FIGURES, *SET_FIGURES))
     jobs["rout"] = (bench_text("ota_rout"), ("rout_1k_mohm",))
     jobs["noise"] = (bench_text("ota_noise"), ("vn_in_uvrms", "vn_1k_nv_rthz"))
     jobs["noise_op"] = (noise_op_deck(), noise_op_names())
@@ -168,15 +170,31 @@ def simulate(folder, case=TT, workers=4):
 
 
 # HAND EQUATIONS
+def branch_rout_ohm(operating, sink, sink_cascode, source, source_cascode):
+    """Output resistance of a cascoded branch with both devices of each side kept (ro + ro_c + gain term)."""
+    def side(device, cascode):
+        go, goc = operating[f"{device}_gds_s"], operating[f"{cascode}_gds_s"]
+        gain = operating[f"{cascode}_gm_s"] + operating[f"{cascode}_gmb_s"]
+        return 1 / go + 1 / goc + gain / (go * goc)
+
+    lower, upper = side(sink, sink_cascode), side(source, source_cascode)
+    return lower * upper / (lower + upper)
+
+
 def gm_points(runs):
     gm_self_s = runs["self_gm"]["gm_self_us"] * 1e-6
-    rout_ohm = runs["rout"]["rout_1k_mohm"] * 1e6
+    # The set cascode M9c is shorter than the out cascode M10c (it sits inside the set loop). The set branch's
+    # own output resistance, which shunts Rset, comes from its own devices, and M9 and M10 sit at drain voltages
+    # some 20 mV apart, so out copies the set branch by gm10/gm9.
+    operating = runs["self_gm"]
+    rout_ohm = branch_rout_ohm(operating, "m9", "m9c", "m11", "m11c")
+    copy = operating["m10_gm_s"] / operating["m9_gm_s"]
     points = []
     for rset in RSET_OHM:
         figures = runs[f"gm_{rset // 1000}k"]
         hand = effective_gm_s(gm_self_s, rset)
         points.append({"rset_ohm": rset, "gm_s": figures["gm_s"], "hand_s": hand,
-                       "error": figures["gm_s"] / hand - 1, "rout_share": rset / rout_ohm,
+                       "error": figures["gm_s"] / hand - 1, "copy_share": copy * (1 + rset / rout_ohm) - 1,
                        "copy_ratio": figures["copy_ratio"], "phase_deg": figures["phase_deg"]})
     return points
 
@@ -231,10 +249,10 @@ def noise_comparison(runs, case=TT):
 # REPORT
 def report(runs):
     lines = [f"gm_self_us = {runs['self_gm']['gm_self_us']:.4g}"]
-    lines.append("rset_kohm  gm_us  hand_us  error_pct  rout_share_pct  copy_ratio")
+    lines.append("rset_kohm  gm_us  hand_us  error_pct  copy_share_pct  copy_ratio")
     for point in gm_points(runs):
         lines.append(f"{point['rset_ohm'] / 1e3:6.0f}  {point['gm_s'] * 1e6:7.3f}  {point['hand_s'] * 1e6:7.3f}"
-                     f"  {100 * point['error']:+6.2f}  {100 * point['rout_share']:6.2f}  {point['copy_ratio']:.5f}")
+                     f"  {100 * point['error']:+6.2f}  {100 * point['copy_share']:6.2f}  {point['copy_ratio']:.5f}")
     rout = rout_comparison(runs)
     lines.append(f"rout_measured_mohm = {rout['measured_ohm'] / 1e6:.4g}")
     lines.append(f"rout_eq8_mohm = {rout['hand_ohm'] / 1e6:.4g}")
