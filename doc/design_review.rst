@@ -7,7 +7,8 @@ every wake so that f0 lands within 5% of 30 kHz.
 
 Before any design work, the design review of the plan checked the plan by
 reading and hand calculation and found eleven faults, R1 to R11. The plan now
-carries their fixes. We keep the findings here in our own terms, together with
+carries their fixes. The review of the landed transconductor schematic, by
+simulation with the kit's models, added R12 to R14. We keep the findings here in our own terms, together with
 the test or run that covers each, and we fill in that column as the tests land.
 
 The sizing code, the QFG bias study, the ladder benches and the stage timing of
@@ -152,6 +153,43 @@ Review findings
        budget we shorten it by count and never ease a row.
      - Partly covered by .ci/run, which prints the time of each stage. The
        extracted wake run is not timed yet.
+   * - R12
+     - The set loop of the transconductor (sets, M1, the error node, M9 and
+       M9c, setf, and through the ladder back to sets) was unstable. From
+       the ota_dc operating point with a 1 ns step and no input, setf swung
+       450 mVpp at tt, 575 at ss_cold and 331 at ff_hot, with periods of 75
+       to 276 ns. At 265 kohm the loop gain at the setf to sets break
+       reached -180 degrees at 11 to 12 MHz with 14.5 to 20.3 dB left, a
+       phase margin of -61 to -75 degrees. ota_gm took its figures with a
+       20 us gear step, which damps the mode, so the gm rows had been read
+       on an oscillating circuit.
+     - Blocking
+     - A Miller capacitor of 2 pF (cmim_2p) in series with an rhigh nulling
+       resistor (1 by 13 um) from setf to the error node, with M9 and M10
+       widened to 8/2 um, the first-stage mirror to 16/2 um at the same
+       current density, the set cascode M9c cut to 8/2 um (its gate
+       capacitance had put a resonance near 25 MHz inside the Miller loop)
+       and one 0.1 pF unit left on the error node.
+     - Covered by the own rows ota_loop (phase margin 45 degrees or more,
+       least over every unity crossing, at 80 kohm and with the ladder at
+       codes 0 and 63) and ota_kick (ringing after a 1 mV step), and by the
+       faults uncompensated_loop and uncompensated_kick, which keep the old
+       circuit as a patch (note "Transconductor (ota)", section Set loop).
+   * - R13
+     - The Kelvin sense switch is a pole inside the set loop. With
+       transmission gates at VDD levels the sense path was 1.8 Mohm with
+       0.12 pF at ss_cold (about 0.74 MHz), and at zero DC current the force
+       path measured 2.1 Mohm, so the ladder gave poles near 250 kHz in a
+       loop of DC gain 250. No compensation of reasonable size closes that
+       loop at 45 degrees.
+     - Serious
+     - The ladder switches became single NMOS devices whose selects close at
+       1.1 V from a select-level pump (not designed yet). The sense path is
+       about 9 kohm at ss_cold and its phase 0.21 mrad at 30 kHz.
+     - Covered for the loop by ota_loop, which closes through the slave
+       ladder's own force and sense paths at codes 0 and 63, and by the
+       switch study (note "Rset ladder"). The pump is listed as
+       todo:cell:select_pump.
 
 Second review cases
 -------------------
@@ -234,3 +272,97 @@ comparator and the tuner, which are not built.
      - The slave's lp, bp and hp inputs are switched to vcm inside the tile
        until wake is released.
      - A wake run with 100 mVpp at 30 kHz on lp, released at the peak.
+
+Review of the set-loop compensation
+-----------------------------------
+
+The compensation of R12 and the faster ladder switches of R13 change the
+architecture, so before they were built one reviewer who had no part in them
+read the proposal against the requirements and tried to break it by
+simulation: every CI corner and closure crossing, ladder codes 0, 7, 8, 31,
+32, 56 and 63, the select level from 1.0 to 1.2 V and with the pump down,
+eight mismatch seeds at ss_cold and ff_hot, and a fine-step kick at the worst
+cases it found. The proposal's own loop-gain figures were reproduced
+exactly. With the select pump up the least phase margin was 50.0 degrees
+(ss MOS with rhigh and cap bcs at 85 C, code 56), and the mismatch seeds gave
+58 to 112 degrees at code 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 9 26 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With the select pump down the selects sit at VDD and the ladder
+       switches are nearly off. At ss_cold and code 63 the loop has no
+       working operating point (setf 360 mV off ref, tails at 0.05 V); at
+       code 0 the phase margin is 15.7 degrees at 95 kHz and a kick still
+       rings 4 to 30 mVpp after 20 us. At tt and code 63 the margin is 43.9
+       degrees.
+     - Blocking unless the start-up order is fixed
+     - The select pump must be up (1.05 V or more) before wake is released.
+       The pump and its power-good are part of todo:cell:select_pump, and
+       the tuner's wake sequencer waits on it.
+     - Planned: the wake bench with the pump starting from rest.
+   * - C2
+     - The Miller current flows out of setf, so the set-branch current that
+       out copies holds sCc v(setf): Gm = 1/Rset + sCc. At 30 kHz the lead
+       is 59 mrad at 160 kohm and 118 mrad at 320 kohm, against about 10
+       mrad for Q. At the biquad's f0 it is Cc/C = 0.1 rad whatever Rset and
+       corner, which by our estimate lowers Q to 0.88.
+     - Serious
+     - Kept as a trade against the Q stretch row. Either the biquad's C2/C1
+       takes it (Cc and C are both cap_cmim, so the ratio holds over
+       corners) or a compensation whose current out does not copy (a
+       current-buffered Miller with a cancelling copy into out).
+     - ota_gm30k prints the phase at every corner; listed as
+       todo:miss:gm_phase_30k.
+   * - C3
+     - The nulling resistor is rhigh, whose value rises when cold while
+       1/gm9 falls, so Rz gm9 runs from 0.65 (ss MOS, rhigh bcs, 85 C) to
+       2.26 (ff MOS, rhigh wcs, -40 C). At the latter, codes 56 to 63 keep
+       the loop gain within 1.7 dB of unity from 6 to 28 MHz (gain margin
+       5.3 dB), and with Rz 20% high the margin falls to 27.8 degrees. At the
+       former, Rz 20% low gives 41 to 45 degrees.
+     - Serious
+     - Not fixed yet. A MOS nulling resistor biased from a replica of M9, so
+       that Rz gm9 stays near 1 to 1.5, or a current-buffered compensation.
+     - Closure crossings of the ota; listed as todo:case:nulling_tracking.
+   * - C4
+     - The proposal's netlist had an ideal 2 pF, which the cap corner does
+       not move. With Cc following the corner the margin falls by about 2
+       degrees.
+     - Minor
+     - Cc is the cap_cmim cell cmim_2p, with its bottom plate on the
+       resistor side.
+     - ota_loop runs with cmim_2p at every corner.
+   * - C5
+     - Newton can land in the squeezed QFG state (QFG near 0.33 V, tails at
+       0.05 to 0.07 V) while the loop gain still looks normal, so a loop
+       figure can come from a state that the circuit leaves within tens of
+       ms. Our own ss_cold figure at code 0 came from such a state.
+     - Serious (method)
+     - Every ladder tap and bus starts at vcm, the error and diode nodes
+       start at 0.3 V, and the loop-gain post refuses a case whose tail VSD
+       is under 0.1 V.
+     - ota_loop prints the tail VSD of each case; tests/test_loopgain.py
+       holds the screen.
+   * - C6
+     - Gm Rset at 1 kHz rises by 2.6 to 3.1% and Rout falls from 17 to 24
+       Mohm to 14 to 18 Mohm, both within their limits but using mismatch
+       margin.
+     - Minor
+     - Every ota row measured again at the three corners with 20 samples.
+     - Note "Transconductor (ota)", section Results.
+   * - C7
+     - Select-line coupling into out: 4.7 to 6.8 nA per volt at 30 kHz, 170
+       to 245 nA per volt at 1 MHz, so 10 mV of pump ripple at 1 MHz gives
+       about 2.5 nA.
+     - Minor
+     - The pump's ripple is to stay at or below 5 mV above 1 MHz, or the
+       select lines are RC-filtered.
+     - Part of todo:cell:select_pump.

@@ -3,8 +3,8 @@ Transconductor (ota)
 
 The ota is the BD-QFG transconductor of "Ultra-Low Voltage Tunable Transconductor
 Based on Bulk-Driven Quasi-Floating-Gate Technique" (section 3), rebuilt for
-SG13G2 at 0.8 V from our primitives. Only its schematic exists; the layout is
-step 4 of the plan. The netlist is ``build/spice/ota.spice``, rendered from
+SG13G2 at 0.8 V from our primitives. Only its schematic exists so far. The
+netlist is ``build/spice/ota.spice``, rendered from
 ``abode_tiles/templates/ota.spice.j2`` with the sizes of ``cells.ota()``.
 
 Ports
@@ -48,11 +48,12 @@ Circuit
 - The error node drives the gates of M9 and M10, the NMOS sinks of the set and
   out branches, with cascodes M9c and M10c. M11 and M12 are fixed PMOS sources
   (three copies of M8) with cascodes M11c and M12c. setf and out therefore
-  carry the same current, and Rout is that of Eq. 8.
+  carry the same current.
 - Bias: M13 takes ibias, M7 feeds the PMOS diode M8, and two long diodes (M15
   from the copy M14, M17 from the copy M16) give the cascode gates vcn and vcp.
-- Four cmim_0p1 units from the error node to vss make that node the dominant
-  pole of the loop.
+- The set loop is compensated by a 2 pF Miller capacitor (cmim_2p) from setf
+  through a nulling resistor (rhigh, 1 by 13 um) to the error node, which
+  also carries one cmim_0p1 to vss.
 
 We did not use the mirror cells for the set and out branches. A mirror_cas
 cell has its diode built in on iin, so with setf or out on iin that node would
@@ -60,15 +61,66 @@ sit at one VGS and could not follow Rset; copying both branches from one
 diode halves the signal current and gives a self-transconductance of gm/2,
 about 30 uS, below the 35.4 uS that 15% at 160 kohm needs. The branches are
 therefore plain devices, driven from the error node as matched current sources,
-and the mirror_cas_n serves as the first-stage load. M9 and M10 are exact
-halves of its diode device (2/2 um against 4/2 um at half the current), so the
-error node sits within 7 mV of the diode node at every corner. That matters:
-the QFG balance moves with the drain voltage through gate tunnelling, and a
-55 mV difference between the two drain nodes gave a 90 mV offset at setf and
+and the mirror_cas_n serves as the first-stage load. M9 and M10 (8/2 um at
+3 uA) are exact halves of its mirror devices (16/2 um at 6 uA), so the error
+node sits within 9 mV of the diode node at every corner. That matters: the
+QFG balance moves with the drain voltage through gate tunnelling, and a 55 mV
+difference between the two drain nodes gave a 90 mV offset at setf and
 Gm·Rset of 1.06 to 1.10 in our first sizing.
 
-With two gain stages the self-transconductance is far above the plan's 70 uS,
-so Gm is 1/Rset within a few percent and Eq. 6 holds with a large gm.
+Set loop
+--------
+
+The set loop runs from sets through M1 to the error node, through M9 and M9c
+to setf, and through the ladder's force switch, the selected tap and its sense
+switch back to sets. It has two gain stages: the first stage gives 7 to 9 from
+sets to the error node, and M9 gives gm9 times the resistance at setf, which
+is Rset plus the force path. The first schematic had no compensation beyond
+0.4 pF on the error node. It oscillated at every corner with a period of 75
+to 276 ns, and its phase margin was -61 to -75 degrees at 265 kohm (review
+R12). The ladder's transmission gates made this worse when cold: at ss_cold
+and zero DC current the force path measured 2.1 Mohm and the sense path 1.8
+Mohm, which put poles near 250 kHz into a loop whose DC gain reaches 250
+(review R13).
+
+We weighed the options that the loop allows:
+
+- More capacitance on the error node makes it the dominant pole, but the
+  unity gain is then gm1 gm9 Rset/(2 pi Ce), which grows with Rset. Keeping
+  it under the setf pole at code 63 at ss_cold needs several hundred pF.
+- Less first-stage gm lowers the loop gain and with it the accuracy of Gm,
+  and it changes the input pairs, which set noise and linearity.
+- Miller compensation from setf to the error node splits the error and setf
+  poles and sets the unity gain to about gm1/(2 pi Cc), whatever Rset. We
+  chose this, with a nulling resistor to move its zero into the left half
+  plane.
+
+The ladder still had to become fast. Its switches are now single NMOS
+devices whose selects close at 1.1 V from a select-level pump (note "Rset
+ladder"), which brings the sense path to about 9 kohm at ss_cold. Three
+further changes came out of the loop-gain sweeps:
+
+- M9c was 24/6 um. Its gate capacitance put a pole near 11 MHz inside the
+  Miller loop and a resonance that lifted the loop gain back above unity near
+  25 MHz. At 8/2 um (the same W/L) the resonance is gone. M10c stays 24/6 um
+  for Rout, so M9 and M10 sit at drain voltages 15 to 26 mV apart and out
+  copies the set branch by gm10/gm9 = 1.007 to 1.018.
+- M9 and M10 went from 2/2 to 8/2 um for more gm9, which pushes the second
+  pole out, and the mirror devices of mirror_cas_n from 4/2 to 16/2 um to
+  keep the error and diode nodes together.
+- The nulling resistor is 13 um of rhigh (about 19 kohm at tt). Longer
+  strips lower the gain margin at ss_cold, shorter ones the phase margin at
+  ff_hot.
+
+The price is a phase lead in Gm. The Miller current flows out of setf, and
+out copies the whole set-branch current, so Gm = 1/Rset + s Cc. The lead is
+omega Cc Rset, 60 mrad at 160 kohm and 121 mrad at 320 kohm at 30 kHz by hand
+(2 pF), against 59 and 119 mrad measured at tt. At the biquad's f0 = 1/(2 pi
+Rset C) the lead is Cc/C = 0.1 rad whatever Rset and corner, which by our
+estimate lowers Q to sqrt(1 + x + x^2)/(1 + 2x) = 0.88 with x = Cc/C. Because
+Cc and C are both cap_cmim, the biquad can take this into its C2/C1 ratio.
+The old circuit is kept as the patch tests/faults/uncompensated_loop.patch,
+which the faults uncompensated_loop and uncompensated_kick apply to a copy.
 
 Sizes
 -----
@@ -86,9 +138,12 @@ Sizes
      - 24/2, 12
      - 6 uA
    * - M9, M10
-     - 2/2, 2
+     - 8/2, 4
      - 3 uA
-   * - M9c, M10c
+   * - M9c
+     - 8/2, 4
+     - 3 uA
+   * - M10c
      - 24/6, 12
      - 3 uA
    * - M11, M12
@@ -106,11 +161,21 @@ Sizes
    * - M15 (vcn), M17 (vcp)
      - 0.5/6 and 0.5/3, 1
      - 1 uA
-   * - mirror_cas_n (unchanged)
-     - 4/2 with 4/1 cascode
+   * - mirror_cas_n
+     - 16/2 with 4/1 cascode
      - 6 uA
+   * - Cc (cmim_2p)
+     - one cap_cmim of 36.46 by 36.46
+     - 2 pF
+   * - Rz (rhigh)
+     - 1/13
+     - about 19 kohm at tt
+   * - error node (cmim_0p1)
+     - one unit
+     - 0.1 pF
 
-No primitive size changed, so the primitives' DRC, LVS and PEX results stand.
+The mirror_cas_n and the new cmim_2p go through drc, lvs and pex in the
+sign-off as primitives.
 
 Benches
 -------
@@ -121,7 +186,7 @@ wake is low and vq is at VSS. ota_rout drives out at 1 kHz with the inputs at
 vcm and 160 kohm on setf. ota_noise integrates the input-referred noise with
 the bench Rset of 160 kohm included. ota_self_gm holds sets at ref for the
 signal through 1 F while 1 Gohm keeps the DC loop closed, and prints the op
-point of M10, M10c, M12 and M12c for Eq. 8.
+point of the output and set-branch devices for Eq. 8.
 
 ota_gm measures Gm from a transient, as the ota starts. Its operating point is
 taken with wake high and vq at 0.2 V, where the wake switches hold the QFG
@@ -129,67 +194,179 @@ nodes; wake falls at 80 us and the nodes settle to their balance for 290 ms.
 A 5 mV differential sine at 1 kHz then runs for ten periods, and the bench
 takes the fundamental of the out current against it. Rset runs from setf and
 sets, tied together, to ref, and out is held at vcm. The bench also prints the
-QFG levels and both tail VSDs over the last ten periods. vq at VSS holds the
-nodes too weakly for Newton in some cold samples, and 0.2 V is near the
-balance, as a replica would give. The deck's DC values keep wake low and vq
-at VSS, so a plain op and ac on its circuit see the same bench as before.
+QFG levels and both tail VSDs over the last ten periods.
+
+The set loop has three benches of its own:
+
+- ota_loop breaks the loop between the ladder's sense output and sets and
+  injects there twice, a voltage in series and a current into sets, so the
+  loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) with both sides of the break
+  loaded as they are. It runs three cases at each corner: the bench resistor
+  of 80 kohm (every select open), and the slave ladder at code 0 and at code
+  63, its largest Rset at every corner, each closing through its own force
+  and sense paths with the selects at 1.1 V. ``python -m
+  abode_tiles.loopgain`` reads the written loop gains and prints the least
+  phase margin over every unity crossing of every case (pm_deg), its unity
+  frequency, the gain margin at every -180 degree crossing and the DC loop
+  gain. It refuses a case whose DC loop gain is under 15.1 dB or whose tail
+  VSD is under 0.1 V, because Newton can land in the squeezed QFG state with
+  a loop gain that looks normal.
+- ota_kick starts from the operating point with the ladder at code 63 and
+  steps inp by 1 mV at 1 us, with a 2 ns maximum step, 70 steps per period
+  at the highest unity gain. It prints the step at setf, the peak-to-peak of
+  setf over the last 5 us of a 21 us run and the settling time to 10 uV, 1%
+  of the step. The kick needs abstol 1e-14: at 1e-16 the transient stops
+  with "timestep too small" on the near-zero branch currents of VREF and
+  VOUT.
+- ota_gm30k is an AC bench with the bench resistor at 160 and 320 kohm. It
+  prints Gm·Rset and its phase at 1 kHz and 30 kHz. An ideal Gm gives 0 rad,
+  and a positive phase is a lead.
 
 Newton needs itl1=1000 and nodesets near the expected levels when cold; the
-DC decks carry both.
+DC decks carry both. The error and diode nodes start at 0.3 V and every
+ladder tap and bus at vcm. With the error nodeset at 0.4 V, ota_dc at ss_cold
+landed in the squeezed state (tails at 0.097 V).
 
 Results
 -------
 
 Each figure comes from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
---schematic --corner CORNER``, with ``--samples 20`` for the mismatch rows; the
-0.6 V column comes from the same ota_gm run (the row's ``at = {vdd = 0.6}``).
-The gm rows come from the transient ota_gm; at tt and ff_hot, where Newton
-finds every sample's operating point, they agree with the earlier AC bench
-within 0.001.
+--schematic --corner CORNER`` on the compensated circuit, which for ota_gm also
+runs the 20 mismatch samples and the 0.6 V case of the rows. The earlier
+tables, taken on the oscillating circuit, are gone.
 
 .. list-table::
    :header-rows: 1
 
-   * - row
+   * - row or figure
      - tt
      - ss_cold
      - ff_hot
    * - ota_idd (uA)
      - 22.5
-     - 19.1
+     - 19.2
      - 25.2
    * - gm_160k
-     - 0.988
-     - 0.994
-     - 0.976
+     - 1.016
+     - 1.024
+     - 1.001
    * - gm_320k
-     - 1.007
-     - 1.008
-     - 1.006
+     - 1.035
+     - 1.041
+     - 1.027
    * - gm_160k_mc, 20 samples
-     - 0.949 to 1.026
-     - 0.943 to 1.045
-     - 0.945 to 1.002
+     - 0.981 to 1.061
+     - 0.979 to 1.082
+     - 0.973 to 1.037
    * - gm_320k_mc, 20 samples
-     - 0.967 to 1.046
-     - 0.957 to 1.060
-     - 0.973 to 1.032
+     - 0.999 to 1.081
+     - 0.995 to 1.099
+     - 0.998 to 1.065
    * - rout_1k (Mohm)
-     - 20.9
-     - 23.6
-     - 17.3
+     - 16.1
+     - 17.7
+     - 13.8
    * - gm_160k_0v6 (stretch)
-     - 1.002
-     - 1.081
-     - 1.032
+     - 1.024
+     - 1.086
+     - 1.052
    * - noise_in (uVrms, stretch)
-     - 431
-     - 284
-     - 887
+     - 398
+     - 254
+     - 839
    * - gm_self_us at 1 kHz
-     - 277
-     - 395
-     - 145
+     - 555
+     - 713
+     - 248
+
+.. list-table:: Set loop, ota_loop and ota_kick
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase margin, 80 kohm (deg)
+     - 85.7
+     - 116.3
+     - 68.0
+   * - phase margin, code 0 (deg)
+     - 78.6
+     - 108.4
+     - 63.5
+   * - phase margin, code 63 (deg)
+     - 79.2
+     - 112.0
+     - 58.3
+   * - pm_deg, the least (deg)
+     - 78.6
+     - 108.4
+     - 58.3
+   * - unity gain of the least case (MHz)
+     - 3.77
+     - 5.12
+     - 4.14
+   * - least gain margin (dB)
+     - 11.5
+     - 7.1
+     - 8.3
+   * - DC loop gain, 80 kohm and code 63 (dB)
+     - 32.7, 47.8
+     - 34.8, 53.0
+     - 26.0, 37.5
+   * - kick: step at setf (uV)
+     - 1010.5
+     - 1014.7
+     - 1002.6
+   * - kick: settling to 10 uV (us)
+     - 0.15
+     - 0.23
+     - 0.12
+   * - kick: ring_pp_uv over the last 5 us
+     - 0.022
+     - 0.118
+     - 0.208
+
+Both own rows hold at every corner on the schematic: pm_deg is 58.3 degrees
+or more against 45, and ring_pp_uv is 0.21 uV or less against 10. The phase
+margin is least at ff_hot with the ladder at code 63. At ss_cold the margin
+exceeds 90 degrees because the nulling zero sits below the unity gain there.
+With the old circuit patched in, ota_loop gives -41 to -64 degrees and
+ota_kick 263 to 614 mVpp of ringing.
+
+.. list-table:: Gm at the filter's frequency, ota_gm30k (phase in mrad, positive is a lead)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm·Rset at 30 kHz, 160 kohm
+     - 1.018
+     - 1.027
+     - 1.003
+   * - phase at 30 kHz, 160 kohm
+     - 59.0
+     - 65.2
+     - 52.7
+   * - Gm·Rset at 30 kHz, 320 kohm
+     - 1.043
+     - 1.059
+     - 1.034
+   * - phase at 30 kHz, 320 kohm
+     - 118.7
+     - 131.0
+     - 106.8
+   * - phase at 1 kHz, 160 and 320 kohm
+     - 3.1, 4.6
+     - 2.3, 4.4
+     - 11.6, 8.7
+
+The 30 kHz phase misses the 10 mrad that Q within 10% needs at every corner.
+It is the Miller lead omega Cc Rset (60 and 121 mrad by hand at 2 pF), which
+grows 10% with the cap corner at ss_cold and shrinks 10% at ff_hot. It is
+listed as a miss with these figures. The loop's own lag, about f/fu, is under
+10 mrad.
 
 .. list-table:: Operating point from ota_dc
    :header-rows: 1
@@ -199,25 +376,29 @@ within 0.001.
      - ss_cold
      - ff_hot
    * - QFG levels (V)
-     - 0.169 to 0.171
-     - 0.225 to 0.226
-     - 0.155 to 0.157
+     - 0.153 to 0.154
+     - 0.212 to 0.214
+     - 0.138
    * - tail VSD (V)
-     - 0.270
-     - 0.118
-     - 0.393
+     - 0.285, 0.286
+     - 0.128, 0.129
+     - 0.411
    * - error and diode nodes (V)
-     - 0.370, 0.377
-     - 0.431, 0.437
-     - 0.313, 0.320
+     - 0.274, 0.269
+     - 0.351, 0.342
+     - 0.201, 0.200
    * - setf (V), vcm 0.40, 0.38, 0.42
-     - 0.389
-     - 0.372
      - 0.407
+     - 0.390
+     - 0.422
+   * - sink9 and sink10 (V)
+     - 0.184, 0.204
+     - 0.146, 0.172
+     - 0.220, 0.236
    * - out offset current (nA)
-     - -72
-     - -48
-     - -85
+     - -4.8
+     - -0.7
+     - -22.1
 
 .. list-table:: QFG settling in ota_gm, 20 mismatch samples
    :header-rows: 1
@@ -227,59 +408,47 @@ within 0.001.
      - ss_cold
      - ff_hot
    * - QFG levels (V)
-     - 0.168 to 0.173
-     - 0.223 to 0.230
-     - 0.155 to 0.159
+     - 0.150 to 0.157
+     - 0.208 to 0.219
+     - 0.135 to 0.141
    * - tail VSD (V)
-     - 0.265 to 0.275
-     - 0.112 to 0.123
-     - 0.389 to 0.397
+     - 0.278 to 0.292
+     - 0.119 to 0.137
+     - 0.404 to 0.416
 
-``PDK=ihp-sg13g2 signoff run signoff/bdqfg.toml --only spec`` judges the
-mismatch rows at tt only. There every ROW/schematic item of ota_idd, gm_160k,
-gm_320k, gm_160k_mc, gm_320k_mc and rout_1k passes. The rows themselves stay
-open, because the ota has no layout.
+The QFG levels match those of ota_dc, so the DC benches now start from the
+settled state. At ss_cold the least tail VSD over 20 samples is 0.119 V
+(0.112 V on the oscillating circuit).
 
 Misses and open items
 ---------------------
 
-- The earlier misses of mismatch at ss_cold came from the DC solver, not from
-  a second state. The QFG nodes hold only pA of tunnelling current, and when
-  cold they settle with time constants of 20 to 100 ms. In 7 of 20 samples
-  Newton failed, and ngspice's fallback, a transient of 10 us, returned the
-  nodes where they stood (figures from 0.75 to 70.8; seed 2 had no operating
-  point). We ran start-up transients of 300 ms on seeds 1, 2, 7, 13, 14 and 19
-  and the nominal sample: supply, ibias and vcm ramped, wake high to 80 us.
-  We precharged to 0.21 V (vq at VSS, the lowest the switch reaches when
-  cold), 0.35 V and 0.45 V, or left wake low, where coupling through Cin
-  lifts the nodes to 0.34 V. Every start ended in the same state (seed 2: QFG
-  0.225 to 0.226 V, tail VSD 0.119 V, Gm·Rset 1.003 to 1.004; seed 14: 0.229
-  V, 0.112 V, 0.970). The squeezed state, QFG at 0.33 V with the tails at
-  0.03 V, is the start of that settling and decays within about 50 ms. No
-  circuit change was needed; the ota_gm bench now measures from the transient
-  (see Benches).
-- The ota takes about 100 ms at ss_cold to settle within 1 mV at the QFG nodes
-  when the precharge is 30 to 200 mV off the balance, and longer for its
-  output offset (seed 2: 450 mV at setf at 1 ms, 387 mV at 290 ms, with vcm
-  at 380 mV). A replica for vq that tracks the balance would shorten this.
-- The tail VSD at ss_cold is 0.112 V in the worst of the 20 samples, above the
-  0.1 V floor with little margin.
-- ota_dc, ota_rout, ota_noise and ota_self_gm still take a DC operating point
-  and can land in an unsettled state in cold mismatch samples; only their
-  nominal runs are reported.
-- noise_in (stretch) is missed by a factor of 6 to 18. At tt about two thirds
+- Gm's phase lead at 30 kHz, 53 to 131 mrad, against about 10 mrad (see Set
+  loop). It is listed as todo:miss:gm_phase_30k.
+- The nulling resistor is rhigh, whose value falls when hot while 1/gm9
+  rises. The review of the compensation found a gain margin of 5.3 dB and,
+  with Rz 20% high, a phase margin of 27.8 degrees at ff MOS with rhigh wcs at
+  -40 C, a closure crossing (review C3). A MOS nulling resistor biased from a
+  replica of M9 would track gm9; it is listed as todo:case:nulling_tracking.
+- The ladder's selects need the select pump at 1.05 to 1.2 V before wake is
+  released; with the selects at VDD the loop has no working operating point
+  at ss_cold (review C1).
+- The QFG nodes hold only pA of tunnelling current, and when cold they settle
+  with time constants of 20 to 100 ms. The DC benches start near the settled
+  state with nodesets, and the loop bench refuses a case under 0.1 V of tail
+  VSD. ota_gm measures from a 290 ms transient, which every sample settles.
+  The wake from sleep is a study of its own (note "Wake of the ota").
+- Rout is 13.8 Mohm at ff_hot and 16.1 Mohm at tt, short of the 20 Mohm
+  target and well above the 2 Mohm limit. Widening M10 to 8/2 um cost a fifth
+  to a quarter of it; M10 dominates Eq. 8.
+- noise_in (stretch) is missed by a factor of 5 to 17. At tt about two thirds
   of the noise power is the shot noise of the gate currents on the four QFG
-  nodes, some 160 uV per node at 144 fF, most of it inside 100 Hz to 100 kHz
+  nodes, some 150 uV per node at 144 fF, most of it inside 100 Hz to 100 kHz
   because the node corner lies at 40 to 240 Hz. The other third is current
-  noise of M9 to M12, mostly flicker noise of M9 and M10 (2/2 um), times
-  Rset (see the proof section below). Meeting 50 uV would need a QFG corner
-  of a few Hz or far larger Cin, and longer output devices.
-- Rout is 17.3 Mohm at ff_hot, short of the 20 Mohm target and well above the
-  2 Mohm limit. M10 (2/2, held to half the mirror diode) dominates Eq. 8.
+  noise of M9 to M12, mostly flicker noise, times Rset (see the proof section
+  below). Meeting 50 uV would need a QFG corner of a few Hz or far larger Cin,
+  and longer output devices.
 - vq is tied by the benches; no replica exists yet.
-- The loop's gain and phase above 1 kHz are not measured yet. The 0.4 pF on
-  the error node was not tuned for the phase at 30 kHz, which the biquad
-  needs.
 
 Proof against the hand equations
 --------------------------------
@@ -293,7 +462,7 @@ those of ``signoff sim`` at tt.
 
 Gm is the ota_gm measurement with the bench resistor rewritten for each Rset
 and an ammeter in series with it. The hand value is Eq. 6, 1/(1/gm + Rset),
-with gm = 276.6 uS from ota_self_gm.
+with gm = 555.4 uS from ota_self_gm.
 
 .. list-table::
    :header-rows: 1
@@ -302,51 +471,53 @@ with gm = 276.6 uS from ota_self_gm.
      - Gm measured (uS)
      - 1/(1/gm + Rset) (uS)
      - error
-     - Rset/Rout
+     - copy share
    * - 80
-     - 12.040
-     - 11.960
-     - +0.67%
-     - 0.38%
+     - 12.469
+     - 12.225
+     - +2.00%
+     - 1.80%
    * - 120
-     - 8.159
-     - 8.090
-     - +0.85%
-     - 0.57%
+     - 8.403
+     - 8.210
+     - +2.35%
+     - 2.14%
    * - 160
-     - 6.176
-     - 6.112
-     - +1.04%
-     - 0.76%
+     - 6.347
+     - 6.180
+     - +2.69%
+     - 2.47%
    * - 200
-     - 4.972
-     - 4.911
-     - +1.23%
-     - 0.96%
+     - 5.106
+     - 4.955
+     - +3.03%
+     - 2.80%
    * - 240
-     - 4.163
-     - 4.105
-     - +1.42%
-     - 1.15%
+     - 4.275
+     - 4.136
+     - +3.37%
+     - 3.13%
    * - 280
-     - 3.583
-     - 3.526
-     - +1.61%
-     - 1.34%
+     - 3.680
+     - 3.549
+     - +3.71%
+     - 3.46%
    * - 320
-     - 3.146
-     - 3.090
-     - +1.80%
-     - 1.53%
+     - 3.233
+     - 3.108
+     - +4.04%
+     - 3.79%
 
-Most of the error is the set branch's own output resistance, which shunts
-Rset: out copies the whole set-branch current, Rset/Rout more than the
-resistor takes. The measured ratio of the out current to the Rset current
-equals 1 + Rset/Rout within 0.02%, so the copy error itself is that small.
-What remains is a gain residual of +0.27% to +0.29% that does not change with
-Rset. The test takes Rset/Rout off the error and accepts 0.75%. A doubled gm
-would move the 80 kohm point by 2.2% and a halved one by 4.5%, so either
-fails, as does a factor of 2 in Gm.
+Most of the error is the copy from the set branch to out. The set branch's own
+output resistance shunts Rset, so it carries Rset/Rout_set more than the
+resistor, and M9 and M10 sit at drain voltages 20 mV apart at tt, so out
+copies it by gm10/gm9 = 1.011. The copy share is gm10/gm9 (1 + Rset/Rout_set)
+- 1, with Rout_set = 12.2 Mohm from M9, M9c, M11 and M11c at the operating
+point, and it equals the measured ratio of the out current to the Rset current
+within 0.11%. What remains is a gain residual of +0.20% to +0.25% that does
+not change with Rset. The test takes the copy share off the error and accepts
+0.75%. A doubled gm would move the 80 kohm point by 1.1% and a halved one by
+2.2%, so either fails, as does a factor of 2 in Gm.
 
 Rout is compared with Eq. 8 on the operating point that ota_self_gm prints.
 
@@ -356,13 +527,13 @@ Rout is compared with Eq. 8 on the operating point that ota_self_gm prints.
    * - figure
      - value
    * - Rout at 1 kHz, ota_rout
-     - 20.92 Mohm
+     - 16.07 Mohm
    * - Eq. 8
-     - 19.97 Mohm
+     - 15.22 Mohm
    * - measured over Eq. 8
-     - 1.048
+     - 1.056
    * - Eq. 8 with ro + ro_c of each side kept
-     - 20.88 Mohm
+     - 16.05 Mohm
 
 Eq. 8 keeps only the gain term of each cascode, so it reads low by about 1/A
 of the weaker side, where A = (gm + gmb)/gds is 39 for M10c and 111 for M12c.
@@ -370,9 +541,9 @@ With the dropped terms kept, the hand value lands within 0.2% of the
 measurement. The test accepts Rout from Eq. 8 to 10% above it.
 
 The hand noise estimate has two groups. Each QFG node carries the shot noise
-2qI of the gate currents on it (input device, sink and wake switch, 6.6 pA
+2qI of the gate currents on it (input device, sink and wake switch, 5.9 pA
 in all) over its Ctot of 144 fF. Above the node's corner this integrates to
-2qI/(2 pi Ctot)^2 (1/100 Hz - 1/100 kHz), about 160 uVrms a node, referred to
+2qI/(2 pi Ctot)^2 (1/100 Hz - 1/100 kHz), about 150 uVrms a node, referred to
 the input by gm/(gmb + k gm) = 1.12 with k = Cin/Ctot = 0.69. The current noise
 of M9 to M12 reaches out either directly or through the loop, and is referred
 to the input by Rset; its thermal and flicker densities are the model's own
@@ -384,20 +555,19 @@ at the operating point.
    * - term, 100 Hz to 100 kHz
      - uVrms
    * - four QFG nodes
-     - 359
+     - 341
    * - M9 to M12
-     - 250
+     - 219
    * - Rset
      - 16
    * - hand estimate
-     - 438
+     - 406
    * - ota_noise
-     - 431
+     - 398
 
 The measurement is 0.98 of the hand estimate. The estimate leaves out the QFG
 corner, some tens of Hz at tt, which makes it a few percent high, and the
 channel noise of the input devices and loads, which makes it a few percent
 low. The test accepts 15% on the rms value; leaving out either group misses
 that by at least 20%, so a factor of 2 fails by far. The branch devices carry
-a third of the noise power, mostly as flicker noise and most of it in M9 and
-M10 (2/2 um).
+under a third of the noise power, mostly as flicker noise.

@@ -39,9 +39,8 @@ def test_gm_follows_eq6_at_every_rset(outcome):
     # Eq. 6 is the loop alone. The set branch's own output resistance shunts Rset, so the set branch carries
     # Rset/Rout_set more than the resistor (Rout_set from M9, M9c, M11 and M11c at the operating point), and out
     # copies it by gm10/gm9 (M9 and M10 sit at drain voltages some 20 mV apart). This share is taken off before
-    # the band. What stays is at most 0.02% of copy error and a gain residual of about
-    # +0.3% that does not change with Rset. The band of 0.75% covers both with margin, and is a third of the
-    # 2.2% that a doubled gm moves the 80 kohm point.
+    # the band. What stays is a gain residual of +0.20% to +0.25% that does not change with Rset. The band of
+    # 0.75% covers it with margin, and a doubled gm moves the 80 kohm point by 1.1% and a halved one by 2.2%.
     points = proof.gm_points(runs)
     assert [point["rset_ohm"] for point in points] == list(range(80_000, 320_001, 40_000))
     for point in points:

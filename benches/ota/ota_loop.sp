@@ -48,7 +48,7 @@ IZ 0 sets dc 0 ac 0
 * VSD and the post refuses a case under the headroom floor.
 .options abstol=1e-16 gmin=1e-15 itl1=1000
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
-.nodeset v(setf)={vdd/2} v(xdut.error)=0.4 v(xdut.diode)=0.4 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
+.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
 .nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
 .nodeset v(lsets)={vdd/2} v(xladder.fg0)={vdd/2} v(xladder.fg1)={vdd/2} v(xladder.fg2)={vdd/2} v(xladder.fg3)={vdd/2}
 .nodeset v(xladder.fg4)={vdd/2} v(xladder.fg5)={vdd/2} v(xladder.fg6)={vdd/2} v(xladder.fg7)={vdd/2}

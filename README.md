@@ -43,8 +43,9 @@ which `make test` prints.
 | mirror_cas_n, mirror_cas_p | cascode current mirrors 1:1, interdigitated mirror row with dummies, cascode row above, p+ ring |
 | cmim_20p | two 20 pF capacitors of 16 cap_cmim units each, ABBA columns, a ring of dummy units |
 | cmim_0p1 | one 0.1 pF cap_cmim unit for Cin |
+| cmim_2p | one 2 pF cap_cmim unit, the Miller capacitor of the ota's set loop |
 | qfg_bias | bias of one QFG node: a PMOS sink that carries only gate tunnelling current, and a PMOS wake switch to vq whose well follows its gate |
-| ota | BD-QFG transconductor, schematic only so far: two pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, cascoded set and out branches |
+| ota | BD-QFG transconductor, schematic only so far: two pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, cascoded set and out branches, a Miller capacitor with a nulling resistor on the set loop |
 | rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of single NMOS switches, selects closed at 1.1 V, at the selected tap |
 
 The guard ring cell holds a device because the sign-off LVS refuses a cell
@@ -63,7 +64,7 @@ build/promises/.
 
 | folder | content |
 |---|---|
-| abode_tiles/ | tech (layers and rules), devices, primitives, sizing, build |
+| abode_tiles/ | tech (layers and rules), devices, primitives, sizing, build, loopgain (margins of a written loop gain) |
 | abode_tiles/templates/ | jinja2 netlist templates |
 | benches/ | ngspice decks and bench scripts |
 | signoff/ | bdqfg.toml, the locked copy bdqfg.limits.toml, pending |
@@ -79,7 +80,7 @@ build/promises/.
 | `.venv/bin/python benches/qfg/study.py` | the qfg_bias bench at every corner and crossing | QFG bias study |
 | `.venv/bin/python benches/ladder/switch_study.py` | ladder switch candidates at ss_cold | Rset ladder |
 | `.venv/bin/python benches/ladder/rset_bench.py` | Rset for every code and the range check per case | Rset ladder |
-| `signoff sim signoff/bdqfg.toml ota_gm --schematic --corner tt` | one transconductor bench at one corner (also ota_dc, ota_rout, ota_noise, ota_self_gm) | Transconductor (ota) |
+| `signoff sim signoff/bdqfg.toml ota_gm --schematic --corner tt` | one transconductor bench at one corner (also ota_dc, ota_rout, ota_noise, ota_self_gm, ota_loop, ota_kick, ota_gm30k) | Transconductor (ota) |
 | `.venv/bin/python benches/ota/proof.py` | Gm over Rset, Rout and noise against the hand equations | Transconductor (ota) |
 
 Each writes into its own folder under build/.
