@@ -44,12 +44,17 @@ IZ 0 sets dc 0 ac 0
 * OPTIONS
 * Newton needs more than the default iterations and a start near the QFG balance when cold, where the sinks carry
 * well under a pA. The open ladder buses and taps float on pA, so they start at vcm too. Newton can still land in
-* the squeezed QFG state (tails near 0.05 V) with a loop gain that looks normal, so each case writes its tail
-* VSD and the post refuses a case under the headroom floor.
-.options abstol=1e-16 gmin=1e-15 itl1=1000
+* the squeezed QFG state (tails near 0.05 V) with a loop gain that looks normal, and which nodes carry a nodeset
+* decides it, so the branch and mirror nodes start near their levels too, so each case writes its tail
+* VSD and the post refuses a case under the headroom floor. The extracted ladder holds nets that only
+* capacitors reach, which leave Newton without a DC path there, so every node gets 1e15 ohm to ground (rshunt),
+* 0.2 fA at a QFG node.
+.options abstol=1e-16 gmin=1e-15 itl1=1000 rshunt=1e15
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
 .nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
 .nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
+.nodeset v(xdut.miller)=0.3 v(xdut.sink9)=0.18 v(xdut.sink10)=0.2 v(xdut.source11)={vdd-0.18}
+.nodeset v(xdut.source12)={vdd-0.18} v(xdut.xn1.na)=0.05 v(xdut.xn1.nb)=0.05
 .nodeset v(lsets)={vdd/2} v(xladder.fg0)={vdd/2} v(xladder.fg1)={vdd/2} v(xladder.fg2)={vdd/2} v(xladder.fg3)={vdd/2}
 .nodeset v(xladder.fg4)={vdd/2} v(xladder.fg5)={vdd/2} v(xladder.fg6)={vdd/2} v(xladder.fg7)={vdd/2}
 .nodeset v(xladder.sg0)={vdd/2} v(xladder.sg1)={vdd/2} v(xladder.sg2)={vdd/2} v(xladder.sg3)={vdd/2}
