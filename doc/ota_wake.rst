@@ -216,7 +216,8 @@ shrink steadily with the step. We take it as the numerical uncertainty of
 the reference. It changes no conclusion below.
 
 Run times, with three runs at once on a machine shared with other jobs: run A
-took 236 to 285 s, run B 89 to 201 s, and the whole study 20 min 8 s. B at
+took 209 to 224 s, run B 78 to 170 s, and the whole study 17 min 8 s. An
+earlier run of the same decks gave the same figures in 20 min 8 s. B at
 20 us took 50 to 60 s and at 2 us 171 to 316 s.
 
 Settling after 300 ms
