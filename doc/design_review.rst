@@ -190,6 +190,20 @@ Review findings
        ladder's own force and sense paths at codes 0 and 63, and by the
        switch study (note "Rset ladder"). The pump is listed as
        todo:cell:select_pump.
+   * - R14
+     - After wake all four QFG nodes start on one level while their balance
+       levels lie about 1 mV apart, and at DC the loop multiplies a gate
+       difference by about gm/gmb. The review saw 7 to 10 mV (input-referred)
+       between 1 ms and 300 ms at tt and ff_hot and 25 to 41 mV on ss_cold
+       samples, on the oscillating circuit with coarse steps.
+     - Serious
+     - Measured again on the compensated ota. The fix, a precharge that
+       lands each gate on its own balance (a vq replica) or a bias whose four
+       balances agree, is not built.
+     - The wake study (note "Wake study of the transconductor"): at 1 ms
+       -5.7 mV at tt, -1.0 mV at ff_hot, +49.6 mV at ss_cold and +49.9 to
+       +91.0 mV on five ss_cold seeds against 2 mV. Listed as
+       todo:case:wake_drift until the tuner's wake row judges it.
 
 Second review cases
 -------------------

@@ -194,7 +194,9 @@ nodes; wake falls at 80 us and the nodes settle to their balance for 290 ms.
 A 5 mV differential sine at 1 kHz then runs for ten periods, and the bench
 takes the fundamental of the out current against it. Rset runs from setf and
 sets, tied together, to ref, and out is held at vcm. The bench also prints the
-QFG levels and both tail VSDs over the last ten periods.
+QFG levels and both tail VSDs over the last ten periods. It integrates with
+trap and a 20 us maximum step, and it gives the figures of gear within 0.0003
+at 160 and 320 kohm at tt.
 
 The set loop has three benches of its own:
 
@@ -252,23 +254,23 @@ tables, taken on the oscillating circuit, are gone.
      - 1.001
    * - gm_320k
      - 1.035
-     - 1.041
+     - 1.040
      - 1.027
    * - gm_160k_mc, 20 samples
      - 0.981 to 1.061
-     - 0.979 to 1.082
-     - 0.973 to 1.037
+     - 0.978 to 1.082
+     - 0.973 to 1.038
    * - gm_320k_mc, 20 samples
-     - 0.999 to 1.081
-     - 0.995 to 1.099
+     - 0.999 to 1.080
+     - 0.994 to 1.099
      - 0.998 to 1.065
    * - rout_1k (Mohm)
      - 16.1
      - 17.7
      - 13.8
    * - gm_160k_0v6 (stretch)
-     - 1.024
-     - 1.086
+     - 1.025
+     - 1.087
      - 1.052
    * - noise_in (uVrms, stretch)
      - 398
@@ -323,13 +325,28 @@ tables, taken on the oscillating circuit, are gone.
      - 0.23
      - 0.12
    * - kick: ring_pp_uv over the last 5 us
-     - 0.022
-     - 0.118
-     - 0.208
+     - 0.026
+     - 0.010
+     - 0.196
+   * - pm_deg, extracted ladder (deg)
+     - 72.2
+     - 99.9
+     - 53.3
+   * - unity gain there (MHz)
+     - 4.32
+     - 4.81
+     - 3.97
+   * - ring_pp_uv, extracted ladder
+     - 0.013
+     - 0.103
+     - 0.195
 
-Both own rows hold at every corner on the schematic: pm_deg is 58.3 degrees
-or more against 45, and ring_pp_uv is 0.21 uV or less against 10. The phase
-margin is least at ff_hot with the ladder at code 63. At ss_cold the margin
+The first rows come from the ladder's schematic (``--schematic``). ``signoff
+run`` and ``signoff sim`` without that flag take the ladder's extracted
+netlist, whose wiring capacitance costs 4 to 9 degrees; the last three rows
+are from those runs. Both own rows hold at every corner: pm_deg is 53.3
+degrees or more against 45, and ring_pp_uv is 0.2 uV or less against 10. The
+phase margin is least at ff_hot with the ladder at code 63. At ss_cold the margin
 exceeds 90 degrees because the nulling zero sits below the unity gain there.
 With the old circuit patched in, ota_loop gives -41 to -64 degrees and
 ota_kick 263 to 614 mVpp of ringing.
@@ -437,7 +454,9 @@ Misses and open items
   with time constants of 20 to 100 ms. The DC benches start near the settled
   state with nodesets, and the loop bench refuses a case under 0.1 V of tail
   VSD. ota_gm measures from a 290 ms transient, which every sample settles.
-  The wake from sleep is a study of its own (note "Wake of the ota").
+  The wake from sleep is a study of its own (note "Wake study of the
+  transconductor"). Cold, the output 1 ms after wake sits 50 to 91 mV
+  (input-referred) from its 300 ms value, against 2 mV.
 - Rout is 13.8 Mohm at ff_hot and 16.1 Mohm at tt, short of the 20 Mohm
   target and well above the 2 Mohm limit. Widening M10 to 8/2 um cost a fifth
   to a quarter of it; M10 dominates Eq. 8.

@@ -82,6 +82,7 @@ build/promises/.
 | `.venv/bin/python benches/ladder/rset_bench.py` | Rset for every code and the range check per case | Rset ladder |
 | `signoff sim signoff/bdqfg.toml ota_gm --schematic --corner tt` | one transconductor bench at one corner (also ota_dc, ota_rout, ota_noise, ota_self_gm, ota_loop, ota_kick, ota_gm30k) | Transconductor (ota) |
 | `.venv/bin/python benches/ota/proof.py` | Gm over Rset, Rout and noise against the hand equations | Transconductor (ota) |
+| `.venv/bin/python benches/ota/wake_study.py` | output offset after wake against its 300 ms value at tt, ss_cold, ff_hot and five ss_cold seeds | Wake study of the transconductor |
 
 Each writes into its own folder under build/.
 `.ci/run` runs the whole flow from a clean clone and prints each stage's time and
