@@ -201,7 +201,7 @@ Review findings
        lands each gate on its own balance (a vq replica) or a bias whose four
        balances agree, is not built.
      - The wake study (note "Wake study of the transconductor"): at 1 ms
-       -5.7 mV at tt, -1.0 mV at ff_hot, +49.6 mV at ss_cold and +49.9 to
+       -5.7 mV at tt, -1.0 mV at ff_hot, +49.5 mV at ss_cold and +49.9 to
        +91.0 mV on five ss_cold seeds against 2 mV. Listed as
        todo:case:wake_drift until the tuner's wake row judges it.
 

@@ -195,8 +195,8 @@ A 5 mV differential sine at 1 kHz then runs for ten periods, and the bench
 takes the fundamental of the out current against it. Rset runs from setf and
 sets, tied together, to ref, and out is held at vcm. The bench also prints the
 QFG levels and both tail VSDs over the last ten periods. It integrates with
-trap and a 20 us maximum step, and it gives the figures of gear within 0.0003
-at 160 and 320 kohm at tt.
+trap, a 20 us maximum step and abstol 1e-14, and it gives the figures of gear
+and abstol 1e-15 within 0.0003 at 160 and 320 kohm at tt.
 
 The set loop has three benches of its own:
 
@@ -270,7 +270,7 @@ tables, taken on the oscillating circuit, are gone.
      - 13.8
    * - gm_160k_0v6 (stretch)
      - 1.025
-     - 1.087
+     - 1.088
      - 1.052
    * - noise_in (uVrms, stretch)
      - 398

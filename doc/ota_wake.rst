@@ -29,12 +29,12 @@ Bench
   1/Rset.
 
 The ota_dc point is screened: both tail VSDs must be at least 0.1 V, and
-Newton must have found it. At ss_cold the bench's itl1=1000 is not enough.
-ngspice then falls back to its transient op, which left the gates at 0.246 to
-0.251 V with a tail VSD of 0.097 V. The script refuses that point and retries
-with itl1=5000, where Newton converges to 0.213 V and 0.128 V of tail VSD.
-tt and ff_hot converge at itl1=1000. vq is 0.1532 V at tt, 0.2131 V at
-ss_cold and 0.1377 V at ff_hot.
+Newton must have found it, or the script retries with itl1=5000. With ota_dc
+starting the error and diode nodes at 0.3 V, Newton finds every corner at
+itl1=1000. In our first run, when ota_dc started them at 0.4 V, ss_cold fell
+back to ngspice's transient op, which left the gates at 0.246 to 0.251 V with
+a tail VSD of 0.097 V; the retry gave 0.213 V and 0.128 V. vq is 0.1532 V at
+tt, 0.2130 V at ss_cold and 0.1377 V at ff_hot.
 
 Runs and time steps
 -------------------
@@ -64,7 +64,7 @@ Results
 -------
 
 The figures come from ``.venv/bin/python benches/ota/wake_study.py``, run
-from the worktree with PDK_ROOT set. The offset is the output current at each
+from the project's root with PDK_ROOT set. The offset is the output current at each
 time minus its value at 300 ms, referred to the input.
 
 .. list-table:: Output offset after wake, mV input-referred, against 300 ms
@@ -83,11 +83,11 @@ time minus its value at 300 ms, referred to the input.
      - -5.68
      - -5.36
    * - ss_cold
-     - +50.04
-     - +49.99
-     - +49.83
-     - +49.56
-     - +49.04
+     - +49.94
+     - +49.89
+     - +49.73
+     - +49.47
+     - +48.94
    * - ff_hot
      - -1.37
      - -1.32
@@ -95,35 +95,35 @@ time minus its value at 300 ms, referred to the input.
      - -0.98
      - -0.68
    * - ss_cold seed 1
-     - +73.27
-     - +73.19
-     - +72.96
-     - +72.57
-     - +71.82
+     - +73.28
+     - +73.20
+     - +72.97
+     - +72.59
+     - +71.83
    * - ss_cold seed 2
-     - +83.44
-     - +83.35
-     - +83.09
-     - +82.66
-     - +81.79
+     - +83.41
+     - +83.32
+     - +83.06
+     - +82.62
+     - +81.76
    * - ss_cold seed 3
-     - +50.36
-     - +50.30
-     - +50.15
-     - +49.88
-     - +49.36
+     - +50.38
+     - +50.33
+     - +50.17
+     - +49.91
+     - +49.38
    * - ss_cold seed 4
-     - +54.40
+     - +54.41
      - +54.35
      - +54.18
      - +53.90
-     - +53.34
+     - +53.35
    * - ss_cold seed 5
-     - +91.82
-     - +91.72
-     - +91.44
-     - +90.97
-     - +90.05
+     - +91.85
+     - +91.76
+     - +91.47
+     - +91.01
+     - +90.08
 
 The same run prints the QFG levels. Each gate's move is its level at 1 ms
 minus its level at 300 ms.
@@ -162,11 +162,11 @@ minus its level at 300 ms.
    * - ss_cold seed 4
      - 0.2234, 0.2389, 0.2345, 0.2361
      - 0.2095, 0.2126, 0.2115, 0.2111
-     - +13.9, +26.3, +23.1, +25.0
+     - +13.8, +26.3, +23.1, +25.0
    * - ss_cold seed 5
      - 0.2270, 0.2376, 0.2436, 0.2359
      - 0.2086, 0.2099, 0.2099, 0.2105
-     - +18.4, +27.7, +33.7, +25.4
+     - +18.4, +27.7, +33.7, +25.3
 
 The least tail VSD at 300 ms is 0.126 V (seed 3), so no sample ends in the
 squeezed state.
@@ -177,9 +177,10 @@ Agreement of the two runs
 The script compares A and B at 1 ms and 2 ms and fails if they differ by
 more than 0.2 mV input-referred. The worst difference per sample, from the
 same run, is below. The 300 ms reference also depends on B's step after the
-first 70 us. We ran ``.venv/bin/python benches/ota/wake_study.py --seeds
---long-step 20e-6`` and the same with ``--long-step 2e-6`` at the three
-corners; the 1 ms offsets they give are in the last two columns.
+first 70 us. In our first run, with vq at 0.2131 V at ss_cold, we also ran
+``.venv/bin/python benches/ota/wake_study.py --seeds --long-step 20e-6`` and
+the same with ``--long-step 2e-6`` at the three corners; the last three
+columns come from that run.
 
 .. list-table:: A minus B, and the 1 ms offset with other late steps of B
    :header-rows: 1
@@ -195,7 +196,7 @@ corners; the 1 ms offsets they give are in the last two columns.
      - -5.68
      - -5.56
    * - ss_cold
-     - -0.016 (2 ms)
+     - -0.013 (2 ms)
      - +48.75
      - +49.56
      - +50.30
@@ -215,10 +216,9 @@ At the three corners A and B agree within 0.016 mV at every late step, so the sp
 shrink steadily with the step. We take it as the numerical uncertainty of
 the reference. It changes no conclusion below.
 
-Run times, with three runs at once on a machine shared with other jobs: run A
-took 209 to 224 s, run B 78 to 170 s, and the whole study 17 min 8 s. An
-earlier run of the same decks gave the same figures in 20 min 8 s. B at
-20 us took 50 to 60 s and at 2 us 171 to 316 s.
+Run times, with three runs at once on five cores shared with a CI run: run A
+took 262 to 294 s and run B 104 to 231 s. In the first run B at 20 us took 50
+to 60 s and at 2 us 171 to 316 s.
 
 Settling after 300 ms
 ---------------------
@@ -235,7 +235,7 @@ What the figures mean
 
 - Against the 2 mV of the wake row, ff_hot passes (0.98 mV at 1 ms), tt
   misses (5.7 mV, 5.6 to 6.1 mV with the reference spread), and ss_cold
-  misses by a factor of 25 to 45 (49.6 mV nominal, 49.9 to 91.0 mV on the
+  misses by a factor of 25 to 45 (49.5 mV nominal, 49.9 to 91.0 mV on the
   seeds), before the 3 to 5 mV still left after 300 ms.
 - The offset follows the gates. The loop offsets the difference of the
   inp-side and inn-side gates against that of the sets-side and ref-side

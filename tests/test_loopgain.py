@@ -128,21 +128,26 @@ def test_written_file_reads_back(tmp_path):
     assert np.allclose(frequency, FREQUENCY, rtol=1e-6)
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "no loop gain written"),
-    ("", "too few"),
-    (" 1e3 1 2\n" * 3, "too few"),
-    (" 1e3 1\n" * 20, "expected frequency"),
-    ("".join(f" {1e3 * (k + 1)} 1 x\n" for k in range(20)), "garbled"),
-    ("".join(f" {1e3 * (k + 1)} nan 0\n" for k in range(20)), "not finite"),
-    ("".join(f" {1e3 * (20 - k)} 1 0\n" for k in range(20)), "rising"),
+@pytest.mark.parametrize("reader, text, message", [
+    (loopgain.read, None, "no loop gain written"),
+    (loopgain.read, "", "too few"),
+    (loopgain.read, " 1e3 1 2\n" * 3, "too few"),
+    (loopgain.read, " 1e3 1\n" * 20, "expected frequency"),
+    (loopgain.read, "".join(f" {1e3 * (k + 1)} 1 x\n" for k in range(20)), "garbled"),
+    (loopgain.read, "".join(f" {1e3 * (k + 1)} nan 0\n" for k in range(20)), "not finite"),
+    (loopgain.read, "".join(f" {1e3 * (20 - k)} 1 0\n" for k in range(20)), "rising"),
+    (loopgain.read_tails, None, "no operating point"),
+    (loopgain.read_tails, "", "expected two"),
+    (loopgain.read_tails, " 0 0.3 0 x\n", "garbled"),
+    (loopgain.read_tails, " 0 0.3\n", "expected two"),
+    (loopgain.read_tails, " 0 0.3 0 nan\n", "expected two"),
 ])
-def test_missing_or_garbled_file_fails(tmp_path, text, message):
-    path = tmp_path / "loop_a.txt"
+def test_missing_or_garbled_file_fails(tmp_path, reader, text, message):
+    path = tmp_path / "written.txt"
     if text is not None:
         path.write_text(text)
     with pytest.raises(loopgain.LoopError, match=message):
-        loopgain.read(path)
+        reader(path)
 
 
 def write_tails(path, first, second):
@@ -162,21 +167,6 @@ def test_a_tail_just_under_the_floor_fails_in_either_order(tmp_path, pair):
     values = loopgain.read_tails(write_tails(tmp_path / "tails_a.txt", *pair))
     with pytest.raises(loopgain.LoopError, match="not the settled QFG state"):
         loopgain.check_tails(values, "a")
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "no operating point"),
-    ("", "expected two"),
-    (" 0 0.3 0 x\n", "garbled"),
-    (" 0 0.3\n", "expected two"),
-    (" 0 0.3 0 nan\n", "expected two"),
-])
-def test_missing_or_garbled_operating_point_fails(tmp_path, text, message):
-    path = tmp_path / "tails_a.txt"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(loopgain.LoopError, match=message):
-        loopgain.read_tails(path)
 
 
 def test_command_prints_figures_and_fails_on_a_missing_case(tmp_path, monkeypatch, capsys):
