@@ -1,5 +1,3 @@
-"""Builds every cell's layout and schematic into build/."""
-
 import argparse
 import json
 import sys

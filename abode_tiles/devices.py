@@ -1,5 +1,3 @@
-"""Device layer: MOS finger rows, taps, rings, vias, wires and pins in klayout.db."""
-
 import math
 from dataclasses import dataclass, field
 
@@ -89,7 +87,7 @@ def _count(span, size, space):
     return int(math.floor((span - size) / (size + space) + 1e-9)) + 1
 
 
-def cut_array(d, layer, area, size, space):
+def cut_array(drawer, layer, area, size, space):
     """Centred cuts inside area; returns how many were drawn."""
     nx = _count(area.x2 - area.x1, size, space)
     ny = _count(area.y2 - area.y1, size, space)
@@ -102,17 +100,17 @@ def cut_array(d, layer, area, size, space):
     for i in range(nx):
         for j in range(ny):
             x, y = x0 + i * pitch, y0 + j * pitch
-            d.box(layer, x, y, x + size, y + size)
+            drawer.box(layer, x, y, x + size, y + size)
     return nx * ny
 
 
-def contacts(d, area):
+def contacts(drawer, area):
     """Cont cuts in area (already shrunk by the enclosure), spaced for large arrays too."""
     size = rule("Cnt.a")
     nx = _count(area.x2 - area.x1, size, rule("Cnt.b"))
     ny = _count(area.y2 - area.y1, size, rule("Cnt.b"))
     space = rule("Cnt.b1") if nx > 4 and ny > 4 else rule("Cnt.b")
-    return cut_array(d, tech.CONT, area, size, space)
+    return cut_array(drawer, tech.CONT, area, size, space)
 
 
 VIA_SIZE = {tech.VIA1: "V1.a", tech.VIA2: "Vn.a", tech.VIA3: "Vn.a", tech.VIA4: "Vn.a"}
@@ -121,7 +119,7 @@ METAL_MIN_WIDTH = {tech.METAL1: "M1.a", tech.METAL2: "Mn.a", tech.METAL3: "Mn.a"
 LANDING = 0.38    # square pad around one via: the 0.19 um cut, 0.05 endcaps and Mn.d's 0.144 um2
 
 
-def via(d, x, y, bottom, top):
+def via(drawer, x, y, bottom, top):
     """Single vias from metal bottom up to metal top, centred at (x, y), with square landings."""
     order = tech.METALS
     lo, hi = order.index(bottom), order.index(top)
@@ -130,12 +128,12 @@ def via(d, x, y, bottom, top):
     half = LANDING / 2
     cut = rule("V1.a") / 2
     for metal in order[lo:hi + 1]:
-        d.box(metal, x - half, y - half, x + half, y + half)
+        drawer.box(metal, x - half, y - half, x + half, y + half)
     for metal in order[lo:hi]:
-        d.box(tech.VIAS[metal], x - cut, y - cut, x + cut, y + cut)
+        drawer.box(tech.VIAS[metal], x - cut, y - cut, x + cut, y + cut)
 
 
-def wire(d, metal, x1, y1, x2, y2, width):
+def wire(drawer, metal, x1, y1, x2, y2, width):
     """A straight wire of the given width from (x1, y1) to (x2, y2), square ends."""
     minimum = rule(METAL_MIN_WIDTH.get(metal, "Mn.a"))
     if width + 1e-9 < minimum:
@@ -143,38 +141,38 @@ def wire(d, metal, x1, y1, x2, y2, width):
     if x1 != x2 and y1 != y2:
         raise ValueError("wires run straight, horizontal or vertical")
     h = width / 2
-    return d.box(metal, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+    return drawer.box(metal, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
 
-def pin(d, metal, r, net):
+def pin(drawer, metal, r, net):
     """Port: a pin shape on the metal's pin purpose and a label at its centre."""
-    d.rect(metal, r, tech.PIN_DATATYPE)
-    d.text(metal, r.cx, r.cy, net, tech.LABEL_DATATYPE)
+    drawer.rect(metal, r, tech.PIN_DATATYPE)
+    drawer.text(metal, r.cx, r.cy, net, tech.LABEL_DATATYPE)
 
 
 # TAPS AND RINGS
 TAP_WIDTH = 0.30    # Activ of a tap: one contact and Cnt.c on both sides
 
 
-def tap(d, kind, r, well=True):
+def tap(drawer, kind, r, well=True):
     """ntap (N+ Activ, optionally in its own NWell) or ptap (P+ Activ in pSD) over box r, contacts and Metal1."""
     if kind not in ("ntap", "ptap"):
         raise ValueError(f"unknown tap kind {kind!r}")
     enclosure = rule("Cnt.c")
     if min(r.x2 - r.x1, r.y2 - r.y1) + 1e-9 < TAP_WIDTH:
         raise ValueError(f"{kind} narrower than {TAP_WIDTH} um")
-    d.rect(tech.ACTIV, r)
-    contacts(d, r.grown(-enclosure))
-    d.rect(tech.METAL1, r)
+    drawer.rect(tech.ACTIV, r)
+    contacts(drawer, r.grown(-enclosure))
+    drawer.rect(tech.METAL1, r)
     if kind == "ptap":
         narrow = min(r.x2 - r.x1, r.y2 - r.y1)
-        d.rect(tech.PSD, r.grown(max(rule("pSD.c1"), (rule("pSD.a") - narrow) / 2)))
+        drawer.rect(tech.PSD, r.grown(max(rule("pSD.c1"), (rule("pSD.a") - narrow) / 2)))
     elif well:
-        d.rect(tech.NWELL, r.grown(rule("NW.e")))
+        drawer.rect(tech.NWELL, r.grown(rule("NW.e")))
     return r
 
 
-def ring(d, kind, outer, width=TAP_WIDTH):
+def ring(drawer, kind, outer, width=TAP_WIDTH):
     """Closed guard ring of tap Activ, one polygon per layer, with contacts on all four sides."""
     if kind not in ("ntap", "ptap"):
         raise ValueError(f"unknown ring kind {kind!r}")
@@ -187,12 +185,12 @@ def ring(d, kind, outer, width=TAP_WIDTH):
         box = lambda q: kdb.Box(dbu(q.x1), dbu(q.y1), dbu(q.x2), dbu(q.y2))
         return kdb.Region(box(o)) - kdb.Region(box(i))
 
-    d.region(tech.ACTIV, annulus(0))
-    d.region(tech.METAL1, annulus(0))
+    drawer.region(tech.ACTIV, annulus(0))
+    drawer.region(tech.METAL1, annulus(0))
     if kind == "ptap":
-        d.region(tech.PSD, annulus(rule("pSD.c1")))
+        drawer.region(tech.PSD, annulus(rule("pSD.c1")))
     else:
-        d.region(tech.NWELL, annulus(rule("NW.e")))
+        drawer.region(tech.NWELL, annulus(rule("NW.e")))
     e = rule("Cnt.c")
     sides = [Rect(outer.x1, outer.y1, outer.x2, outer.y1 + width), Rect(outer.x1, outer.y2 - width, outer.x2, outer.y2),
              Rect(outer.x1, inner.y1, outer.x1 + width, inner.y2), Rect(inner.x2, inner.y1, outer.x2, inner.y2)]
@@ -200,7 +198,7 @@ def ring(d, kind, outer, width=TAP_WIDTH):
         area = side.grown(-e) if n < 2 else Rect(side.x1 + e, side.y1 + rule("Cnt.b") / 2, side.x2 - e,
                                                  side.y2 - rule("Cnt.b") / 2)
         if area.y2 - area.y1 + 1e-9 >= rule("Cnt.a"):
-            contacts(d, area)
+            contacts(drawer, area)
     return outer
 
 
@@ -211,8 +209,8 @@ SD_COLUMN_M1 = 0.22     # Metal1 over a source or drain: wide enough for a Via1 
 @dataclass
 class MosRow:
     kind: str
-    w: float
-    l: float
+    width: float
+    length: float
     activ: Rect
     gates: list = field(default_factory=list)       # x centre of each finger
     columns: list = field(default_factory=list)     # x centre of each source or drain
@@ -220,12 +218,12 @@ class MosRow:
     column_nets: list = field(default_factory=list)
 
 
-def finger_width_ok(w):
+def finger_width_ok(width):
     """Narrowest finger that still takes one contact row in its source and drain."""
-    return w + 1e-9 >= rule("Cnt.a") + 2 * rule("Cnt.c")
+    return width + 1e-9 >= rule("Cnt.a") + 2 * rule("Cnt.c")
 
 
-def mos_row(d, kind, w, l, gate_nets, column_nets, x0=0.0, y0=0.0):
+def mos_row(drawer, kind, width, length, gate_nets, column_nets, x0=0.0, y0=0.0):
     """A row of fingers on one Activ, shared diffusions, contacts and Metal1 on every source and drain.
 
     Poly stops at the end cap; callers extend fingers to their gate heads. The implant is drawn
@@ -233,70 +231,70 @@ def mos_row(d, kind, w, l, gate_nets, column_nets, x0=0.0, y0=0.0):
     """
     if kind not in ("pmos", "nmos"):
         raise ValueError(f"unknown MOS kind {kind!r}")
-    w = snap_size(w, "finger width")
-    l = snap_size(l, "gate length")
-    if not finger_width_ok(w):
-        raise ValueError(f"finger width {w} um is below the {rule('Cnt.a') + 2 * rule('Cnt.c'):.2f} um that "
+    width = snap_size(width, "finger width")
+    length = snap_size(length, "gate length")
+    if not finger_width_ok(width):
+        raise ValueError(f"finger width {width} um is below the {rule('Cnt.a') + 2 * rule('Cnt.c'):.2f} um that "
                          "a contacted source and drain need (Cnt.a, Cnt.c)")
-    if l + 1e-9 < rule("Gat.a"):
-        raise ValueError(f"gate length {l} um is below Gat.a ({rule('Gat.a')} um)")
+    if length + 1e-9 < rule("Gat.a"):
+        raise ValueError(f"gate length {length} um is below Gat.a ({rule('Gat.a')} um)")
     if len(column_nets) != len(gate_nets) + 1 or not gate_nets:
         raise ValueError("a row of n fingers has n + 1 source and drain nets")
 
     end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
     inner = 2 * rule("Cnt.f") + rule("Cnt.a")
     nf = len(gate_nets)
-    length = 2 * end + nf * l + (nf - 1) * inner
-    activ = Rect(x0, y0, x0 + length, y0 + w)
-    d.rect(tech.ACTIV, activ)
+    activ_length = 2 * end + nf * length + (nf - 1) * inner
+    activ = Rect(x0, y0, x0 + activ_length, y0 + width)
+    drawer.rect(tech.ACTIV, activ)
 
-    row = MosRow(kind, w, l, activ, gate_nets=list(gate_nets), column_nets=list(column_nets))
+    row = MosRow(kind, width, length, activ, gate_nets=list(gate_nets), column_nets=list(column_nets))
     x = x0 + end
     for _ in range(nf):
-        row.gates.append(x + l / 2)
-        d.box(tech.GATPOLY, x, y0 - rule("Gat.c"), x + l, y0 + w + rule("Gat.c"))
-        x += l + inner
+        row.gates.append(x + length / 2)
+        drawer.box(tech.GATPOLY, x, y0 - rule("Gat.c"), x + length, y0 + width + rule("Gat.c"))
+        x += length + inner
     row.columns = [x0 + end - rule("Cnt.f") - rule("Cnt.a") / 2]
-    row.columns += [g + l / 2 + rule("Cnt.f") + rule("Cnt.a") / 2 for g in row.gates]
+    row.columns += [g + length / 2 + rule("Cnt.f") + rule("Cnt.a") / 2 for g in row.gates]
 
     half = rule("Cnt.a") / 2
     for cx in row.columns:
-        contacts(d, Rect(cx - half, y0 + rule("Cnt.c"), cx + half, y0 + w - rule("Cnt.c")))
+        contacts(drawer, Rect(cx - half, y0 + rule("Cnt.c"), cx + half, y0 + width - rule("Cnt.c")))
     if kind == "pmos":
-        d.rect(tech.PSD, activ.grown(rule("pSD.i")))
+        drawer.rect(tech.PSD, activ.grown(rule("pSD.i")))
     return row
 
 
-def sd_metal(d, row, index, y1, y2):
+def sd_metal(drawer, row, index, y1, y2):
     """Metal1 over source or drain number index, stretched from y1 to y2 (must cover its contacts)."""
     cx = row.columns[index]
     lo = min(y1, row.activ.y1 + rule("Cnt.c") - rule("M1.c1"))
     hi = max(y2, row.activ.y2 - rule("Cnt.c") + rule("M1.c1"))
-    return d.box(tech.METAL1, cx - SD_COLUMN_M1 / 2, lo, cx + SD_COLUMN_M1 / 2, hi)
+    return drawer.box(tech.METAL1, cx - SD_COLUMN_M1 / 2, lo, cx + SD_COLUMN_M1 / 2, hi)
 
 
 GATE_HEAD = rule("Cnt.a") + 2 * rule("Cnt.d")     # poly pad around one gate contact
 HEAD_METAL = 0.31                                 # square Metal1 over a lone contact, above M1.d's 0.09 um2
 
 
-def gate_head(d, x, y):
+def gate_head(drawer, x, y):
     """Poly pad with one contact and its Metal1, centred at (x, y)."""
     h = GATE_HEAD / 2
-    d.box(tech.GATPOLY, x - h, y - h, x + h, y + h)
+    drawer.box(tech.GATPOLY, x - h, y - h, x + h, y + h)
     c = rule("Cnt.a") / 2
-    d.box(tech.CONT, x - c, y - c, x + c, y + c)
+    drawer.box(tech.CONT, x - c, y - c, x + c, y + c)
     m = HEAD_METAL / 2
-    d.box(tech.METAL1, x - m, y - m, x + m, y + m)
+    drawer.box(tech.METAL1, x - m, y - m, x + m, y + m)
 
 
-def gate_extension(d, row, index, y_to):
+def gate_extension(drawer, row, index, y_to):
     """Stretch finger index up or down to y_to (poly only)."""
     g = row.gates[index]
-    l = row.l
+    length = row.length
     if y_to > row.activ.y2:
-        d.box(tech.GATPOLY, g - l / 2, row.activ.y2, g + l / 2, y_to)
+        drawer.box(tech.GATPOLY, g - length / 2, row.activ.y2, g + length / 2, y_to)
     else:
-        d.box(tech.GATPOLY, g - l / 2, y_to, g + l / 2, row.activ.y1)
+        drawer.box(tech.GATPOLY, g - length / 2, y_to, g + length / 2, row.activ.y1)
 
 
 # RHIGH STRIPS
@@ -312,7 +310,7 @@ class Strip:
     outline: Rect       # implant and EXTBlock box
 
 
-def rhigh_strip(d, x0, y0, length, width, implants=True):
+def rhigh_strip(drawer, x0, y0, length, width, implants=True):
     """Horizontal rhigh: PolyRes body of length x width between two contacted GatPoly heads.
 
     The implant box (pSD and nSD drawn identically, Rhi.b) and EXTBlock are left to the caller
@@ -327,23 +325,23 @@ def rhigh_strip(d, x0, y0, length, width, implants=True):
     head = RHIGH_HEAD
     body = Rect(x0 + head, y0, x0 + head + length, y0 + width)
     end = body.x2 + head
-    d.rect(tech.POLYRES, body)
-    d.box(tech.SALBLOCK, body.x1, y0 - rule("Sal.c"), body.x2, y0 + width + rule("Sal.c"))
+    drawer.rect(tech.POLYRES, body)
+    drawer.box(tech.SALBLOCK, body.x1, y0 - rule("Sal.c"), body.x2, y0 + width + rule("Sal.c"))
     metals = []
     for x1 in (x0, body.x2):
-        d.box(tech.GATPOLY, x1, y0, x1 + head, y0 + width)
+        drawer.box(tech.GATPOLY, x1, y0, x1 + head, y0 + width)
         cx = x1 + rule("Cnt.d") + rule("Cnt.a") / 2 if x1 == x0 else x1 + rule("Rhi.d") + rule("Cnt.a") / 2
         c = rule("Cnt.a") / 2
-        contacts(d, Rect(cx - c, y0 + rule("Cnt.d"), cx + c, y0 + width - rule("Cnt.d")))
+        contacts(drawer, Rect(cx - c, y0 + rule("Cnt.d"), cx + c, y0 + width - rule("Cnt.d")))
         m = c + rule("M1.c1")
         metals.append(Rect(cx - m, y0 + rule("Cnt.d") - rule("M1.c1"), cx + m, y0 + width - rule("Cnt.d") + rule("M1.c1")))
-        d.rect(tech.METAL1, metals[-1])
+        drawer.rect(tech.METAL1, metals[-1])
     outline = Rect(x0 - RHIGH_ENCLOSURE, y0 - rule("Sal.c"), end + RHIGH_ENCLOSURE, y0 + width + rule("Sal.c"))
     if implants:
-        rhigh_implants(d, outline)
+        rhigh_implants(drawer, outline)
     return Strip(body, metals[0], metals[1], outline)
 
 
-def rhigh_implants(d, r):
+def rhigh_implants(drawer, r):
     for layer in (tech.PSD, tech.NSD, tech.EXTBLOCK):
-        d.rect(layer, r)
+        drawer.rect(layer, r)

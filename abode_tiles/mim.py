@@ -1,5 +1,3 @@
-"""cap_cmim units in klayout.db: Metal5 bottom plate, MIM, Vmim cuts and a TopMetal1 top plate."""
-
 from dataclasses import dataclass
 
 from . import devices as dv
@@ -28,29 +26,29 @@ class MimUnit:
         return [self.mim.x1, self.mim.y1, self.mim.x2, self.mim.y2]
 
 
-def check_size(w, l):
+def check_size(w, length):
     """The unit's MIM sizes, refused when off the grid or outside MIM.a, MIM.f and MIM.g."""
-    unit = cells.cmim_unit(w, l)
+    unit = cells.cmim_unit(w, length)
     return unit["w"], unit["l"]
 
 
 # UNIT
-def cmim_unit(d, cx, cy, w, l=None):
-    """A cap_cmim centred at (cx, cy): MIM of w x l, Metal5 around it by MIM.c, Vmim cuts under a TopMetal1
+def cmim_unit(drawer, cx, cy, w, length=None):
+    """A cap_cmim centred at (cx, cy): MIM of w x length, Metal5 around it by MIM.c, Vmim cuts under a TopMetal1
     plate the size of the MIM.
 
     The plate stays inside the MIM so that no TopMetal1 edge runs beside it (MIM.e); the cuts sit TV1.d in
     from the plate edge, which also keeps MIM.d.
     """
-    w, l = check_size(w, w if l is None else l)
-    mim = Rect(cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
-    d.rect(tech.MIM, mim)
+    w, length = check_size(w, w if length is None else length)
+    mim = Rect(cx - w / 2, cy - length / 2, cx + w / 2, cy + length / 2)
+    drawer.rect(tech.MIM, mim)
     bottom = mim.grown(rule("MIM.c"))
-    d.rect(tech.METAL5, bottom)
+    drawer.rect(tech.METAL5, bottom)
     top = mim
-    d.rect(tech.TOPMETAL1, top)
+    drawer.rect(tech.TOPMETAL1, top)
     inset = max(rule("TV1.d"), rule("MIM.d"))
-    cuts = dv.cut_array(d, tech.VMIM, mim.grown(-inset), rule("TV1.a"), VMIM_SPACE)
+    cuts = dv.cut_array(drawer, tech.VMIM, mim.grown(-inset), rule("TV1.a"), VMIM_SPACE)
     return MimUnit(mim, bottom, top, cuts)
 
 
@@ -63,7 +61,7 @@ def tie_reach():
     return TIE_VIA_GAP + rule("TV1.a") + rule("TV1.d")
 
 
-def tie(d, unit, side):
+def tie(drawer, unit, side):
     """Short a unit's plates: TopMetal1 and Metal5 tabs out of one side and a TopVia1 between them.
 
     Returns the tab's box beyond the Metal5 plate and the via centre.
@@ -84,8 +82,8 @@ def tie(d, unit, side):
         tab = Rect(m.cx - half, edge, m.cx + half, edge + dy * reach)
         via = (m.cx, edge + dy * centre)
     tab = Rect(min(tab.x1, tab.x2), min(tab.y1, tab.y2), max(tab.x1, tab.x2), max(tab.y1, tab.y2))
-    d.rect(tech.TOPMETAL1, tab)
-    d.rect(tech.METAL5, tab)
+    drawer.rect(tech.TOPMETAL1, tab)
+    drawer.rect(tech.METAL5, tab)
     c = rule("TV1.a") / 2
-    d.box(tech.TOPVIA1, via[0] - c, via[1] - c, via[0] + c, via[1] + c)
+    drawer.box(tech.TOPVIA1, via[0] - c, via[1] - c, via[0] + c, via[1] + c)
     return tab, via

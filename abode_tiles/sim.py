@@ -1,5 +1,3 @@
-"""ngspice runs of our own benches, each in its own folder beside the kit's .spiceinit."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""SG13G2 layers and the layout rules the generators draw to."""
-
 from dataclasses import dataclass
 
 KIT = "ihp-sg13g2"

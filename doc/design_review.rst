@@ -7,7 +7,10 @@ every wake so that f0 lands within 5% of 30 kHz.
 
 Before any design work, the design review of the plan checked the plan by
 reading and hand calculation and found eleven faults, R1 to R11. The plan now
-carries their fixes. The review of the landed transconductor schematic, by
+carries their fixes. The figures in the failing cases of R1 to R11 (the NMOS
+leakage of R1, the 57 s transient of R11 and the rest) are the review's own,
+from "Design review of the filter tile plan", and we have not rerun them. Our
+own runs are named in the last column. The review of the landed transconductor schematic, by
 simulation with the kit's models, added R12 to R14. We keep the findings here in our own terms, together with
 the test or run that covers each, and we fill in that column as the tests land.
 

@@ -418,8 +418,10 @@ These are schematic figures. The least margin is 3.99 steps (slave) and
 Extracted ladders
 -----------------
 
-The layout of both ladders passes drc, lvs and pex in the sign-off
-(``signoff run signoff/bdqfg.toml --only drc,lvs,pex``). The same bench on the
+The layout of both ladders passes drc, lvs and pex in the sign-off. The last
+run that shows it is the whole ``signoff run signoff/bdqfg.toml`` inside
+``.ci/run`` on a clean clone of commit 81dcc50 (drc 14 of 14 items, lvs 28 of
+28, pex 14 of 14). The same bench on the
 netlists that ``signoff extract signoff/bdqfg.toml rset_ladder
 rset_ladder_m`` writes gives the table below; it takes about 20 minutes::
 

@@ -174,8 +174,9 @@ Sizes
      - one unit
      - 0.1 pF
 
-The mirror_cas_n and the new cmim_2p go through drc, lvs and pex in the
-sign-off as primitives.
+The mirror_cas_n and the new cmim_2p pass drc, lvs and pex in the sign-off
+as primitives, in the whole ``signoff run signoff/bdqfg.toml`` inside
+``.ci/run`` on a clean clone of commit 81dcc50.
 
 Benches
 -------

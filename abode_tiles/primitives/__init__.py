@@ -1,8 +1,3 @@
-"""Every module here that defines CELLS = {name: (layout, schematic, ports)} is built.
-
-A module with SCHEMATICS = {name: (schematic, ports)} has its netlist built without a layout.
-"""
-
 import importlib
 import pkgutil
 
@@ -18,6 +13,7 @@ def _collect(attribute):
     return table
 
 
+# CELLS (layout, schematic, ports) AND SCHEMATICS (schematic, ports)
 def cell_table():
     return _collect("CELLS")
 

@@ -1,5 +1,3 @@
-"""Unit cap_cmim arrays: two capacitors in common-centroid ABBA columns inside a ring of dummy units."""
-
 from .. import devices as dv
 from .. import mim
 from .. import tech
@@ -37,7 +35,7 @@ def pattern(columns):
 def placement(sizes=None):
     """Every unit of the array as (row, column, role, centre); role is c1, c2 or dummy."""
     sizes = sizes or cells.cmim_array()
-    w, l = sizes["unit"]["w"], sizes["unit"]["l"]
+    w, length = sizes["unit"]["w"], sizes["unit"]["l"]
     rows, columns = sizes["rows"], sizes["columns"]
     kinds = pattern(columns)
     units = []
@@ -45,7 +43,7 @@ def placement(sizes=None):
         for column in range(columns + 2):
             inner = 0 < row <= rows and 0 < column <= columns
             role = CAPACITORS[kinds[column - 1]] if inner else "dummy"
-            units.append((row, column, role, (column * (w + GAP_X), row * (l + GAP_Y))))
+            units.append((row, column, role, (column * (w + GAP_X), row * (length + GAP_Y))))
     return units
 
 
@@ -55,16 +53,16 @@ def centroid(units, role):
 
 
 # ARRAY
-def array_layout(d, sizes=None):
-    """Draw the two-capacitor array into d's cell; returns the promise with the units and dummies."""
+def array_layout(drawer, sizes=None):
+    """Draw the two-capacitor array into the drawer's cell; returns the promise with the units and dummies."""
     sizes = sizes or cells.cmim_array()
-    w, l = sizes["unit"]["w"], sizes["unit"]["l"]
+    w, length = sizes["unit"]["w"], sizes["unit"]["l"]
     rows, columns = sizes["rows"], sizes["columns"]
     enclosure = rule("MIM.c")
 
     grid = {}
     for row, column, role, (x, y) in placement(sizes):
-        grid[row, column] = (role, mim.cmim_unit(d, x, y, w, l))
+        grid[row, column] = (role, mim.cmim_unit(drawer, x, y, w, length))
 
     def unit(row, column):
         return grid[row, column][1]
@@ -72,14 +70,14 @@ def array_layout(d, sizes=None):
     def strip(row_from, row_to, column):
         """Metal5 joining the plates of one column."""
         lo, hi = unit(row_from, column).bottom, unit(row_to, column).bottom
-        return d.rect(tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
+        return drawer.rect(tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
 
     # inner columns
     for column in range(1, columns + 1):
         strip(1, rows, column)
         for row in range(1, rows):
             a, b = unit(row, column).mim, unit(row + 1, column).mim
-            d.rect(tech.TOPMETAL1, Rect(a.cx - STRAP_WIDTH / 2, a.cy, a.cx + STRAP_WIDTH / 2, b.cy))
+            drawer.rect(tech.TOPMETAL1, Rect(a.cx - STRAP_WIDTH / 2, a.cy, a.cx + STRAP_WIDTH / 2, b.cy))
 
     # buses
     # c1 leaves through the channel below the inner rows and c2 through the one above, both to the left.
@@ -95,19 +93,19 @@ def array_layout(d, sizes=None):
         "c2t": (tech.TOPMETAL1, Rect(left, m5_high + BUS_WIDTH, right, m5_high + 2 * BUS_WIDTH)),
     }
     for layer, r in buses.values():
-        d.rect(layer, r)
+        drawer.rect(layer, r)
 
     for column in range(1, columns + 1):
         role = grid[1, column][0]
         if role == "c1":
             plate, mim_box = unit(1, column).bottom, unit(1, column).mim
-            d.rect(tech.METAL5, Rect(plate.x1, buses["c1b"][1].y1, plate.x2, plate.y1))
-            d.rect(tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, buses["c1t"][1].y1,
+            drawer.rect(tech.METAL5, Rect(plate.x1, buses["c1b"][1].y1, plate.x2, plate.y1))
+            drawer.rect(tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, buses["c1t"][1].y1,
                                           mim_box.cx + STRAP_WIDTH / 2, mim_box.cy))
         else:
             plate, mim_box = unit(rows, column).bottom, unit(rows, column).mim
-            d.rect(tech.METAL5, Rect(plate.x1, plate.y2, plate.x2, buses["c2b"][1].y2))
-            d.rect(tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, mim_box.cy,
+            drawer.rect(tech.METAL5, Rect(plate.x1, plate.y2, plate.x2, buses["c2b"][1].y2))
+            drawer.rect(tech.TOPMETAL1, Rect(mim_box.cx - STRAP_WIDTH / 2, mim_box.cy,
                                           mim_box.cx + STRAP_WIDTH / 2, buses["c2t"][1].y2))
 
     # dummies
@@ -122,10 +120,10 @@ def array_layout(d, sizes=None):
             side = "right"
         else:
             side = "down" if row == 0 else "up"
-        ties[row, column] = mim.tie(d, drawn, side)
+        ties[row, column] = mim.tie(drawer, drawn, side)
     for row in (0, last_row):
         lo, hi = unit(row, 0).bottom, unit(row, last_column).bottom
-        d.rect(tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
+        drawer.rect(tech.METAL5, Rect(lo.x1, lo.y1, hi.x2, hi.y2))
     strip(0, last_row, last_column)
     strip(1, rows, 0)
 
@@ -134,16 +132,16 @@ def array_layout(d, sizes=None):
     ends = []
     for row in (0, 1):
         tab, _ = ties[row, 0]
-        d.rect(tech.METAL5, Rect(jumper_x - dv.LANDING / 2, tab.y1, tab.x2, tab.y2))
-        dv.via(d, jumper_x, tab.cy, tech.METAL4, tech.METAL5)
+        drawer.rect(tech.METAL5, Rect(jumper_x - dv.LANDING / 2, tab.y1, tab.x2, tab.y2))
+        dv.via(drawer, jumper_x, tab.cy, tech.METAL4, tech.METAL5)
         ends.append(tab.cy)
-    dv.wire(d, tech.METAL4, jumper_x, ends[0], jumper_x, ends[1], JUMPER_WIDTH)
+    dv.wire(drawer, tech.METAL4, jumper_x, ends[0], jumper_x, ends[1], JUMPER_WIDTH)
 
     # pins
     for net, (layer, r) in buses.items():
-        dv.pin(d, layer, Rect(r.x1, r.y1, r.x1 + PIN_LENGTH, r.y2), net)
+        dv.pin(drawer, layer, Rect(r.x1, r.y1, r.x1 + PIN_LENGTH, r.y2), net)
     tab, _ = ties[0, 0]
-    dv.pin(d, tech.METAL5, tab, "dum")
+    dv.pin(drawer, tech.METAL5, tab, "dum")
 
     units = {name: [[drawn.mim.cx, drawn.mim.cy] for role, drawn in grid.values() if role == name]
              for name in ("c1", "c2")}
@@ -168,15 +166,15 @@ def array_schematic(sizes=None):
 TAB_LENGTH = 2.0
 
 
-def single_layout(d, sizes):
+def single_layout(drawer, sizes):
     """One unit with its bottom plate brought out to a Metal5 tab on the left."""
-    drawn = mim.cmim_unit(d, 0.0, 0.0, sizes["unit"]["w"], sizes["unit"]["l"])
+    drawn = mim.cmim_unit(drawer, 0.0, 0.0, sizes["unit"]["w"], sizes["unit"]["l"])
     plate = drawn.bottom
     half = BUS_WIDTH / 2
     tab = Rect(plate.x1 - TAB_LENGTH, plate.cy - half, plate.x1, plate.cy + half)
-    d.rect(tech.METAL5, tab)
-    dv.pin(d, tech.METAL5, tab, "b")
-    dv.pin(d, tech.TOPMETAL1, drawn.top, "t")
+    drawer.rect(tech.METAL5, tab)
+    dv.pin(drawer, tech.METAL5, tab, "b")
+    dv.pin(drawer, tech.TOPMETAL1, drawn.top, "t")
     return {"rings": [], "wells": [], "units": {"c1": [[drawn.mim.cx, drawn.mim.cy]]}, "dummies": []}
 
 
@@ -186,8 +184,8 @@ def single_schematic(name, sizes):
 
 
 def _single(name, c_ff):
-    def layout(d, sizes=None):
-        return single_layout(d, sizes or cells.cmim_single(c_ff))
+    def layout(drawer, sizes=None):
+        return single_layout(drawer, sizes or cells.cmim_single(c_ff))
 
     def schematic(sizes=None):
         return single_schematic(name, sizes or cells.cmim_single(c_ff))

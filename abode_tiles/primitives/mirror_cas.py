@@ -1,5 +1,3 @@
-"""Cascode current mirrors, NMOS and PMOS: interdigitated mirror row, cascode row above, p+ ring."""
-
 from .. import devices as dv
 from .. import tech
 from ..devices import Rect
@@ -23,7 +21,7 @@ def ports(kind):
     return ["iin", "iout", "vcas", "vss"] if kind == "nmos" else ["iin", "iout", "vcas", "vdd", "vss"]
 
 
-def layout(d, sizes):
+def layout(drawer, sizes):
     kind = sizes["kind"]
     rail = "vss" if kind == "nmos" else "vdd"
     mirror, cascode = sizes["mirror"], sizes["cascode"]
@@ -36,7 +34,7 @@ def layout(d, sizes):
     for unit in order:
         plan += [mid[unit], rail]
     low = {rail: -rows.STRAP_PITCH, "na": -2 * rows.STRAP_PITCH, "nb": -3 * rows.STRAP_PITCH}
-    lower = rows.well_row(d, kind, 0.0, mirror["finger_w"], mirror["l"], "iin", rail, plan, low)
+    lower = rows.well_row(drawer, kind, 0.0, mirror["finger_w"], mirror["l"], "iin", rail, plan, low)
     unit_x = [lower.mos.columns[2 + 2 * k] for k in range(len(order))]
 
     # cascode row, one island per unit, centred over its mirror unit
@@ -47,7 +45,7 @@ def layout(d, sizes):
     islands = [[mid[unit], drain[unit], mid[unit]] for unit in order]
     high = {"na": y0 - rows.STRAP_PITCH, "nb": y0 - 2 * rows.STRAP_PITCH, "iin": y0 - 3 * rows.STRAP_PITCH,
             "iout": y0 - 4 * rows.STRAP_PITCH}
-    upper = rows.well_row(d, kind, starts[0], cascode["finger_w"], cascode["l"], "vcas", rail, islands, high,
+    upper = rows.well_row(drawer, kind, starts[0], cascode["finger_w"], cascode["l"], "vcas", rail, islands, high,
                           y0=y0, starts=starts)
     if high["iout"] - rows.STRAP_W / 2 - rule("V1.c1") < lower.tap.y2 + rule("M1.b"):
         raise ValueError("cascode straps run into the mirror tap")
@@ -67,29 +65,30 @@ def layout(d, sizes):
         a, b = x1, x2
         if net in jumper_x:
             a, b = min(a, jumper_x[net] - reach), max(b, jumper_x[net] + reach)
-        d.box(tech.METAL2, a, y - rows.STRAP_W / 2, b, y + rows.STRAP_W / 2)
+        drawer.box(tech.METAL2, a, y - rows.STRAP_W / 2, b, y + rows.STRAP_W / 2)
     cut = rule("V1.a") / 2
     for x, y, net in vias:
-        d.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
+        drawer.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
     for net, x in jumper_x.items():
-        rows.jumper(d, x, [y for n, y in straps if n == net])
+        rows.jumper(drawer, x, [y for n, y in straps if n == net])
 
     # guard ring
     inner = Rect(left[-1] - rows.JUMPER_W / 2, min(low.values()) - rows.STRAP_W / 2 - rule("V1.c1"),
                  right[-1] + rows.JUMPER_W / 2, upper.extent.y2).grown(RING_CLEARANCE)
     outer = inner.grown(dv.TAP_WIDTH)
-    dv.ring(d, "ptap", outer)
+    dv.ring(drawer, "ptap", outer)
     if kind == "nmos":
         ring_x = outer.x1 + dv.TAP_WIDTH / 2
-        d.box(tech.METAL2, ring_x - rows.STRAP_W / 2, low[rail] - rows.STRAP_W / 2, x1, low[rail] + rows.STRAP_W / 2)
-        d.box(tech.VIA1, ring_x - cut, low[rail] - cut, ring_x + cut, low[rail] + cut)
+        drawer.box(tech.METAL2, ring_x - rows.STRAP_W / 2, low[rail] - rows.STRAP_W / 2,
+                   x1, low[rail] + rows.STRAP_W / 2)
+        drawer.box(tech.VIA1, ring_x - cut, low[rail] - cut, ring_x + cut, low[rail] + cut)
 
     # pins
     half = rows.STRAP_W / 2
     for net, y in ((rail, low[rail]), ("iin", lower.bar_y), ("iout", high["iout"]), ("vcas", upper.bar_y)):
-        dv.pin(d, tech.METAL2, Rect(x1, y - half, x1 + rows.STRAP_W, y + half), net)
+        dv.pin(drawer, tech.METAL2, Rect(x1, y - half, x1 + rows.STRAP_W, y + half), net)
     if kind == "pmos":
-        dv.pin(d, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
+        dv.pin(drawer, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
 
     wells = []
     if kind == "pmos":
@@ -107,7 +106,7 @@ def schematic(name, sizes):
 
 def _cell(kind, ratio=1):
     name = f"mirror_cas_{kind[0]}"
-    return name, (lambda d: layout(d, cells.mirror_cas(kind, ratio)),
+    return name, (lambda drawer: layout(drawer, cells.mirror_cas(kind, ratio)),
                   lambda: schematic(name, cells.mirror_cas(kind, ratio)), ports(kind))
 
 

@@ -1,5 +1,3 @@
-"""Transconductor schematic: two BD-QFG input pairs, an error node, and matched set and out branches."""
-
 from ..sizing import cells
 from .render import render
 
@@ -12,5 +10,5 @@ def schematic(sizes=None):
     return render("ota.spice.j2", name=NAME, ports=PORTS, **sizes)
 
 
-# The layout is step 4 of the plan, so the build writes the netlist alone.
+# no layout yet, so the build writes the netlist alone
 SCHEMATICS = {NAME: (schematic, PORTS)}

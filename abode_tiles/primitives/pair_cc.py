@@ -1,5 +1,3 @@
-"""Common-centroid, well-split PMOS input pair (ABBA) with dummies and a p+ guard ring."""
-
 from .. import devices as dv
 from .. import tech
 from ..devices import Rect
@@ -23,12 +21,12 @@ def plan(half_fingers, drain):
     return columns
 
 
-def layout(d, sizes=None):
-    """Draw the pair into d's cell; returns what the generator promises about rings and wells."""
+def layout(drawer, sizes=None):
+    """Draw the pair into the drawer's cell; returns what the generator promises about rings and wells."""
     sizes = sizes or cells.pair_cc()
     n = sizes["half_fingers"]
-    fw, l = sizes["finger_w"], sizes["l"]
-    strap_y = {"s": -STRAP(0), "da": -STRAP(1), "db": -STRAP(2)}
+    finger_w, length = sizes["finger_w"], sizes["l"]
+    strap_y = {"s": -strap_depth(0), "da": -strap_depth(1), "db": -strap_depth(2)}
 
     rows_drawn = []
     x = 0.0
@@ -36,8 +34,8 @@ def layout(d, sizes=None):
                                              ("A2", "ga", "ba", "da", n)):
         riser = None
         if name == "B":
-            riser = fw + rows.BAR_GAP + rows.POLY_BAR / 2 + rows.STRAP_PITCH
-        row = rows.well_row(d, "pmos", x, fw, l, gate, body, plan(fingers, drain), strap_y, riser)
+            riser = finger_w + rows.BAR_GAP + rows.POLY_BAR / 2 + rows.STRAP_PITCH
+        row = rows.well_row(drawer, "pmos", x, finger_w, length, gate, body, plan(fingers, drain), strap_y, riser)
         rows_drawn.append((name, body, row))
         x = row.well.x2 + rule("NW.b1") + rule("NW.c")
 
@@ -53,24 +51,24 @@ def layout(d, sizes=None):
     x2 = a2.mos.columns[-1] + 0.3
     nets_y = dict(strap_y)
     nets_y.update({"ga": y_gate_a, "gb": y_gate_b, "ba": y_body})
-    rows.straps(d, {k: v for k, v in nets_y.items() if k != "gb"}, x1, x2, vias)
+    rows.straps(drawer, {k: v for k, v in nets_y.items() if k != "gb"}, x1, x2, vias)
     gb_x1, gb_x2 = b.mos.columns[0] - 0.3, b.mos.columns[-1] + 0.3
-    d.box(tech.METAL2, gb_x1, y_gate_b - rows.STRAP_W / 2, gb_x2, y_gate_b + rows.STRAP_W / 2)
+    drawer.box(tech.METAL2, gb_x1, y_gate_b - rows.STRAP_W / 2, gb_x2, y_gate_b + rows.STRAP_W / 2)
 
     # guard ring
     inner = a1.extent.union(b.extent).union(a2.extent)
     inner = Rect(min(inner.x1, x1), inner.y1, max(inner.x2, x2), inner.y2).grown(RING_CLEARANCE)
     outer = inner.grown(dv.TAP_WIDTH)
-    dv.ring(d, "ptap", outer)
+    dv.ring(drawer, "ptap", outer)
 
     # pins
     half = rows.STRAP_W / 2
     for net in ("s", "da", "db", "ga", "ba"):
         y = nets_y[net]
-        dv.pin(d, tech.METAL2, Rect(x1, y - half, x1 + rows.STRAP_W, y + half), net)
-    dv.pin(d, tech.METAL2, Rect(gb_x1, y_gate_b - half, gb_x1 + rows.STRAP_W, y_gate_b + half), "gb")
-    dv.pin(d, tech.METAL1, Rect(b.tap.x1, b.tap.y1, b.tap.x1 + dv.TAP_WIDTH, b.tap.y2), "bb")
-    dv.pin(d, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
+        dv.pin(drawer, tech.METAL2, Rect(x1, y - half, x1 + rows.STRAP_W, y + half), net)
+    dv.pin(drawer, tech.METAL2, Rect(gb_x1, y_gate_b - half, gb_x1 + rows.STRAP_W, y_gate_b + half), "gb")
+    dv.pin(drawer, tech.METAL1, Rect(b.tap.x1, b.tap.y1, b.tap.x1 + dv.TAP_WIDTH, b.tap.y2), "bb")
+    dv.pin(drawer, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
 
     return {
         "rings": [{"kind": "ptap", "net": "vss", "outer": [outer.x1, outer.y1, outer.x2, outer.y2]}],
@@ -80,8 +78,8 @@ def layout(d, sizes=None):
     }
 
 
-def STRAP(i):
-    return 0.6 + i * rows.STRAP_PITCH
+def strap_depth(index):
+    return 0.6 + index * rows.STRAP_PITCH
 
 
 def schematic(sizes=None):

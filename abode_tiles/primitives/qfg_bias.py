@@ -1,5 +1,3 @@
-"""Bias of one quasi-floating gate: a sink for the gate tunnelling current and a PMOS wake switch."""
-
 from .. import devices as dv
 from .. import tech
 from ..devices import Rect
@@ -51,7 +49,7 @@ SIDE = 0.60             # Metal3 jumpers beside each row
 STRAPS = ("qfg", "vq", "wakeb", "vdd", "vss")
 
 
-def layout(d, sizes=None):
+def layout(drawer, sizes=None):
     sizes = sizes or cells.qfg_bias()
     sink, switch, inverter = sizes["sink"], sizes["switch"], sizes["inverter"]
     if sink["connection"] != "channel" or sink["stack"] != 1 or sink["kind"] != "pmos":
@@ -73,7 +71,7 @@ def layout(d, sizes=None):
     drawn = []
     stubs = []
     for kind, width, length, gate, body, plan in specs:
-        row = rows.well_row(d, kind, x + SIDE, width, length, gate, body, plan, strap_y, dummies=False)
+        row = rows.well_row(drawer, kind, x + SIDE, width, length, gate, body, plan, strap_y, dummies=False)
         drawn.append((row, gate, body))
         left, right = row.extent.x1 - SIDE, row.extent.x2 + SIDE
         gate_x, gate_y = row.vias[-1][0], row.vias[-1][1]
@@ -92,45 +90,45 @@ def layout(d, sizes=None):
     jumpers = {}
     for net, a, b, y in stubs:
         end = a if a < b else b
-        d.box(tech.METAL2, min(a, b) - rows.STRAP_W / 2, y - rows.STRAP_W / 2, max(a, b) + rows.STRAP_W / 2,
+        drawer.box(tech.METAL2, min(a, b) - rows.STRAP_W / 2, y - rows.STRAP_W / 2, max(a, b) + rows.STRAP_W / 2,
               y + rows.STRAP_W / 2)
         jumpers.setdefault((net, end), []).append(y)
     for net, xs in spans.items():
         y = strap_y[net]
-        d.box(tech.METAL2, min(xs) - 0.3, y - rows.STRAP_W / 2, max(xs) + 0.3, y + rows.STRAP_W / 2)
+        drawer.box(tech.METAL2, min(xs) - 0.3, y - rows.STRAP_W / 2, max(xs) + 0.3, y + rows.STRAP_W / 2)
     cut = rule("V1.a") / 2
     for vx, vy, net in vias + [(row.vias[-1][0], row.vias[-1][1], gate) for row, gate, _ in drawn] + \
             [(row.tap.cx, row.tap.cy, body) for row, _, body in drawn]:
-        d.box(tech.VIA1, vx - cut, vy - cut, vx + cut, vy + cut)
+        drawer.box(tech.VIA1, vx - cut, vy - cut, vx + cut, vy + cut)
     for (net, jx), ys in jumpers.items():
-        rows.jumper(d, jx, ys + [strap_y[net]])
+        rows.jumper(drawer, jx, ys + [strap_y[net]])
 
     # inverter input across both gates
     (p_row, _, _), (n_row, _, _) = drawn[2], drawn[3]
     if abs(p_row.vias[-1][1] - n_row.vias[-1][1]) > 1e-9:
         raise ValueError("inverter gates must share one height")
     gate_y = p_row.vias[-1][1]
-    d.box(tech.METAL2, p_row.vias[-1][0] - rows.STRAP_W / 2, gate_y - rows.STRAP_W / 2,
+    drawer.box(tech.METAL2, p_row.vias[-1][0] - rows.STRAP_W / 2, gate_y - rows.STRAP_W / 2,
           n_row.vias[-1][0] + rows.STRAP_W / 2, gate_y + rows.STRAP_W / 2)
 
     # guard ring
-    box = d.cell.dbbox()
+    box = drawer.cell.dbbox()
     inner = Rect(box.left, box.bottom, box.right, box.top).grown(0.6)
     outer = inner.grown(dv.TAP_WIDTH)
-    dv.ring(d, "ptap", outer)
+    dv.ring(drawer, "ptap", outer)
     y = strap_y["vss"]
-    d.box(tech.METAL2, outer.x1, y - rows.STRAP_W / 2, min(spans["vss"]), y + rows.STRAP_W / 2)
-    d.box(tech.VIA1, outer.x1 + dv.TAP_WIDTH / 2 - cut, y - cut, outer.x1 + dv.TAP_WIDTH / 2 + cut, y + cut)
+    drawer.box(tech.METAL2, outer.x1, y - rows.STRAP_W / 2, min(spans["vss"]), y + rows.STRAP_W / 2)
+    drawer.box(tech.VIA1, outer.x1 + dv.TAP_WIDTH / 2 - cut, y - cut, outer.x1 + dv.TAP_WIDTH / 2 + cut, y + cut)
 
     # pins
     half = rows.STRAP_W / 2
     for net in ("qfg", "vq", "vdd"):
         x0 = min(spans[net]) - 0.3
-        dv.pin(d, tech.METAL2, Rect(x0, strap_y[net] - half, x0 + rows.STRAP_W, strap_y[net] + half), net)
+        dv.pin(drawer, tech.METAL2, Rect(x0, strap_y[net] - half, x0 + rows.STRAP_W, strap_y[net] + half), net)
     inverter_row = drawn[2][0]
     gate_x, gate_y = inverter_row.vias[-1][0], inverter_row.vias[-1][1]
-    dv.pin(d, tech.METAL2, Rect(gate_x - half, gate_y - half, gate_x + half, gate_y + half), "wake")
-    dv.pin(d, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
+    dv.pin(drawer, tech.METAL2, Rect(gate_x - half, gate_y - half, gate_x + half, gate_y + half), "wake")
+    dv.pin(drawer, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
 
     wells = [{"net": body, "row": name, "box": [row.well.x1, row.well.y1, row.well.x2, row.well.y2]}
              for name, (row, _, body) in zip(("sink", "switch", "inverter"), drawn[:3])]

@@ -1,5 +1,3 @@
-"""Netlists from the jinja2 templates."""
-
 from pathlib import Path
 
 import jinja2

@@ -1,5 +1,3 @@
-"""Finger rows with dummies, a gate bar and their own tap, the building block of the primitives."""
-
 from dataclasses import dataclass, field
 
 from .. import devices as dv
@@ -38,12 +36,12 @@ class Row:
         return [x for island in self.islands for x in island.columns]
 
 
-def island_length(fingers, l):
+def island_length(fingers, length):
     end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
-    return 2 * end + fingers * l + (fingers - 1) * (2 * rule("Cnt.f") + rule("Cnt.a"))
+    return 2 * end + fingers * length + (fingers - 1) * (2 * rule("Cnt.f") + rule("Cnt.a"))
 
 
-def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_y=None, y0=0.0, starts=None,
+def well_row(drawer, kind, x0, finger_w, length, gate_net, body_net, plan, strap_y, riser_y=None, y0=0.0, starts=None,
              dummies=True):
     """MOS fingers on one or more Activ islands, with a gate bar and a tap along the top.
 
@@ -75,10 +73,10 @@ def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_
             gates[0] = body_net
         if dummies and n == len(plans) - 1:
             gates[-1] = body_net
-        island = dv.mos_row(d, kind, finger_w, l, gates, columns, x0=x, y0=y0)
+        island = dv.mos_row(drawer, kind, finger_w, length, gates, columns, x0=x, y0=y0)
         islands.append(island)
         x = island.activ.x2 + rule("Act.b")
-    w = islands[0].w
+    w = islands[0].width
     top = y0 + w
     activ = Rect(islands[0].activ.x1, y0, islands[-1].activ.x2, top)
 
@@ -89,7 +87,7 @@ def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_
             if net not in strap_y:
                 raise ValueError(f"no strap for net {net!r}")
             y = strap_y[net]
-            dv.sd_metal(d, island, i, y - rule("V1.a") / 2 - rule("V1.c1"), top)
+            dv.sd_metal(drawer, island, i, y - rule("V1.a") / 2 - rule("V1.c1"), top)
             vias.append((island.columns[i], y, net))
 
     # gate bar over the active fingers
@@ -99,30 +97,30 @@ def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_
     if not active:
         raise ValueError("row has no active finger")
     first, last = active[0][0].gates[active[0][1]], active[-1][0].gates[active[-1][1]]
-    reach = max(l / 2, POLY_BAR / 2)
-    d.box(tech.GATPOLY, first - reach, bar_y0, last + reach, bar_y0 + POLY_BAR)
+    reach = max(length / 2, POLY_BAR / 2)
+    drawer.box(tech.GATPOLY, first - reach, bar_y0, last + reach, bar_y0 + POLY_BAR)
     c = rule("Cnt.a") / 2
     for island, i in active:
         g = island.gates[i]
-        dv.gate_extension(d, island, i, bar_y0 + POLY_BAR / 2)
-        d.box(tech.CONT, g - c, bar_y - c, g + c, bar_y + c)
+        dv.gate_extension(drawer, island, i, bar_y0 + POLY_BAR / 2)
+        drawer.box(tech.CONT, g - c, bar_y - c, g + c, bar_y + c)
     # A short bar is widened so that it keeps M1.d's area and the Via1 endcap.
     bar_x1, bar_x2 = first - c - rule("M1.c1"), last + c + rule("M1.c1")
     short = max(0.0, SHORT_BAR - (bar_x2 - bar_x1)) / 2
-    d.box(tech.METAL1, bar_x1 - short, bar_y - BAR_METAL / 2, bar_x2 + short, bar_y + BAR_METAL / 2)
+    drawer.box(tech.METAL1, bar_x1 - short, bar_y - BAR_METAL / 2, bar_x2 + short, bar_y + BAR_METAL / 2)
 
     # tap along the top
     tap_y0 = bar_y0 + POLY_BAR + TAP_GAP
     tap = Rect(activ.x1, tap_y0, activ.x2, tap_y0 + dv.TAP_WIDTH)
-    dv.tap(d, "ntap" if kind == "pmos" else "ptap", tap, well=False)
+    dv.tap(drawer, "ntap" if kind == "pmos" else "ptap", tap, well=False)
 
     # dummy gates to the tap
     if dummies:
         for island, i in ((islands[0], 0), (islands[-1], len(islands[-1].gates) - 1)):
             g = island.gates[i]
-            dv.gate_extension(d, island, i, bar_y)
-            dv.gate_head(d, g, bar_y)
-            d.box(tech.METAL1, g - RISER_W / 2, bar_y, g + RISER_W / 2, tap.y1 + 0.1)
+            dv.gate_extension(drawer, island, i, bar_y)
+            dv.gate_head(drawer, g, bar_y)
+            drawer.box(tech.METAL1, g - RISER_W / 2, bar_y, g + RISER_W / 2, tap.y1 + 0.1)
 
     # gate riser to a Via1
     riser_top = bar_y
@@ -133,14 +131,14 @@ def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_
         riser_top = riser_y + rule("V1.a") / 2 + rule("V1.c1")
         if riser_top + rule("M1.b") > tap.y1:
             raise ValueError("gate riser runs into the tap")
-        d.box(tech.METAL1, middle - RISER_W / 2, bar_y, middle + RISER_W / 2, riser_top)
+        drawer.box(tech.METAL1, middle - RISER_W / 2, bar_y, middle + RISER_W / 2, riser_top)
         vias.append((middle, riser_y, gate_net))
     else:
         vias.append((middle, bar_y, gate_net))
 
     well = activ.grown(rule("NW.c")).union(tap.grown(rule("NW.e")))
     if kind == "pmos":
-        d.box(tech.NWELL, well.x1, well.y1, well.x2, well.y2)
+        drawer.box(tech.NWELL, well.x1, well.y1, well.x2, well.y2)
     else:
         well = activ.union(tap)
     bottom = min(strap_y.values()) - rule("V1.a") / 2 - rule("V1.c1")
@@ -148,7 +146,7 @@ def well_row(d, kind, x0, finger_w, l, gate_net, body_net, plan, strap_y, riser_
     return Row(kind, islands, well, tap, bar_y, riser_top, extent, vias)
 
 
-def straps(d, nets_y, x1, x2, vias):
+def straps(drawer, nets_y, x1, x2, vias):
     """Horizontal Metal2 straps and the Via1 cuts that land on them.
 
     x1 and x2 are the default ends; a net may map to (y, x1, x2) for its own ends.
@@ -158,16 +156,16 @@ def straps(d, nets_y, x1, x2, vias):
         xs = [x for x, vy, n in vias if n == net and abs(vy - y) < 1e-9]
         if not xs:
             continue
-        d.box(tech.METAL2, a, y - STRAP_W / 2, b, y + STRAP_W / 2)
+        drawer.box(tech.METAL2, a, y - STRAP_W / 2, b, y + STRAP_W / 2)
     cut = rule("V1.a") / 2
     for x, y, net in vias:
-        d.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
+        drawer.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
 
 
-def jumper(d, x, ys):
+def jumper(drawer, x, ys):
     """Metal3 from the lowest to the highest strap at x, with a Via2 on each."""
     lo, hi = min(ys), max(ys)
-    d.box(tech.METAL3, x - JUMPER_W / 2, lo - JUMPER_W / 2, x + JUMPER_W / 2, hi + JUMPER_W / 2)
+    drawer.box(tech.METAL3, x - JUMPER_W / 2, lo - JUMPER_W / 2, x + JUMPER_W / 2, hi + JUMPER_W / 2)
     cut = rule("Vn.a") / 2
     for y in ys:
-        d.box(tech.VIA2, x - cut, y - cut, x + cut, y + cut)
+        drawer.box(tech.VIA2, x - cut, y - cut, x + cut, y + cut)

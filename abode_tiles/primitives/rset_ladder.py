@@ -1,5 +1,3 @@
-"""Segmented rhigh ladder with two-level force and sense muxes at the selected tap."""
-
 import math
 
 from .. import devices as dv
@@ -72,22 +70,22 @@ class _Subrow:
 class _Line:
     """One row of ladder nodes: switch sub-rows, gate tracks and rhigh strips, bottom to top."""
 
-    def __init__(self, d, sizes, y0):
-        self.d = d
+    def __init__(self, drawer, sizes, y0):
+        self.drawer = drawer
         self.sizes = sizes
         self.spec = sizes["switch"]
         self.group_spec = sizes["group_switch"]
-        fw = max(self.spec["finger_w"], self.group_spec["finger_w"])
+        finger_w = max(self.spec["finger_w"], self.group_spec["finger_w"])
         kinds = _kinds(self.spec)
         well = self.spec.get("well", "vdd")
         ties = {"nmos": "vss", "pmos": well}
         lower_y = y0 + len(BUSES) * STRAP_PITCH
-        self.subrows = [_Subrow(kinds[0], ties[kinds[0]], lower_y, fw, upper=False)]
+        self.subrows = [_Subrow(kinds[0], ties[kinds[0]], lower_y, finger_w, upper=False)]
         self.tap_bar_y = self.subrows[0].bar_y + 0.45
         top = self.tap_bar_y + PORT / 2
         if len(kinds) > 1:
             upper_y = self.tap_bar_y + 0.45 + rows.POLY_BAR / 2 + rows.BAR_GAP
-            self.subrows.append(_Subrow(kinds[1], ties[kinds[1]], upper_y, fw, upper=True))
+            self.subrows.append(_Subrow(kinds[1], ties[kinds[1]], upper_y, finger_w, upper=True))
             top = self.subrows[1].strap["tie"] + PORT / 2
         count = sizes["per_group"] * len(kinds)
         self.track_y = [top + (k + 1) * TRACK_PITCH for k in range(count)]
@@ -109,37 +107,37 @@ class _Line:
 
     def _island(self, sub, x0, spec, outer, inner, buses):
         """Switch fingers from x0; nets in buses go to their straps, the others to the tap bar."""
-        d = self.d
-        row = dv.mos_row(d, sub.kind, spec["finger_w"], spec["l"], ["g"] * spec["fingers"],
+        drawer = self.drawer
+        row = dv.mos_row(drawer, sub.kind, spec["finger_w"], spec["l"], ["g"] * spec["fingers"],
                          _plan(spec["fingers"], outer, inner), x0=x0, y0=sub.island_y)
         for i, net in enumerate(row.column_nets):
             key = buses.get(net)
             if key is not None:
                 y = sub.strap[key[0]]
                 end = y + (1 if sub.upper else -1) * (rule("V1.a") / 2 + rule("V1.c1"))
-                dv.sd_metal(d, row, i, min(end, row.activ.y1), max(end, row.activ.y2))
+                dv.sd_metal(drawer, row, i, min(end, row.activ.y1), max(end, row.activ.y2))
                 self.vias1.append((row.columns[i], y))
                 self._strap((sub.strap[key[0]], key[1], key[0]), row.columns[i])
             else:
                 edge = self.tap_bar_y + (PORT / 2 if not sub.upper else -PORT / 2)
-                dv.sd_metal(d, row, i, min(edge, row.activ.y1), max(edge, row.activ.y2))
+                dv.sd_metal(drawer, row, i, min(edge, row.activ.y1), max(edge, row.activ.y2))
         for i in range(len(row.gates)):
-            dv.gate_extension(d, row, i, sub.bar_y)
+            dv.gate_extension(drawer, row, i, sub.bar_y)
         sub.islands.append(row)
         return row
 
     def _gate(self, sub, x_head, x_end):
-        d = self.d
+        drawer = self.drawer
         half = rows.POLY_BAR / 2
-        d.box(tech.GATPOLY, x_head - dv.GATE_HEAD / 2, sub.bar_y - half, x_end, sub.bar_y + half)
-        dv.gate_head(d, x_head, sub.bar_y)
+        drawer.box(tech.GATPOLY, x_head - dv.GATE_HEAD / 2, sub.bar_y - half, x_end, sub.bar_y + half)
+        dv.gate_head(drawer, x_head, sub.bar_y)
 
     def _body_tie(self, sub, x):
         tie = Rect(x, sub.island_y, x + dv.TAP_WIDTH, sub.island_y + sub.finger_w)
-        dv.tap(self.d, "ntap" if sub.kind == "pmos" else "ptap", tie, well=False)
+        dv.tap(self.drawer, "ntap" if sub.kind == "pmos" else "ptap", tie, well=False)
         y = sub.strap["tie"]
         end = y + (1 if sub.upper else -1) * (rule("V1.a") / 2 + rule("V1.c1"))
-        self.d.box(tech.METAL1, tie.cx - 0.11, min(end, tie.y1), tie.cx + 0.11, max(end, tie.y2))
+        self.drawer.box(tech.METAL1, tie.cx - 0.11, min(end, tie.y1), tie.cx + 0.11, max(end, tie.y2))
         self.vias1.append((tie.cx, y))
         self._strap((y, None, "tie"), tie.cx)
         return tie
@@ -147,11 +145,11 @@ class _Line:
     def _implant(self, sub, force, sense):
         """One pSD box over a PMOS pair of islands, so that the gap between them leaves no notch."""
         if sub.kind == "pmos":
-            self.d.rect(tech.PSD, Rect(force.activ.x1, sub.island_y, sense.activ.x2,
+            self.drawer.rect(tech.PSD, Rect(force.activ.x1, sub.island_y, sense.activ.x2,
                                             sub.island_y + sub.finger_w).grown(rule("pSD.i")))
 
     def _riser(self, x, y_from, track):
-        self.d.box(tech.METAL1, x - 0.11, y_from, x + 0.11, track + rule("V1.a") / 2 + rule("V1.c1"))
+        self.drawer.box(tech.METAL1, x - 0.11, y_from, x + 0.11, track + rule("V1.a") / 2 + rule("V1.c1"))
         self.vias2.append((x, track))
 
     def tap_column(self, x, group, select):
@@ -171,7 +169,7 @@ class _Line:
             right = tie.x2
         inner = [c for sub in self.subrows for row in sub.islands[-2:] for c, net in zip(row.columns, row.column_nets)
                  if net == "t"]
-        self.d.box(tech.METAL1, min(inner) - 0.11, self.tap_bar_y - PORT / 2, max(inner) + 0.11,
+        self.drawer.box(tech.METAL1, min(inner) - 0.11, self.tap_bar_y - PORT / 2, max(inner) + 0.11,
                    self.tap_bar_y + PORT / 2)
         return right
 
@@ -198,7 +196,7 @@ class _Line:
                 ys = [sub.strap[bus] for sub in self.subrows]
                 for y in ys:
                     self._strap((y, group, bus), xj + rows.JUMPER_W / 2)
-                rows.jumper(self.d, xj, ys)
+                rows.jumper(self.drawer, xj, ys)
             right += 0.6 + EDGE_PITCH + rows.JUMPER_W
         self._span(x_left, right)
         return heads, right
@@ -211,46 +209,46 @@ class _Line:
 
     def node(self, x):
         """Via stacks at the tap bar and at the strip row, joined on Metal4."""
-        dv.via(self.d, x, self.tap_bar_y, tech.METAL1, tech.METAL4)
+        dv.via(self.drawer, x, self.tap_bar_y, tech.METAL1, tech.METAL4)
         y1 = self.tap_bar_y
         y2 = self.strip_y + self.sizes["width"] / 2
-        dv.via(self.d, x, y2, tech.METAL1, tech.METAL4)
-        self.d.box(tech.METAL4, x - PORT / 2, y1 - PORT / 2, x + PORT / 2, y2 + PORT / 2)
+        dv.via(self.drawer, x, y2, tech.METAL1, tech.METAL4)
+        self.drawer.box(tech.METAL4, x - PORT / 2, y1 - PORT / 2, x + PORT / 2, y2 + PORT / 2)
 
     def strip(self, xa, xb, length):
         """rhigh strip between the nodes at xa and xb, with Metal1 to both."""
         a, b = min(xa, xb), max(xa, xb)
         width = self.sizes["width"]
-        strip = dv.rhigh_strip(self.d, a + NODE_GAP, self.strip_y, length, width, implants=False)
+        strip = dv.rhigh_strip(self.drawer, a + NODE_GAP, self.strip_y, length, width, implants=False)
         if strip.right.x2 + NODE_GAP - PORT / 2 > b + 1e-9:
             raise ValueError(f"rhigh strip of {length} um does not fit between nodes {b - a:.2f} um apart")
-        self.d.box(tech.METAL1, a - dv.LANDING / 2, strip.left.y1, strip.left.x2, strip.left.y2)
-        self.d.box(tech.METAL1, strip.right.x1, strip.right.y1, b + dv.LANDING / 2, strip.right.y2)
+        self.drawer.box(tech.METAL1, a - dv.LANDING / 2, strip.left.y1, strip.left.x2, strip.left.y2)
+        self.drawer.box(tech.METAL1, strip.right.x1, strip.right.y1, b + dv.LANDING / 2, strip.right.y2)
         self._span(a - dv.LANDING / 2, b + dv.LANDING / 2)
         return strip
 
     def finish(self, x1, x2):
         """Straps, cuts, the rhigh implant box and the n-well of a PMOS sub-row."""
-        d = self.d
+        drawer = self.drawer
         for (y, group, bus), (a, b) in self.strap_spans.items():
             if group is None:
                 a, b = min(a, x1), max(b, x2)
-            d.box(tech.METAL2, a - 0.3, y - PORT / 2, b + 0.3, y + PORT / 2)
+            drawer.box(tech.METAL2, a - 0.3, y - PORT / 2, b + 0.3, y + PORT / 2)
         cut = rule("V1.a") / 2
         for x, y in self.vias1:
-            d.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
+            drawer.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
         for x, y in self.vias2:
-            d.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
-            d.box(tech.METAL2, x - dv.LANDING / 2, y - dv.LANDING / 2, x + dv.LANDING / 2, y + dv.LANDING / 2)
-            d.box(tech.VIA2, x - cut, y - cut, x + cut, y + cut)
-        dv.rhigh_implants(d, Rect(self.x_min, self.strip_y - rule("Sal.c"), self.x_max, self.top))
+            drawer.box(tech.VIA1, x - cut, y - cut, x + cut, y + cut)
+            drawer.box(tech.METAL2, x - dv.LANDING / 2, y - dv.LANDING / 2, x + dv.LANDING / 2, y + dv.LANDING / 2)
+            drawer.box(tech.VIA2, x - cut, y - cut, x + cut, y + cut)
+        dv.rhigh_implants(drawer, Rect(self.x_min, self.strip_y - rule("Sal.c"), self.x_max, self.top))
         for sub in self.subrows:
             if sub.kind != "pmos":
                 continue
             activ = [row.activ for row in sub.islands]
             well = Rect(min(r.x1 for r in activ), sub.island_y, max(r.x2 for r in activ) + 0.4 + dv.TAP_WIDTH,
                         sub.island_y + sub.finger_w).grown(rule("NW.c"))
-            d.box(tech.NWELL, well.x1, well.y1, well.x2, well.y2)
+            drawer.box(tech.NWELL, well.x1, well.y1, well.x2, well.y2)
             self.wells.append((sub.tie, well))
 
 
@@ -261,7 +259,7 @@ def _extents(spec, subrows):
     return left, right
 
 
-def layout(d, sizes):
+def layout(drawer, sizes):
     if sizes["switch"]["kind"] != sizes["group_switch"]["kind"]:
         raise NotImplementedError("tap and group switches must be of one kind in the ladder layout")
     per_group = sizes["per_group"]
@@ -276,7 +274,7 @@ def layout(d, sizes):
     gate_heads = {}
 
     # line A: base strips, then taps 0 to half - 1, left to right
-    line_a = _Line(d, sizes, 0.0)
+    line_a = _Line(drawer, sizes, 0.0)
     nodes_a = ["ref"] + [f"b{k}" for k in range(1, len(sizes["base"]))] + [f"t{t}" for t in range(half)]
     lengths_a = sizes["base"] + sizes["strips"][:half - 1]
     x = 0.0
@@ -296,7 +294,7 @@ def layout(d, sizes):
         line_a.strip(places[na], places[nb], length)
 
     # line B: taps half to taps - 1, right to left above line A
-    line_b = _Line(d, sizes, line_a.top + 1.0)
+    line_b = _Line(drawer, sizes, line_a.top + 1.0)
     nodes_b = [f"t{t}" for t in range(half - 1, taps)]
     lengths_b = sizes["strips"][half - 1:]
     x = places[f"t{half - 1}"]
@@ -305,8 +303,8 @@ def layout(d, sizes):
         t = int(node[1:])
         places_b[node] = x
         if t == half - 1:
-            dv.via(d, x, line_b.strip_y + sizes["width"] / 2, tech.METAL1, tech.METAL4)
-            d.box(tech.METAL4, x - PORT / 2, line_a.strip_y, x + PORT / 2, line_b.strip_y + sizes["width"])
+            dv.via(drawer, x, line_b.strip_y + sizes["width"] / 2, tech.METAL1, tech.METAL4)
+            drawer.box(tech.METAL4, x - PORT / 2, line_a.strip_y, x + PORT / 2, line_b.strip_y + sizes["width"])
         else:
             line_b.tap_column(x, t // per_group, t % per_group)
             line_b.node(x)
@@ -337,45 +335,45 @@ def layout(d, sizes):
                 if isinstance(bus, tuple) and sub is not line.subrows[bus[1]]:
                     continue
                 y = sub.strap[bus[0] if isinstance(bus, tuple) else bus]
-                d.box(tech.METAL2, x2, y - PORT / 2, xj + 0.25, y + PORT / 2)
+                drawer.box(tech.METAL2, x2, y - PORT / 2, xj + 0.25, y + PORT / 2)
                 ys.append(y)
-        rows.jumper(d, xj, ys)
+        rows.jumper(drawer, xj, ys)
         joins[net] = (xj, min(ys))
     for k, track in enumerate(line_a.track_y):
         xj = x1 - (k + 1) * EDGE_PITCH
         ys = [line.track_y[k] for line in (line_a, line_b)]
         for line, y in zip((line_a, line_b), ys):
             xs = [x for x, yy in line.vias2 if abs(yy - y) < 1e-9]
-            d.box(tech.METAL3, xj - 0.25, y - PORT / 2, max(xs) + 0.25, y + PORT / 2)
-            d.box(tech.VIA3, xj - cut, y - cut, xj + cut, y + cut)
-        d.box(tech.METAL4, xj - PORT / 2, ys[0] - PORT / 2, xj + PORT / 2, ys[1] + PORT / 2)
+            drawer.box(tech.METAL3, xj - 0.25, y - PORT / 2, max(xs) + 0.25, y + PORT / 2)
+            drawer.box(tech.VIA3, xj - cut, y - cut, xj + cut, y + cut)
+        drawer.box(tech.METAL4, xj - PORT / 2, ys[0] - PORT / 2, xj + PORT / 2, ys[1] + PORT / 2)
         suffix = "b" if k >= per_group else ""
         joins[f"gl{k % per_group}{suffix}"] = (xj, ys[0])
 
     # guard ring
-    box = d.cell.dbbox()
+    box = drawer.cell.dbbox()
     inner = Rect(box.left, box.bottom, box.right, box.top).grown(RING_CLEARANCE)
     outer = inner.grown(dv.TAP_WIDTH)
-    dv.ring(d, "ptap", outer)
+    dv.ring(drawer, "ptap", outer)
     if "vss" in joins:
         xj, y = joins["vss"]
-        d.box(tech.METAL2, outer.x1, y - PORT / 2, x1, y + PORT / 2)
-        d.box(tech.VIA1, outer.x1 + dv.TAP_WIDTH / 2 - cut, y - cut, outer.x1 + dv.TAP_WIDTH / 2 + cut, y + cut)
+        drawer.box(tech.METAL2, outer.x1, y - PORT / 2, x1, y + PORT / 2)
+        drawer.box(tech.VIA1, outer.x1 + dv.TAP_WIDTH / 2 - cut, y - cut, outer.x1 + dv.TAP_WIDTH / 2 + cut, y + cut)
 
     # pins
     half_port = PORT / 2
-    dv.pin(d, tech.METAL1, Rect(places["ref"] - half_port, line_a.strip_y + 0.1, places["ref"] + half_port,
+    dv.pin(drawer, tech.METAL1, Rect(places["ref"] - half_port, line_a.strip_y + 0.1, places["ref"] + half_port,
                                 line_a.strip_y + sizes["width"] - 0.1), "ref")
     for net, (xj, y) in joins.items():
         if net == "vss":
             continue
         metal = tech.METAL4 if net.startswith("gl") else tech.METAL3
-        dv.pin(d, metal, Rect(xj - half_port, y - half_port, xj + half_port, y + half_port), net)
+        dv.pin(drawer, metal, Rect(xj - half_port, y - half_port, xj + half_port, y + half_port), net)
     for group, heads in gate_heads.items():
         for n, (xh, yh) in enumerate(heads):
             m = dv.HEAD_METAL / 2
-            dv.pin(d, tech.METAL1, Rect(xh - m, yh - m, xh + m, yh + m), f"gh{group}{'b' if n else ''}")
-    dv.pin(d, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
+            dv.pin(drawer, tech.METAL1, Rect(xh - m, yh - m, xh + m, yh + m), f"gh{group}{'b' if n else ''}")
+    dv.pin(drawer, tech.METAL1, Rect(outer.x1, outer.y1, outer.x1 + dv.TAP_WIDTH, outer.y1 + dv.TAP_WIDTH), "vss")
     wells = [{"net": net, "row": name, "box": [w.x1, w.y1, w.x2, w.y2]}
              for name, line in (("A", line_a), ("B", line_b)) for net, w in line.wells]
     return {"rings": [{"kind": "ptap", "net": "vss", "outer": [outer.x1, outer.y1, outer.x2, outer.y2]}],
@@ -384,7 +382,7 @@ def layout(d, sizes):
 
 def _cell(variant):
     name = NAMES[variant]
-    return name, (lambda d: layout(d, rset.rset_ladder(variant)), lambda: schematic(variant),
+    return name, (lambda drawer: layout(drawer, rset.rset_ladder(variant)), lambda: schematic(variant),
                   rset.ports(rset.rset_ladder(variant)))
 
 

@@ -1,5 +1,3 @@
-"""Sizes that the schematics and layouts of the primitives read."""
-
 from ..devices import snap_size
 
 # INPUT PAIR
@@ -15,11 +13,11 @@ def pair_cc(w_um=INPUT_W_UM, l_um=INPUT_L_UM, fingers=INPUT_FINGERS):
     if not isinstance(fingers, int) or fingers < 4 or fingers % 4:
         raise ValueError(f"pair_cc needs a multiple of 4 fingers per device, got {fingers!r}")
     w = snap_size(w_um, "device width")
-    l = snap_size(l_um, "gate length")
+    length = snap_size(l_um, "gate length")
     finger_w = snap_size(round(w / fingers, 6), "finger width")
     if abs(finger_w * fingers - w) > 1e-6:
         raise ValueError(f"{w} um does not split into {fingers} fingers on the 10 nm grid")
-    return {"w": w, "l": l, "fingers": fingers, "finger_w": finger_w, "half_fingers": fingers // 2,
+    return {"w": w, "l": length, "fingers": fingers, "finger_w": finger_w, "half_fingers": fingers // 2,
             "dummy_w": finger_w}
 
 
@@ -87,16 +85,16 @@ def cmim_side(c_ff):
 def cmim_unit(w_um, l_um=None):
     """One cap_cmim unit: sizes on the 10 nm grid, within MIM.a, MIM.f and MIM.g."""
     w = snap_size(w_um, "MIM width")
-    l = snap_size(w_um if l_um is None else l_um, "MIM length")
-    if min(w, l) + 1e-9 < CMIM_MIN_SIDE_UM:
-        raise ValueError(f"MIM side {min(w, l)} um is below MIM.a ({CMIM_MIN_SIDE_UM} um)")
-    area = round(w * l, 6)
+    length = snap_size(w_um if l_um is None else l_um, "MIM length")
+    if min(w, length) + 1e-9 < CMIM_MIN_SIDE_UM:
+        raise ValueError(f"MIM side {min(w, length)} um is below MIM.a ({CMIM_MIN_SIDE_UM} um)")
+    area = round(w * length, 6)
     if area + 1e-9 < CMIM_MIN_AREA_UM2:
         raise ValueError(f"MIM area {area} um2 is below MIM.f ({CMIM_MIN_AREA_UM2} um2)")
     if area > CMIM_MAX_AREA_UM2 + 1e-9:
-        raise ValueError(f"MIM area {area} um2 ({w} x {l} um) is above MIM.g ({CMIM_MAX_AREA_UM2} um2): "
+        raise ValueError(f"MIM area {area} um2 ({w} x {length} um) is above MIM.g ({CMIM_MAX_AREA_UM2} um2): "
                          "split it into units")
-    return {"w": w, "l": l, "area": area, "c_ff": cmim_capacitance(w, l)}
+    return {"w": w, "l": length, "area": area, "c_ff": cmim_capacitance(w, length)}
 
 
 def cmim_array(c_ff=BIQUAD_C_FF, units=BIQUAD_UNITS, rows=BIQUAD_ROWS):

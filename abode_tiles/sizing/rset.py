@@ -1,5 +1,3 @@
-"""Sizes of the Rset ladder and its tap muxes, read by its schematic and its layout."""
-
 from ..devices import snap_size
 from . import ladder
 

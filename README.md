@@ -64,7 +64,8 @@ build/promises/.
 
 | folder | content |
 |---|---|
-| abode_tiles/ | tech (layers and rules), devices, primitives, sizing, build, loopgain (margins of a written loop gain) |
+| abode_tiles/ | tech (layers and rules), devices, mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), loopgain (margins of a written loop gain) |
+| abode_tiles/checks/ | own layout checks: ring and n-well structure against each cell's declaration and promise, LU.b and wide-metal spacing |
 | abode_tiles/templates/ | jinja2 netlist templates |
 | benches/ | ngspice decks and bench scripts |
 | signoff/ | bdqfg.toml, the locked copy bdqfg.limits.toml, pending |
