@@ -36,7 +36,7 @@ test: build
 	exit $$status
 	@$(MAKE) --no-print-directory pending
 
-check-layout: venv
+check-layout: build
 	$(PY) -m abode_tiles.checks build
 
 pending:

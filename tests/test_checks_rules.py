@@ -3,11 +3,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from abode_tiles import build
 from abode_tiles import tech
 from abode_tiles.checks import rules
+from abode_tiles.checks.layout import dbu
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "checks"))
 import planted  # noqa: E402
@@ -78,6 +80,41 @@ def test_wide_rule_names_the_metal(tmp_path):
     assert line.startswith("rules metal3 Mn.e: FAIL, 1 violation(s) (Metal2 -, Metal3 1, Metal4 -, Metal5 -)")
 
 
+def test_violation_on_one_metal_is_kept_beside_a_clean_metal(tmp_path):
+    cases = [
+        ({tech.METAL2: 0.2, tech.METAL3: 0.3}, 1, "Metal2 1, Metal3 0, Metal4 -, Metal5 -"),
+        ({tech.METAL2: 0.3, tech.METAL3: 0.2}, 1, "Metal2 0, Metal3 1, Metal4 -, Metal5 -"),
+        ({tech.METAL2: 0.2, tech.METAL3: 0.2}, 2, "Metal2 1, Metal3 1, Metal4 -, Metal5 -"),
+    ]
+    for spaces, expected, detail in cases:
+        planted.wide_on_metals(tmp_path, "two_metals", spaces)
+        count = next(count for count in rules.check_cell(tmp_path, "two_metals").counts if count.rule == "Mn.e")
+        assert (count.violations, count.detail) == (expected, detail)
+
+
+@pytest.mark.parametrize("wide_rule", rules.WIDE_RULES, ids=lambda wide_rule: wide_rule.name)
+def test_wide_parts_start_just_past_the_width_limit(wide_rule):
+    length = dbu(3 * wide_rule.wider_than + 1)
+    for width, kept in ((wide_rule.wider_than, False), (wide_rule.wider_than + 0.001, True)):
+        for line in (kdb.Box(0, 0, dbu(width), length), kdb.Box(0, 0, length, dbu(width))):
+            metal = kdb.Region(line)
+            parts = rules.wide_parts(metal, wide_rule.wider_than)
+            if kept:
+                assert (parts ^ metal).is_empty(), (width, line)
+            else:
+                assert parts.is_empty(), (width, line)
+
+
+@pytest.mark.parametrize("limit, message", [
+    (0.301, "not an even number of database units"),
+    (0.0, "must be positive"),
+    (-0.3, "must be positive"),
+])
+def test_wide_parts_refuse_a_garbled_limit(limit, message):
+    with pytest.raises(ValueError, match=message):
+        rules.wide_parts(kdb.Region(kdb.Box(0, 0, 1000, 1000)), limit)
+
+
 def test_notch_between_wide_arms_counts_once(tmp_path):
     planted.wide_notch(tmp_path, "notch", tech.METAL1, 0.5, 0.2, 5.0)
     assert counts(tmp_path, "notch")["M1.e"] == 1
@@ -131,8 +168,21 @@ def test_every_point_of_a_long_nplus_region_counts(tmp_path):
 
 
 def test_nplus_inside_nwell_needs_no_tie(tmp_path):
-    planted.substrate_ties(tmp_path, "in_well", nplus_at=[(0, 0)], ties_at=[], nwell=(-1, -1, 2, 2))
+    planted.substrate_ties(tmp_path, "in_well", nplus_at=[(0, 0)], ties_at=[], nwells=[(-1, -1, 2, 2)])
     assert counts(tmp_path, "in_well")["LU.b"] == 0
+
+
+def test_tie_inside_an_nwell_is_no_substrate_tie(tmp_path):
+    planted.substrate_ties(tmp_path, "well_tie", nplus_at=[(0, 0)], ties_at=[(5, 0)], nwells=[(4, -1, 7, 2)])
+    result = rules.check_cell(tmp_path, "well_tie")
+    assert "LU.b: FAIL, 1 violation(s) (N+ Activ outside n-well but no substrate tie at all)" in result.lines()[0]
+
+    # One tie 4 um away and one 29 um away, either of them in an n-well, listed in either order.
+    for ties in ([(5, 0), (30, 0)], [(30, 0), (5, 0)]):
+        planted.substrate_ties(tmp_path, "well_tie", nplus_at=[(0, 0)], ties_at=ties, nwells=[(4, -1, 7, 2)])
+        assert counts(tmp_path, "well_tie")["LU.b"] == 1, ties
+        planted.substrate_ties(tmp_path, "well_tie", nplus_at=[(0, 0)], ties_at=ties, nwells=[(29, -1, 32, 2)])
+        assert counts(tmp_path, "well_tie")["LU.b"] == 0, ties
 
 
 def test_nplus_without_any_tie_fails(tmp_path):
@@ -143,11 +193,34 @@ def test_nplus_without_any_tie_fails(tmp_path):
         result.lines()[0]
 
 
+# CELL LIST
+def test_one_failing_cell_fails_the_run_in_either_order(tmp_path):
+    planted.wide_beside(tmp_path, "clean", tech.METAL1, 0.31, 0.22, 2.0)
+    planted.wide_beside(tmp_path, "violating", tech.METAL1, 0.31, 0.21, 2.0)
+    assert rules.run(tmp_path, ["clean"], report=lambda line: None)
+    for names in (["clean", "violating"], ["violating", "clean"]):
+        assert not rules.run(tmp_path, names, report=lambda line: None), names
+
+
+def test_empty_cell_list_fails(tmp_path):
+    lines = []
+    assert not rules.run(tmp_path, [], report=lines.append)
+    assert lines == ["rules: FAIL no cells to check"]
+
+
 # UNREADABLE INPUTS
+def test_cell_on_an_unchecked_layer_fails(tmp_path):
+    planted.unchecked_layer(tmp_path)
+    result = rules.check_cell(tmp_path, "pair_cc")
+    assert not result.passed and "has no shapes on the checked layers" in result.error
+    done = cli(tmp_path, "pair_cc")
+    assert done.returncode == 1 and "rules pair_cc: FAIL" in done.stdout
+
+
 def test_empty_layout_fails(tmp_path):
     planted.empty_layout(tmp_path)
     result = rules.check_cell(tmp_path, "empty")
-    assert not result.passed and "has no shapes on any layer" in result.error
+    assert not result.passed and "has no shapes on the checked layers" in result.error
 
 
 @pytest.mark.parametrize("case, message", [

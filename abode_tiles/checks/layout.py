@@ -40,8 +40,9 @@ def region(layout, cell, layer):
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def has_shapes(layout, cell):
-    return any(not cell.bbox(index).empty() for index in layout.layer_indexes())
+def has_shapes(layout, cell, layers):
+    """True when the cell draws on at least one of the given layers."""
+    return any(not region(layout, cell, layer).is_empty() for layer in layers)
 
 
 def dbu(value):

@@ -75,6 +75,8 @@ def latchup(layers):
 # WIDE METAL
 def wide_parts(metal, wider_than):
     """Parts of metal strictly wider than the limit: a line of exactly that width vanishes when shrunk."""
+    if dbu(wider_than) <= 0:
+        raise ValueError(f"width limit {wider_than} um must be positive")
     half = dbu(wider_than) // 2
     if 2 * half != dbu(wider_than):
         raise ValueError(f"width limit {wider_than} um is not an even number of database units")
@@ -139,8 +141,8 @@ def check_cell(build, name):
     result = Result(name)
     try:
         layout, cell = read_cell(gds_path(build, name), name)
-        if not has_shapes(layout, cell):
-            raise CheckError(f"{gds_path(build, name)} has no shapes on any layer")
+        if not has_shapes(layout, cell, RULE_LAYERS):
+            raise CheckError(f"{gds_path(build, name)} has no shapes on the checked layers")
     except CheckError as error:
         result.error = str(error)
         return result
@@ -151,6 +153,9 @@ def check_cell(build, name):
 
 
 def run(build, names, report=print):
+    if not names:
+        report("rules: FAIL no cells to check")
+        return False
     results = [check_cell(build, name) for name in names]
     for result in results:
         for line in result.lines():

@@ -1,5 +1,6 @@
 import json
 import math
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,7 +8,8 @@ import klayout.db as kdb
 
 from .. import devices as dv
 from .. import tech
-from .layout import CheckError, dbu, gds_path, read_cell, region, where
+from ..build import CELLS
+from .layout import CheckError, dbu, gds_path, has_shapes, read_cell, region, where
 
 RING_IMPLANT = {"ptap": tech.PSD, "ntap": tech.NWELL}
 PROMISE_KEYS = {"rings", "wells", "split", "units", "dummies"}
@@ -27,7 +29,7 @@ class Result:
     def line(self):
         if self.failures:
             return f"structure {self.cell}: FAIL " + "; ".join(self.failures)
-        return f"structure {self.cell}: pass, " + ("; ".join(self.checked) or "nothing promised")
+        return f"structure {self.cell}: pass, " + ("; ".join(self.checked) or "no rings or splits declared")
 
 
 # PROMISE FILE
@@ -70,6 +72,10 @@ def read_promise(path):
         if not isinstance(data.get(key, []), list):
             raise CheckError(f"{path}: {key} must be a list")
 
+    # A promise must list its rings even when there are none, because an empty file says nothing.
+    if "rings" not in data:
+        raise CheckError(f"{path} does not list the cell's rings")
+
     rings = []
     for n, entry in enumerate(data.get("rings", [])):
         what = f"{path.name} ring {n}"
@@ -105,15 +111,57 @@ def read_promise(path):
     if not isinstance(data.get("units", {}), dict):
         raise CheckError(f"{path.name} units must map each capacitor to its unit centres")
     for capacitor, centres in data.get("units", {}).items():
-        if not isinstance(centres, list):
+        if not isinstance(centres, list) or not centres:
             raise CheckError(f"{path.name} units of {capacitor} must be a list of [x, y]")
         for centre in centres:
             if not isinstance(centre, list) or len(centre) != 2 or not all(
-                    isinstance(v, (int, float)) and not isinstance(v, bool) for v in centre):
+                    isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in centre):
                 raise CheckError(f"{path.name} unit of {capacitor} must be [x, y] in um, got {centre!r}")
             units.append((capacitor, kdb.Point(dbu(centre[0]), dbu(centre[1]))))
     dummies = [_box(box, f"{path.name} dummy {n}") for n, box in enumerate(data.get("dummies", []))]
     return {"rings": rings, "wells": wells, "split": split, "units": units, "dummies": dummies}
+
+
+# DECLARATION
+def _pair(value):
+    return isinstance(value, (list, tuple)) and len(value) == 2 and all(isinstance(v, str) and v for v in value)
+
+
+def read_declaration(value, name):
+    """The rings as [(kind, net)] and the splits as [(net, net)] that a cell declares."""
+    if not isinstance(value, dict) or set(value) != {"rings", "split"} or not all(
+            isinstance(value[key], list) for key in value):
+        raise CheckError(f"the declaration of {name} must hold exactly the lists rings and split, got {value!r}")
+    for ring in value["rings"]:
+        if not _pair(ring) or ring[0] not in RING_IMPLANT:
+            raise CheckError(f"{name} declares the ring {ring!r}, which is not (ptap or ntap, net)")
+    for pair in value["split"]:
+        if not _pair(pair) or pair[0] == pair[1]:
+            raise CheckError(f"{name} declares the split {pair!r}, which does not name two different nets")
+    return {"rings": [tuple(ring) for ring in value["rings"]], "split": [tuple(pair) for pair in value["split"]]}
+
+
+def declared(name):
+    entry = CELLS.get(name)
+    if entry is None or len(entry) < 4:
+        raise CheckError(f"{name} has no declaration of its rings and n-well splits in CELLS")
+    return read_declaration(entry[3], name)
+
+
+def compare(expected, promise):
+    """Failures where the generator's promise and the cell's declaration differ."""
+    failures = []
+    wanted = Counter(expected["rings"])
+    promised = Counter((kind, net) for kind, net, _ in promise["rings"])
+    failures += [f"{kind} ring {net} declared but not promised" for kind, net in (wanted - promised).elements()]
+    failures += [f"{kind} ring {net} promised but not declared" for kind, net in (promised - wanted).elements()]
+
+    # A split names a pair of nets, so the order inside a pair does not matter.
+    wanted = Counter(tuple(sorted(pair)) for pair in expected["split"])
+    promised = Counter(tuple(sorted(pair)) for pair in promise["split"])
+    failures += [f"split {a}/{b} declared but not promised" for a, b in (wanted - promised).elements()]
+    failures += [f"split {a}/{b} promised but not declared" for a, b in (promised - wanted).elements()]
+    return failures
 
 
 # RINGS
@@ -186,14 +234,19 @@ def check_units(mim, units, dummies):
 
 
 # CELL
-def check_cell(build, name):
+def check_cell(build, name, expected=None):
+    """Holds the drawn cell to its promise and to its declaration (from CELLS unless given)."""
     result = Result(name)
     try:
         layout, cell = read_cell(gds_path(build, name), name)
+        if not has_shapes(layout, cell, STRUCTURE_LAYERS):
+            raise CheckError(f"{gds_path(build, name)} has no shapes on the checked layers")
         promise = read_promise(promise_path(build, name))
+        expected = declared(name) if expected is None else read_declaration(expected, name)
     except CheckError as error:
         result.failures.append(str(error))
         return result
+    result.failures += compare(expected, promise)
 
     layers = {layer: region(layout, cell, layer) for layer in STRUCTURE_LAYERS}
     for kind, net, outer in promise["rings"]:
@@ -216,6 +269,9 @@ def check_cell(build, name):
 
 
 def run(build, names, report=print):
+    if not names:
+        report("structure: FAIL no cells to check")
+        return False
     results = [check_cell(build, name) for name in names]
     for result in results:
         report(result.line())

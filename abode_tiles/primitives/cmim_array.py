@@ -190,8 +190,8 @@ def _single(name, c_ff):
     def schematic(sizes=None):
         return single_schematic(name, sizes or cells.cmim_single(c_ff))
 
-    return layout, schematic, SINGLE_PORTS
+    return layout, schematic, SINGLE_PORTS, {"rings": [], "split": []}
 
 
-CELLS = {ARRAY: (array_layout, array_schematic, ARRAY_PORTS)}
+CELLS = {ARRAY: (array_layout, array_schematic, ARRAY_PORTS, {"rings": [], "split": []})}
 CELLS.update({name: _single(name, c_ff) for name, c_ff in SINGLES.items()})

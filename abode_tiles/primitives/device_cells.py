@@ -90,9 +90,9 @@ def via_schematic():
 
 
 CELLS = {
-    "dev_pmos": (pmos_layout, pmos_schematic, ["d", "g", "s", "b"]),
-    "dev_nmos": (nmos_layout, nmos_schematic, ["d", "g", "s", "b"]),
-    "dev_via": (via_layout, via_schematic, ["d", "g", "s", "b"]),
+    "dev_pmos": (pmos_layout, pmos_schematic, ["d", "g", "s", "b"], {"rings": [], "split": []}),
+    "dev_nmos": (nmos_layout, nmos_schematic, ["d", "g", "s", "b"], {"rings": [], "split": []}),
+    "dev_via": (via_layout, via_schematic, ["d", "g", "s", "b"], {"rings": [], "split": []}),
 }
 
 
@@ -115,4 +115,4 @@ def rhigh_schematic():
     return render("rhigh.spice.j2", name="dev_rhigh", w=RHIGH_W, l=RHIGH_L)
 
 
-CELLS["dev_rhigh"] = (rhigh_layout, rhigh_schematic, ["a", "b", "vss"])
+CELLS["dev_rhigh"] = (rhigh_layout, rhigh_schematic, ["a", "b", "vss"], {"rings": [], "split": []})

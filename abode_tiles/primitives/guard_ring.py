@@ -52,4 +52,4 @@ def schematic():
                   l=device_cells.DEVICE_L, ng=device_cells.FINGERS, ports=PORTS, body="vss")
 
 
-CELLS = {NAME: (layout, schematic, PORTS)}
+CELLS = {NAME: (layout, schematic, PORTS, {"rings": [("ptap", "vss"), ("ntap", "vdd")], "split": []})}

@@ -107,7 +107,8 @@ def schematic(name, sizes):
 def _cell(kind, ratio=1):
     name = f"mirror_cas_{kind[0]}"
     return name, (lambda drawer: layout(drawer, cells.mirror_cas(kind, ratio)),
-                  lambda: schematic(name, cells.mirror_cas(kind, ratio)), ports(kind))
+                  lambda: schematic(name, cells.mirror_cas(kind, ratio)), ports(kind),
+                  {"rings": [("ptap", "vss")], "split": []})
 
 
 CELLS = dict(_cell(kind) for kind in ("nmos", "pmos"))

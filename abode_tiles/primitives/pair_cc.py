@@ -87,4 +87,4 @@ def schematic(sizes=None):
     return render("pair_cc.spice.j2", name=NAME, ports=PORTS, **sizes)
 
 
-CELLS = {NAME: (layout, schematic, PORTS)}
+CELLS = {NAME: (layout, schematic, PORTS, {"rings": [("ptap", "vss")], "split": [("ba", "bb")]})}

@@ -136,4 +136,4 @@ def layout(drawer, sizes=None):
             "wells": wells, "split": [["qfg", switch_body]] if switch_body != "vdd" else [["qfg", "vdd"]]}
 
 
-CELLS = {NAME: (layout, schematic, PORTS)}
+CELLS = {NAME: (layout, schematic, PORTS, {"rings": [("ptap", "vss")], "split": [("qfg", "wakeb")]})}

@@ -383,7 +383,7 @@ def layout(drawer, sizes):
 def _cell(variant):
     name = NAMES[variant]
     return name, (lambda drawer: layout(drawer, rset.rset_ladder(variant)), lambda: schematic(variant),
-                  rset.ports(rset.rset_ladder(variant)))
+                  rset.ports(rset.rset_ladder(variant)), {"rings": [("ptap", "vss")], "split": []})
 
 
 CELLS = dict(_cell(variant) for variant in NAMES)

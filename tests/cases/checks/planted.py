@@ -62,14 +62,16 @@ def ntap_ring(out, name="ntap_ring", well_gap=False):
     write(out, name, layout, {"rings": [{"kind": "ntap", "net": "w", "outer": [0, 0, 6, 4]}]})
 
 
-def ring_missing(out, name="pair_cc", ring=0):
-    """The ring's annulus emptied on every layer; the promise still lists it."""
+def ring_missing(out, name="pair_cc", ring=0, from_promise=False):
+    """The ring's annulus emptied on every layer, and the ring also dropped from the promise if asked."""
     layout, cell, promise = drawn(name)
     x1, y1, x2, y2 = promise["rings"][ring]["outer"]
     margin = dv.TAP_WIDTH + 0.05
     for box in ((x1 - 0.05, y1 - 0.05, x2 + 0.05, y1 + margin), (x1 - 0.05, y2 - margin, x2 + 0.05, y2 + 0.05),
                 (x1 - 0.05, y1 - 0.05, x1 + margin, y2 + 0.05), (x2 - margin, y1 - 0.05, x2 + 0.05, y2 + 0.05)):
         cut(layout, cell, box)
+    if from_promise:
+        del promise["rings"][ring]
     write(out, name, layout, promise)
 
 
@@ -101,7 +103,51 @@ def mim_units(out, name="mim_units", drop=None):
     for role, box in boxes.items():
         if role != drop:
             drawer.box(tech.MIM, *box)
-    promise = {"units": {"c1": [[2.5, 2.5]], "c2": [[9.5, 2.5]]}, "dummies": [list(boxes["dummy"])]}
+    promise = {"rings": [], "units": {"c1": [[2.5, 2.5]], "c2": [[9.5, 2.5]]}, "dummies": [list(boxes["dummy"])]}
+    write(out, name, layout, promise)
+
+
+def mim_unit_beside(out, offset, name="mim_unit"):
+    """One 5 um MIM unit whose promised centre lies offset um to the right of its right edge."""
+    layout, cell, drawer = build.new_layout(name)
+    drawer.box(tech.MIM, 0, 0, 5, 5)
+    write(out, name, layout, {"rings": [], "units": {"c1": [[5 + offset, 2.5]]}})
+
+
+def lone_wells(out, boxes, name="wells", nwell=(0, 0, 5, 3)):
+    """One NWell box and a promised well at each of the given boxes (um), each on its own net."""
+    layout, cell, drawer = build.new_layout(name)
+    drawer.box(tech.NWELL, *nwell)
+    wells = [{"net": f"w{n}", "row": str(n), "box": list(box)} for n, box in enumerate(boxes)]
+    write(out, name, layout, {"rings": [], "wells": wells})
+
+
+def unchecked_layer(out, name="pair_cc"):
+    """One box on layer 999, which no check reads, with an empty promise."""
+    layout, cell, drawer = build.new_layout(name)
+    cell.shapes(layout.layer(999, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+    write(out, name, layout, {})
+
+
+def hierarchical(out, name="pair_cc", shift=0.0):
+    """The built cell drawn one level down, placed once in a top cell of the same name."""
+    layout, cell, promise = drawn(name)
+    cell.name = f"{name}_core"
+    top = layout.create_cell(name)
+    top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(round(shift / layout.dbu), 0)))
+    write(out, name, layout, promise)
+
+
+def two_top_cells(out, name="pair_cc"):
+    layout, cell, promise = drawn(name)
+    stray = layout.create_cell("stray")
+    stray.shapes(layout.layer(tech.METAL1.layer, tech.METAL1.datatype)).insert(kdb.Box(0, 0, 1000, 1000))
+    write(out, name, layout, promise)
+
+
+def database_unit(out, value, name="pair_cc"):
+    layout, cell, promise = drawn(name)
+    layout.dbu = value
     write(out, name, layout, promise)
 
 
@@ -140,9 +186,7 @@ def _layout(name):
     return layout, drawer
 
 
-def wide_beside(out, name, metal, width, space, run, wide_first=True):
-    """A wide line and a 0.2 um neighbour beside it, facing it over the given run (um)."""
-    layout, drawer = _layout(name)
+def _wide_pair(drawer, metal, width, space, run, wide_first=True):
     lines = [(width, 0.0, 2 * run + 10), (NARROW, run / 2, run)]
     if not wide_first:
         lines.reverse()
@@ -150,6 +194,20 @@ def wide_beside(out, name, metal, width, space, run, wide_first=True):
     for line_width, y0, length in lines:
         drawer.box(metal, x, y0, x + line_width, y0 + length)
         x += line_width + space
+
+
+def wide_beside(out, name, metal, width, space, run, wide_first=True):
+    """A wide line and a 0.2 um neighbour beside it, facing it over the given run (um)."""
+    layout, drawer = _layout(name)
+    _wide_pair(drawer, metal, width, space, run, wide_first)
+    write(out, name, layout)
+
+
+def wide_on_metals(out, name, spaces, width=0.5, run=2.0):
+    """The wide_beside pair on each metal of spaces, at that metal's own space (um)."""
+    layout, drawer = _layout(name)
+    for metal, space in spaces.items():
+        _wide_pair(drawer, metal, width, space, run)
     write(out, name, layout)
 
 
@@ -162,16 +220,16 @@ def wide_notch(out, name, metal, width, space, length):
     write(out, name, layout)
 
 
-def substrate_ties(out, name, nplus_at, ties_at, nwell=None):
-    """1 um N+ Activ squares and 1 um ptap squares at the given lower left corners (um)."""
+def substrate_ties(out, name, nplus_at, ties_at, nwells=()):
+    """1 um N+ Activ squares and 1 um ptap squares at the given lower left corners (um), and NWell boxes."""
     layout, drawer = _layout(name)
     for x, y in nplus_at:
         drawer.box(tech.ACTIV, x, y, x + 1, y + 1)
     for x, y in ties_at:
         drawer.box(tech.ACTIV, x, y, x + 1, y + 1)
         drawer.box(tech.PSD, x - 0.03, y - 0.03, x + 1.03, y + 1.03)
-    if nwell:
-        drawer.box(tech.NWELL, *nwell)
+    for box in nwells:
+        drawer.box(tech.NWELL, *box)
     write(out, name, layout)
 
 
