@@ -59,10 +59,10 @@ that is missing, on LU.b (N+ Activ outside an n-well more than 20 um from a
 substrate tie) and on the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and
 TM2.bR. What each generator promised about its rings and wells is written to
 build/promises/. The rings and n-well splits of every cell are also declared in
-its CELLS entry, apart from the drawing code, and a cell fails when its promise or
-its drawing differs from that declaration. A cell with no shapes on the checked
+its CELLS entry, apart from the drawing code. A cell fails when its promise
+differs from that declaration or its drawing from the promise. A cell with no shapes on the checked
 layers, a missing or unreadable file and an empty cell list fail as well.
-`make check-layout` builds first, so it never judges a stale build/.
+`make check-layout` runs the build first, so it judges the current sources.
 
 ## Repository
 
