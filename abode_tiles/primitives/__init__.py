@@ -13,7 +13,7 @@ def _collect(attribute):
     return table
 
 
-# CELLS (layout, schematic, ports) AND SCHEMATICS (schematic, ports)
+# CELLS (layout, schematic, ports, declared rings and splits) AND SCHEMATICS (schematic, ports)
 def cell_table():
     return _collect("CELLS")
 
