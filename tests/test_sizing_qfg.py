@@ -5,8 +5,8 @@ import pytest
 
 from abode_tiles.sizing.corners import ALL_CASES, FF_HOT, SS_COLD, TT
 from abode_tiles.sizing.qfg import (
-    balance_level, coupling_corner_hz, highest_corner, qfg_point, sink_resistance_ohm,
-    tail_vsd_v, thermal_voltage_v, worst_tail)
+    MAX_CORNER_HZ, MIN_TAIL_VSD_V, balance_level, coupling_corner_hz, highest_corner, qfg_point,
+    sink_resistance_ohm, tail_vsd_v, thermal_voltage_v, worst_tail)
 from abode_tiles.sizing.tables import load_device_table
 
 
@@ -96,3 +96,52 @@ def test_worst_tail_and_highest_corner_in_both_orders(table):
     assert highest_corner([wide, narrow]) is wide
     assert not narrow.ok and not wide.ok
     assert dataclasses.replace(base, tail_vsd_v=0.1, corner_hz=499.0).ok
+
+
+# LIMITS OF A POINT
+def test_corner_or_tail_just_past_its_limit_fails_alone(table):
+    base = dataclasses.replace(qfg_point(table, TT), tail_vsd_v=MIN_TAIL_VSD_V, corner_hz=MAX_CORNER_HZ - 1e-3)
+    high_corner = dataclasses.replace(base, case="high_corner", corner_hz=MAX_CORNER_HZ + 1e-3)
+    low_tail = dataclasses.replace(base, case="low_tail", tail_vsd_v=MIN_TAIL_VSD_V - 1e-4)
+    assert base.ok
+    assert not high_corner.ok and not low_tail.ok
+    for points in ([high_corner, low_tail], [low_tail, high_corner]):
+        assert highest_corner(points) is high_corner
+        assert worst_tail(points) is low_tail
+        assert not all(point.ok for point in points)
+
+
+def test_nothing_to_judge_fails():
+    with pytest.raises(ValueError, match="no QFG points"):
+        worst_tail([])
+    with pytest.raises(ValueError, match="no QFG points"):
+        highest_corner([])
+
+
+# CONVERGENCE OF THE BALANCE
+def test_one_iteration_is_refused(table):
+    # one step from 0.15 V lands on 0.2812 V, 5 mV above the balance of 0.2761 V
+    with pytest.raises(ValueError, match=r"QFG balance at ss_cold still moved 131 mV \(to 0.2812 V\) in iteration 1"):
+        qfg_point(table, SS_COLD, iterations=1)
+
+
+def test_balance_needs_its_fifth_iteration_at_ss_cold(table):
+    # the fourth step at ss_cold moves the level by 9.89 uV
+    with pytest.raises(ValueError, match="in iteration 4"):
+        qfg_point(table, SS_COLD, iterations=4)
+    assert qfg_point(table, SS_COLD, iterations=5) == qfg_point(table, SS_COLD)
+    assert qfg_point(table, SS_COLD, iterations=4, tolerance_v=9.9e-6).qfg_v == pytest.approx(0.27612, abs=1e-5)
+    with pytest.raises(ValueError, match="more than its 9.8 uV tolerance"):
+        qfg_point(table, SS_COLD, iterations=4, tolerance_v=9.8e-6)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"iterations": 0}, "iterations must be a whole number"),
+    ({"iterations": 2.5}, "iterations must be a whole number"),
+    ({"iterations": True}, "iterations must be a whole number"),
+    ({"tolerance_v": 0.0}, "tolerance_v must be greater than zero"),
+    ({"tolerance_v": float("nan")}, "tolerance_v is NaN"),
+])
+def test_bad_iteration_settings_are_refused(table, options, message):
+    with pytest.raises(ValueError, match=message):
+        qfg_point(table, TT, **options)

@@ -79,8 +79,11 @@ class QfgPoint:
         return self.corner_hz < MAX_CORNER_HZ and self.tail_vsd_v >= MIN_TAIL_VSD_V
 
 
-def qfg_point(table, case, sink_size_um=SINK_SIZE_UM, cin_f=CIN_F, iterations=20):
+def qfg_point(table, case, sink_size_um=SINK_SIZE_UM, cin_f=CIN_F, iterations=20, tolerance_v=1e-6):
     """Balance of the input device's gate tunnelling against the sink at one case."""
+    if isinstance(iterations, bool) or not isinstance(iterations, int) or iterations < 1:
+        raise ValueError(f"iterations must be a whole number of 1 or more, got {iterations!r}")
+    tolerance_v = positive("tolerance_v", tolerance_v)
     sink_rows = [row for row in table.select("sink", case.mos, case.temp_c, case.vdd_v)
                  if math.isclose(row.w_um, sink_size_um[0]) and math.isclose(row.l_um, sink_size_um[1])]
     if not sink_rows:
@@ -94,10 +97,13 @@ def qfg_point(table, case, sink_size_um=SINK_SIZE_UM, cin_f=CIN_F, iterations=20
     for _ in range(iterations):
         device = table.input_at(case.mos, case.temp_c, case.vdd_v, level)
         new_level, slope = balance_level(levels, currents, device.ig_a)
-        if abs(new_level - level) < 1e-6:
-            break
+        change = abs(new_level - level)
         level = new_level
-    level = new_level
+        if change < tolerance_v:
+            break
+    else:
+        raise ValueError(f"QFG balance at {case.name} still moved {change * 1e3:.3g} mV (to {level:.4f} V) in "
+                         f"iteration {iterations}, more than its {tolerance_v * 1e6:g} uV tolerance")
     device = table.input_at(case.mos, case.temp_c, case.vdd_v, level)
     sink_capacitance = interpolate(level, levels, [row.css_f for row in sink_rows])
 
