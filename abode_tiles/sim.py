@@ -51,38 +51,33 @@ def run(folder, stem, deck, timeout=600, files=None):
     return result.stdout
 
 
-def figures(text, log="the run"):
-    """Every 'name = number' line; a garbled or non-finite number fails."""
+# OUTPUT
+def echoed(text, pattern, kind, log):
+    """Name and numbers of every line that pattern matches. A garbled, NaN or infinite number fails."""
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SimulationError(f"{log}: garbled figure {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{log}: figure {match.group(1)} is {value}")
-        found[match.group(1)] = value
-    return found
-
-
-def rows(text, log="the run"):
-    """Every 'row NAME numbers' line as {NAME: [numbers]}; a garbled or NaN row fails."""
-    found = {}
-    for line in text.splitlines():
-        match = ROW.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         try:
             values = [float(field) for field in match.group(2).split()]
         except ValueError:
-            raise SimulationError(f"{log}: garbled row {line.strip()!r}") from None
-        if any(value != value for value in values):
-            raise SimulationError(f"{log}: row {match.group(1)} holds NaN")
+            raise SimulationError(f"{log}: garbled {kind} {line.strip()!r}") from None
+        for value in values:
+            if not math.isfinite(value):
+                raise SimulationError(f"{log}: {kind} {match.group(1)} is {value}")
         found[match.group(1)] = values
     return found
+
+
+def figures(text, log="the run"):
+    """Every 'name = number' line as {name: number}."""
+    return {name: values[0] for name, values in echoed(text, FIGURE, "figure", log).items()}
+
+
+def rows(text, log="the run"):
+    """Every 'row NAME numbers' line as {NAME: [numbers]}."""
+    return echoed(text, ROW, "row", log)
 
 
 def missing(found, expected, log="the run"):

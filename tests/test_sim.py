@@ -44,3 +44,24 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(sim.SimulationError, match="not on the PATH"):
         sim.run(tmp_path, "good", GOOD)
+
+
+@pytest.mark.parametrize("line", ["row a 1 inf", "row a -inf 2", "row a 1 1e309"])
+def test_infinite_row_fails(line):
+    with pytest.raises(sim.SimulationError, match="row a is"):
+        sim.rows(line)
+
+
+def test_largest_double_passes_and_one_past_it_fails():
+    assert sim.figures("gain = 1.7e308") == {"gain": 1.7e308}
+    assert sim.rows("row a -1.7e308 1.7e308") == {"a": [-1.7e308, 1.7e308]}
+    with pytest.raises(sim.SimulationError, match="figure gain is inf"):
+        sim.figures("gain = 1e309")
+    with pytest.raises(sim.SimulationError, match="row a is -inf"):
+        sim.rows("row a -1e309")
+
+
+def test_figures_and_rows_read_only_their_own_lines():
+    text = "gain = 2.5\nrow a 1 2\nphase   =  3\nrow b"
+    assert sim.figures(text) == {"gain": 2.5}
+    assert sim.rows(text) == {"a": [1.0, 2.0]}

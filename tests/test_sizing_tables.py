@@ -81,6 +81,21 @@ def test_bad_rhigh_tables_are_refused():
         load_rhigh_table(path=CASES / "rhigh_bad_header.csv")
 
 
+@pytest.mark.parametrize("load, name, message", [
+    (load_device_table, "inf_device_table.csv", r"inf_device_table.csv:4: ig_a is inf, not finite"),
+    (load_device_table, "nan_device_table.csv", r"nan_device_table.csv:4: gm_s is nan, not finite"),
+    (load_rhigh_table, "rhigh_inf.csv", r"rhigh_inf.csv:4: tc1_per_k is -inf, not finite"),
+    (load_rhigh_table, "rhigh_overflow.csv", r"rhigh_overflow.csv:3: tc2_per_k2 is inf, not finite"),
+])
+def test_non_finite_numbers_are_refused(load, name, message):
+    with pytest.raises(TableError, match=message):
+        load(path=CASES / name)
+
+
+def test_largest_finite_number_loads():
+    assert load_rhigh_table(path=CASES / "rhigh_huge.csv")["typ"].tc2_per_k2 == 1.7e308
+
+
 def test_missing_condition_names_the_sweep():
     with pytest.raises(TableError, match="add the condition to the sweep"):
         load_device_table().select("input", "tt", 50, 0.80)

@@ -97,8 +97,8 @@ def _read(path, text_fields, number_fields, row_type, kit):
                 record[name] = float(record[name])
             except ValueError:
                 raise TableError(f"{path}:{number}: {name} is {record[name]!r}, not a number") from None
-            if math.isnan(record[name]):
-                raise TableError(f"{path}:{number}: {name} is NaN")
+            if not math.isfinite(record[name]):
+                raise TableError(f"{path}:{number}: {name} is {record[name]}, not finite")
         if record["kit"] != kit:
             raise TableError(f"{path}:{number}: row is for kit {record['kit']!r}, not {kit!r}")
         rows.append(row_type(**record))
