@@ -7,30 +7,57 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .sizing.corners import CAP_FACTOR, MOS_CORNERS, RES_CORNERS
 from .tech import KIT
 
+NGSPICE = Path(KIT, "libs.tech", "ngspice")
 ERROR_LINE = re.compile(r"^\s*error\b", re.M | re.I)
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
 ROW = re.compile(r"^row (\S+) (.*)$")
+
+# CORNER LIBRARIES
+LIBRARIES = (("mos", "cornerMOSlv.lib", MOS_CORNERS), ("res", "cornerRES.lib", RES_CORNERS),
+             ("cap", "cornerCAP.lib", tuple(CAP_FACTOR)))
 
 
 class SimulationError(RuntimeError):
     """A run that did not give what it should; the check that asked for it fails."""
 
 
+# KIT
 def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+    if not pdk_root or not (Path(pdk_root) / NGSPICE / ".spiceinit").is_file():
         raise SimulationError(f"set PDK_ROOT to the folder that holds {KIT}")
     return Path(pdk_root)
 
 
+def ngspice_folder():
+    return kit_root() / NGSPICE
+
+
+def corner_libraries(mos=None, res=None, cap=None, mismatch=False):
+    """.lib lines of the kit's corner libraries for the corners given, MOS first, then RES and CAP."""
+    suffix = "_mismatch" if mismatch else ""
+    lines = []
+    for (kind, library, known), corner in zip(LIBRARIES, (mos, res, cap)):
+        if corner is None:
+            continue
+        if corner not in known:
+            raise ValueError(f"unknown {kind} corner {corner!r}, known: {', '.join(known)}")
+        lines.append(f".lib {library} {kind}_{corner}{suffix}")
+    if not lines:
+        raise ValueError("no corner given for the model libraries")
+    return lines
+
+
+# RUN
 def run(folder, stem, deck, timeout=600, files=None):
     """Writes stem.sp (and files) into folder, runs ngspice on one thread, returns its standard output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     root = kit_root()
-    shutil.copy(root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(root / NGSPICE / ".spiceinit", folder / ".spiceinit")
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     (folder / f"{stem}.sp").write_text(deck)

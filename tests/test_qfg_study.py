@@ -56,9 +56,8 @@ def test_swing_at_f0_leaves_the_qfg_mean_in_place(tmp_path, sink, limit):
     from abode_tiles.sizing import cells
     from abode_tiles.sizing.corners import case_by_name
 
-    env, pdk_root = study.environment()
     sizes = cells.qfg_bias(sink=study.TRIAL_SINK) if sink == "trial" else cells.qfg_bias()
-    point = study.run_swing(case_by_name("tt"), sizes, study.input_device(), tmp_path / sink, pdk_root, env)
+    point = study.run_swing(case_by_name("tt"), sizes, study.input_device(), tmp_path / sink)
     shift = abs(point["swing_shift_v"])
     assert 0.03 < point["swing_peak_v"] < 0.07
     if limit is None:

@@ -65,3 +65,48 @@ def test_figures_and_rows_read_only_their_own_lines():
     text = "gain = 2.5\nrow a 1 2\nphase   =  3\nrow b"
     assert sim.figures(text) == {"gain": 2.5}
     assert sim.rows(text) == {"a": [1.0, 2.0]}
+
+
+# CORNER LIBRARIES
+def test_corner_libraries_in_kit_order():
+    assert sim.corner_libraries("ss", "wcs", "bcs") == [
+        ".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_bcs"]
+    assert sim.corner_libraries(cap="typ", mos="ff") == [".lib cornerMOSlv.lib mos_ff", ".lib cornerCAP.lib cap_typ"]
+    assert sim.corner_libraries(mos="tt") == [".lib cornerMOSlv.lib mos_tt"]
+
+
+def test_mismatch_libraries():
+    assert sim.corner_libraries("tt", "typ", "wcs", mismatch=True) == [
+        ".lib cornerMOSlv.lib mos_tt_mismatch", ".lib cornerRES.lib res_typ_mismatch",
+        ".lib cornerCAP.lib cap_wcs_mismatch"]
+
+
+@pytest.mark.parametrize("corners, message", [
+    ({"mos": "slow"}, "unknown mos corner 'slow'"),
+    ({"mos": "tt", "res": "tt"}, "unknown res corner 'tt'"),
+    ({"cap": "ss"}, "unknown cap corner 'ss'"),
+    ({}, "no corner given"),
+])
+def test_unknown_or_missing_corner_is_refused(corners, message):
+    with pytest.raises(ValueError, match=message):
+        sim.corner_libraries(**corners)
+
+
+# KIT ROOT
+def test_ngspice_folder_lies_under_the_kit_root(tmp_path, monkeypatch):
+    init = tmp_path / "pdk" / sim.KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert sim.kit_root() == tmp_path / "pdk"
+    assert sim.ngspice_folder() == init.parent
+
+
+def test_kit_without_its_spiceinit_fails(tmp_path, monkeypatch):
+    (tmp_path / "pdk" / sim.KIT / "libs.tech" / "ngspice").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(sim.SimulationError, match="PDK_ROOT"):
+        sim.ngspice_folder()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(sim.SimulationError, match="PDK_ROOT"):
+        sim.kit_root()

@@ -129,3 +129,12 @@ def test_sweep_rebuilds_the_committed_tables(tmp_path):
                 assert new == pytest.approx(old, rel=1e-4, abs=1e-18)
             else:
                 assert new == old
+
+
+def test_sweep_without_the_kit_fails(tmp_path):
+    result = subprocess.run([sys.executable, "benches/device_sweep/sweep.py", "--run-dir", str(tmp_path / "run"),
+                             "--table-dir", str(tmp_path)], cwd=REPO, capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert result.returncode == 1
+    assert "set PDK_ROOT to the folder that holds ihp-sg13g2" in result.stderr
+    assert not (tmp_path / "device_table.csv").exists()

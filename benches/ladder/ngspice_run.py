@@ -1,13 +1,7 @@
 from pathlib import Path
 
 from abode_tiles import sim
-from abode_tiles.sim import SimulationError as BenchError, kit_root  # noqa: F401
-
-
-def model_libraries(mos, res, cap):
-    return [f".lib cornerMOSlv.lib mos_{mos}",
-            f".lib cornerRES.lib res_{res}",
-            f".lib cornerCAP.lib cap_{cap}"]
+from abode_tiles.sim import SimulationError as BenchError  # noqa: F401
 
 
 def run_deck(run_dir, stem, deck, expected=None, timeout=600):

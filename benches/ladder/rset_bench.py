@@ -9,11 +9,12 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from abode_tiles import sim  # noqa: E402
 from abode_tiles.primitives import rset_ladder as ladder_cell  # noqa: E402
 from abode_tiles.sizing import ladder, rset  # noqa: E402
 from abode_tiles.sizing.corners import ALL_CASES, case_by_name  # noqa: E402
 from abode_tiles.sizing.tables import load_rhigh_table  # noqa: E402
-from ngspice_run import BenchError, model_libraries, run_deck  # noqa: E402
+from ngspice_run import BenchError, run_deck  # noqa: E402
 from switch_study import PHASE_FREQUENCY_HZ, SENSE_LOAD_F, code_in_use  # noqa: E402
 from well_bias import vbw_level  # noqa: E402
 
@@ -110,7 +111,7 @@ def build_deck(case, variant, netlist, codes, current_a):
     vcm = vdd / 2
     nets = {"ref": "ref", "setf": "setf", "sets": "sets", "vss": "0", "vdd": "vdd", "vbw": "vbw"}
     lines = [f"rset ladder bench {variant} {case.name}",
-             *model_libraries(case.mos, case.res, case.cap),
+             *sim.corner_libraries(case.mos, case.res, case.cap),
              f".temp {case.temp_c:g}",
              netlist,
              f"vsupply vdd 0 {vdd}"]

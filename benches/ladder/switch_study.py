@@ -9,10 +9,11 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from abode_tiles import sim  # noqa: E402
 from abode_tiles.sizing import ladder, rset  # noqa: E402
 from abode_tiles.sizing.corners import CI_CORNERS, SS_COLD, FF_HOT  # noqa: E402
 from abode_tiles.sizing.tables import load_rhigh_table  # noqa: E402
-from ngspice_run import BenchError, model_libraries, run_deck  # noqa: E402
+from ngspice_run import BenchError, run_deck  # noqa: E402
 from well_bias import well_offset  # noqa: E402
 
 COMMAND = "python benches/ladder/switch_study.py"
@@ -86,7 +87,7 @@ class Deck:
         self.vdd = case.vdd_v
         self.vcm = case.vdd_v / 2
         self.lines = [f"rset ladder switch study {case.name}",
-                      *model_libraries(case.mos, case.res, case.cap),
+                      *sim.corner_libraries(case.mos, case.res, case.cap),
                       f".temp {case.temp_c:g}",
                       f"vsupply vdd 0 {self.vdd}",
                       "vground vss 0 0",

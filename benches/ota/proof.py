@@ -53,9 +53,7 @@ def cells_netlist():
 
 def header(case):
     """The lines that signoff puts after a deck's title for one corner."""
-    return [f".lib cornerMOSlv.lib mos_{case.mos}",
-            f".lib cornerRES.lib res_{case.res}",
-            f".lib cornerCAP.lib cap_{case.cap}",
+    return [*sim.corner_libraries(case.mos, case.res, case.cap),
             f".temp {case.temp_c:g}",
             f".param vdd={case.vdd_v:g}",
             ".include cells.spice"]

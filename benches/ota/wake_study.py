@@ -186,10 +186,7 @@ def cells_netlist():
 
 def header(case, seed=None):
     """The corner lines that signoff puts after a deck's title, on the kit's mismatch libraries for a seed."""
-    mismatch = "" if seed is None else "_mismatch"
-    lines = [f".lib cornerMOSlv.lib mos_{case.mos}{mismatch}",
-             f".lib cornerRES.lib res_{case.res}{mismatch}",
-             f".lib cornerCAP.lib cap_{case.cap}{mismatch}",
+    lines = [*sim.corner_libraries(case.mos, case.res, case.cap, mismatch=seed is not None),
              f".temp {case.temp_c:g}",
              f".param vdd={case.vdd_v:g}",
              ".include cells.spice"]

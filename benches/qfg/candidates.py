@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from abode_tiles import sim
 from abode_tiles.sizing import cells
 from abode_tiles.sizing.corners import ALL_CASES, case_by_name
 
@@ -50,7 +51,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
 
-    env, pdk_root = study.environment()
+    try:
+        sim.kit_root()
+    except sim.SimulationError as error:
+        sys.exit(f"candidates: {error}")
     names = [case.name for case in ALL_CASES] if args.all_cases else args.cases
     cases = [case_by_name(name) for name in names]
     plans = list(sink_stage() if args.stage == "sinks" else tunnel_stage())
@@ -59,7 +63,7 @@ def main():
     def one(job):
         n, (label, device, sizes), case = job
         try:
-            return n, study.run_case(case, sizes, device, Path(args.run_dir) / f"c{n:03d}" / case.name, pdk_root, env)
+            return n, study.run_case(case, sizes, device, Path(args.run_dir) / f"c{n:03d}" / case.name)
         except RuntimeError as error:
             return n, {"case": case.name, "error": str(error)}
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,6 @@ from abode_tiles.primitives import qfg_bias
 from abode_tiles.sizing import cells
 from abode_tiles.sizing.corners import ALL_CASES, case_by_name
 
-KIT = "ihp-sg13g2"
 COMMAND = "python benches/qfg/study.py"
 
 # BENCH CONDITIONS
@@ -46,19 +44,19 @@ def input_device(w_um=cells.INPUT_W_UM, l_um=cells.INPUT_L_UM, fingers=cells.INP
 
 
 # DECK
-def header(title, case, sizes):
-    """Title, models and corner of a deck, and the qfg_bias subcircuit."""
+def header(title, case, sizes, seed=None):
+    """Title, models and corner of a deck, and the qfg_bias subcircuit. A seed selects the MOS mismatch library."""
     return [title,
-            f".lib cornerMOSlv.lib mos_{case.mos}",
-            f".lib cornerCAP.lib cap_{case.cap}",
+            *sim.corner_libraries(mos=case.mos, mismatch=seed is not None),
+            *sim.corner_libraries(cap=case.cap),
             f".temp {case.temp_c:g}",
-            ".options abstol=1e-16 gmin=1e-15",
+            ".options abstol=1e-16 gmin=1e-15" + ("" if seed is None else f" seed={seed}"),
             "",
             qfg_bias.schematic(sizes).rstrip(),
             ""]
 
 
-def deck(case, sizes, device, precharge="vss", start_v=None):
+def deck(case, sizes, device, precharge="vss", start_v=None, seed=None):
     """One input device with Cin and qfg_bias at one case.
 
     precharge is the level on vq: "vss", or "balance" for a replica that holds the undriven balance
@@ -67,7 +65,7 @@ def deck(case, sizes, device, precharge="vss", start_v=None):
     """
     vdd = case.vdd_v
     vcm = vdd / 2
-    lines = header(f"qfg study {case.name}", case, sizes) + [
+    lines = header(f"qfg study {case.name}", case, sizes, seed) + [
              "* SUPPLY AND BIAS",
              f"VDD vdd 0 {vdd}",
              f"VD d 0 {DRAIN_V}",
@@ -160,9 +158,7 @@ def deck(case, sizes, device, precharge="vss", start_v=None):
 
 def mismatch_deck(case, sizes, device, seed):
     """The study deck on the kit's mismatch library with one seed."""
-    text = deck(case, sizes, device)
-    text = text.replace(f".lib cornerMOSlv.lib mos_{case.mos}\n", f".lib cornerMOSlv.lib mos_{case.mos}_mismatch\n")
-    return text.replace(".options abstol=1e-16 gmin=1e-15", f".options abstol=1e-16 gmin=1e-15 seed={seed}")
+    return deck(case, sizes, device, seed=seed)
 
 
 def swing_deck(case, sizes, device):
@@ -208,18 +204,6 @@ def swing_deck(case, sizes, device):
 
 
 # RUN
-def spiceinit(pdk_root):
-    return Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-
-
-def environment():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not spiceinit(pdk_root).is_file():
-        sys.exit(f"PDK_ROOT must name the folder that holds {KIT}")
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    return env, pdk_root
-
-
 def read_trace(path):
     """Frequency and complex value from a wrdata file with one complex vector."""
     rows = path.read_text().split("\n")
@@ -277,7 +261,7 @@ def figures(found, folder):
     return result
 
 
-def simulate(text, folder, pdk_root, env, needed, timeout=600):
+def simulate(text, folder, needed, timeout=600):
     """Run one deck in folder and return its `name = value` lines; a missing figure is an error."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("gm.txt", "node.txt"):
@@ -288,27 +272,26 @@ def simulate(text, folder, pdk_root, env, needed, timeout=600):
     return found
 
 
-def run_case(case, sizes, device, folder, pdk_root, env, precharge="vss", start_v=None):
+def run_case(case, sizes, device, folder, precharge="vss", start_v=None):
     needed = ("qfg_v", "ig_a", "tail_vsd_v", "vsg_v", "sink_low_a", "sink_high_a", "node_low_a", "node_high_a",
               "precharge_v", "drift_v", "done")
-    found = simulate(deck(case, sizes, device, precharge, start_v), folder, pdk_root, env, needed)
+    found = simulate(deck(case, sizes, device, precharge, start_v), folder, needed)
     point = figures(found, folder)
     point["case"] = case.name
     return point
 
 
-def run_swing(case, sizes, device, folder, pdk_root, env):
+def run_swing(case, sizes, device, folder):
     needed = ("swing_shift_v", "swing_peak_v", "swing_settle_v", "done")
-    point = simulate(swing_deck(case, sizes, device), folder, pdk_root, env, needed, timeout=1200)
+    point = simulate(swing_deck(case, sizes, device), folder, needed, timeout=1200)
     point["case"] = case.name
     return point
 
 
-def run_mismatch(case, sizes, device, folder, pdk_root, env, seeds):
+def run_mismatch(case, sizes, device, folder, seeds):
     levels = []
     for seed in seeds:
-        found = simulate(mismatch_deck(case, sizes, device, seed), folder / f"seed{seed}", pdk_root, env,
-                         ("qfg_v", "done"))
+        found = simulate(mismatch_deck(case, sizes, device, seed), folder / f"seed{seed}", ("qfg_v", "done"))
         levels.append(found["qfg_v"])
     mean = sum(levels) / len(levels)
     sigma = math.sqrt(sum((level - mean) ** 2 for level in levels) / (len(levels) - 1))
@@ -346,25 +329,29 @@ def main():
     parser.add_argument("--trial", action="store_true", help="the trial 0.15/1 diode sink instead of the chosen one")
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
+    if args.mismatch and args.mismatch < 2:
+        parser.error("--mismatch needs two samples or more for a spread")
 
-    env, pdk_root = environment()
     sizes = cells.qfg_bias(sink=TRIAL_SINK) if args.trial else cells.qfg_bias()
     device = input_device()
     cases = [case_by_name(name) for name in args.cases]
     run_dir = Path(args.run_dir)
 
     def one(case):
-        return run_case(case, sizes, device, run_dir / case.name, pdk_root, env, args.precharge,
-                        args.start)
+        return run_case(case, sizes, device, run_dir / case.name, args.precharge, args.start)
 
     def swing(case):
-        return run_swing(case, sizes, device, run_dir / f"{case.name}_swing", pdk_root, env)
+        return run_swing(case, sizes, device, run_dir / f"{case.name}_swing")
 
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        points = list(pool.map(one, cases))
-        swings = list(pool.map(swing, cases)) if args.swing else []
-    spread = (run_mismatch(case_by_name(MISMATCH_CASE), sizes, device, run_dir / "mismatch", pdk_root, env,
-                           range(1, args.mismatch + 1)) if args.mismatch > 1 else None)
+    try:
+        sim.kit_root()
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            points = list(pool.map(one, cases))
+            swings = list(pool.map(swing, cases)) if args.swing else []
+        spread = (run_mismatch(case_by_name(MISMATCH_CASE), sizes, device, run_dir / "mismatch",
+                               range(1, args.mismatch + 1)) if args.mismatch else None)
+    except sim.SimulationError as error:
+        sys.exit(f"study: {error}")
 
     print(qfg_bias.schematic(sizes).rstrip())
     print(f"input device {device['w']:g}/{device['l']:g} um, {device['fingers']} fingers, "
