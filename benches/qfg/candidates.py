@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import itertools
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -42,6 +43,20 @@ def tunnel_stage():
                cells.qfg_bias(sink=dict(kind=kind, connection=connection, w=w, l=l, fingers=fingers)))
 
 
+def worst(points):
+    """Highest corner, least tail VSD and largest drift of one candidate over its cases."""
+    if not points:
+        raise ValueError("no cases to judge")
+    for point in points:
+        for key in ("corner_hz", "tail_vsd_v", "drift_v"):
+            if not math.isfinite(point[key]):
+                raise ValueError(f"{point['case']}: {key} is {point[key]}")
+    corner = max(points, key=lambda point: point["corner_hz"])
+    tail = min(points, key=lambda point: point["tail_vsd_v"])
+    drift = max(abs(point["drift_v"]) for point in points)
+    return corner, tail, drift
+
+
 def main():
     parser = argparse.ArgumentParser(description="Candidate sweep of the QFG bias at the worst cases.")
     parser.add_argument("stage", choices=("sinks", "tunnel"))
@@ -71,18 +86,22 @@ def main():
         results = list(pool.map(one, jobs))
 
     print(f"{'candidate':46s} {'worst corner':>22s} {'worst tail VSD':>24s} {'max |drift|':>12s}")
+    unmeasured = 0
     for n, (label, _, _) in enumerate(plans):
         points = [point for k, point in results if k == n]
         failed = [point["case"] for point in points if "error" in point]
         if failed:
+            unmeasured += 1
             print(f"{label:46s} no result at {', '.join(failed)}")
             continue
-        corner = max(points, key=lambda point: point["corner_hz"])
-        tail = min(points, key=lambda point: point["tail_vsd_v"])
-        drift = max(abs(point["drift_v"]) for point in points)
+        corner, tail, drift = worst(points)
         print(f"{label:46s} {corner['corner_hz']:8.0f} Hz {corner['case']:>11s} "
               f"{tail['tail_vsd_v'] * 1e3:7.1f} mV {tail['case']:>14s} {drift * 1e3:9.1f} mV")
+    if unmeasured:
+        print(f"{unmeasured} of {len(plans)} candidates have no result at some case", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -205,29 +205,51 @@ def swing_deck(case, sizes, device):
 
 # RUN
 def read_trace(path):
-    """Frequency and complex value from a wrdata file with one complex vector."""
-    rows = path.read_text().split("\n")
+    """Frequency and complex value from a wrdata file with one complex vector, below its header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise sim.SimulationError(f"{path}: no trace written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[:1] != ["frequency"]:
+        raise sim.SimulationError(f"{path}: no wrdata header line")
     points = []
-    for row in rows[1:]:
-        if row.strip():
-            f, re_part, im_part = (float(x) for x in row.split()[:3])
-            points.append((f, complex(re_part, im_part)))
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            frequency, real, imaginary = (float(field) for field in fields)
+        except ValueError:
+            raise sim.SimulationError(f"{path}:{number}: expected frequency, real and imaginary, "
+                                      f"got {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+            raise sim.SimulationError(f"{path}:{number}: holds a value that is not finite")
+        points.append((frequency, complex(real, imaginary)))
     if len(points) < 10:
-        raise RuntimeError(f"{path.name} holds {len(points)} points")
+        raise sim.SimulationError(f"{path}: holds {len(points)} points")
+    frequencies = [frequency for frequency, _ in points]
+    if frequencies[0] <= 0 or any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise sim.SimulationError(f"{path}: frequencies are not positive and rising")
     return points
 
 
-def crossing(points, target, value):
+def crossing(points, target, value, name="trace"):
     """First frequency, interpolated on log f, where value(point) passes target."""
+    if len(points) < 2:
+        raise sim.SimulationError(f"{name}: {len(points)} points, a crossing needs two")
     for (f0, a), (f1, b) in zip(points, points[1:]):
         va, vb = value(a), value(b)
         if (va - target) * (vb - target) <= 0 and va != vb:
             fraction = (target - va) / (vb - va)
             return math.exp(math.log(f0) + fraction * (math.log(f1) - math.log(f0)))
-    return float("nan")
+    raise sim.SimulationError(f"{name} never passes {target:.6g} between {points[0][0]:g} Hz and "
+                              f"{points[-1][0]:g} Hz")
 
 
 def figures(found, folder):
+    folder = Path(folder)
     gm = read_trace(folder / "gm.txt")
     node = read_trace(folder / "node.txt")
     def near(freq):
@@ -236,9 +258,9 @@ def figures(found, folder):
     low = gm[0][1]
     top = gm[-1][1]
     coupled_top = abs(top - low)
-    corner = crossing(gm, coupled_top / math.sqrt(2), lambda v: abs(v - low))
+    corner = crossing(gm, coupled_top / math.sqrt(2), lambda v: abs(v - low), f"{folder / 'gm.txt'} coupled gm")
     half_db = (20 * math.log10(abs(near(10.0))) + 20 * math.log10(abs(top))) / 2
-    corner_half_db = crossing(gm, half_db, lambda v: 20 * math.log10(abs(v)))
+    corner_half_db = crossing(gm, half_db, lambda v: 20 * math.log10(abs(v)), f"{folder / 'gm.txt'} gm in dB")
 
     f_top, z_top = node[-1]
     admittance = 1 / z_top
@@ -248,16 +270,26 @@ def figures(found, folder):
     # n Vt of the node is Ig over the DC slope of the net current that leaves it (sink minus gate
     # current), and n Vt of the sink alone its own current over its own slope
     step = 2 * SLOPE_STEP_V
-    node_g_dc = (found["node_high_a"] - found["node_low_a"]) / step
+    node_low, node_high = found["node_low_a"], found["node_high_a"]
     sink_low, sink_high = found["sink_low_a"], found["sink_high_a"]
+    if not node_high > node_low:
+        raise sim.SimulationError(f"{folder}: net current out of the QFG copy goes from {node_low:.6g} A to "
+                                  f"{node_high:.6g} A over the DC step, so it gives no n Vt")
+    if not sink_high > sink_low:
+        raise sim.SimulationError(f"{folder}: sink current goes from {sink_low:.6g} A to {sink_high:.6g} A "
+                                  "over the DC step, so it gives no n Vt")
+    node_g_dc = (node_high - node_low) / step
     sink_a = (sink_low + sink_high) / 2
-    sink_slope = sink_a * step / (sink_high - sink_low) if sink_high > sink_low else float("nan")
-    slope = found["ig_a"] / node_g_dc if node_g_dc > 0 else float("nan")
+    sink_slope = sink_a * step / (sink_high - sink_low)
+    slope = found["ig_a"] / node_g_dc
     result = dict(found)
     result.update(corner_hz=corner, corner_half_db_hz=corner_half_db,
                   gm_ratio=abs(near(1e3)) / abs(top), gm_30k_s=abs(top), gm_10_s=abs(near(10.0)),
                   slope_v=slope, sink_slope_v=sink_slope, sink_a=sink_a, ctot_f=ctot, node_g_s=node_g,
                   hand_corner_hz=found["ig_a"] / (2 * math.pi * slope * ctot))
+    lost = [name for name, value in result.items() if not math.isfinite(value)]
+    if lost:
+        raise sim.SimulationError(f"{folder}: {', '.join(lost)} not finite")
     return result
 
 
