@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -9,8 +10,9 @@ sys.path.insert(0, str(BENCH))
 import ngspice_run  # noqa: E402
 import rset_bench  # noqa: E402
 from abode_tiles.primitives import rset_ladder  # noqa: E402
-from abode_tiles.sizing import rset  # noqa: E402
+from abode_tiles.sizing import ladder, rset  # noqa: E402
 from abode_tiles.sizing.corners import TT  # noqa: E402
+from abode_tiles.sizing.tables import load_rhigh_table  # noqa: E402
 
 CODES = (0, 30, 31, 63)
 TYPICAL_OHM_SQ = 1360.0
@@ -103,3 +105,72 @@ def test_netlist_without_the_ladder_fails(tmp_path):
     path.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
     with pytest.raises(ngspice_run.BenchError, match="no .subckt rset_ladder"):
         rset_bench.run_case(TT, "slave", path, tmp_path, codes=(0,))
+
+
+# WORST ROW
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_the_largest_magnitude_in_either_order(order):
+    rows = [{"code": 3, "deviation": 0.002}, {"code": 7, "deviation": -0.004}]
+    assert rset_bench.worst([rows[k] for k in order], "deviation")["code"] == 7
+    rows = [{"code": 3, "deviation": 0.0041}, {"code": 7, "deviation": -0.004}]
+    assert rset_bench.worst([rows[k] for k in order], "deviation")["code"] == 3
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_worst_of_a_non_finite_row_fails(value):
+    rows = [{"code": 3, "deviation": 0.002}, {"code": 7, "deviation": value}]
+    for ordered in (rows, rows[::-1]):
+        with pytest.raises(ngspice_run.BenchError, match="code 7: deviation is"):
+            rset_bench.worst(ordered, "deviation")
+    with pytest.raises(ngspice_run.BenchError, match="no rows"):
+        rset_bench.worst([], "deviation")
+
+
+# RANGE CHECK ON MEASURED RSET
+def measured_around(case, rhigh, low_margin, high_margin):
+    """Rset of a geometric 64-code ladder whose ends lie the given steps outside the case's needs."""
+    probe = ladder.check_case(ladder.slave_taps(), case, rhigh)
+    ratio = (probe.greatest_squares / probe.least_squares) ** (1.0 / (63 - low_margin - high_margin))
+    low = probe.least_squares / ratio ** low_margin
+    sheet = rhigh[case.res].sheet_ohm_sq(case.temp_c)
+    return [low * ratio ** code * sheet for code in range(64)]
+
+
+@pytest.fixture(scope="module")
+def rhigh():
+    return load_rhigh_table()
+
+
+def test_one_step_of_margin_passes(rhigh):
+    check = rset_bench.check_measured(measured_around(TT, rhigh, 1.0, 1.0), TT, rhigh)
+    assert check.low_margin_steps == pytest.approx(1.0, abs=1e-9)
+    assert check.high_margin_steps == pytest.approx(1.0, abs=1e-9)
+    assert check.ok
+
+
+@pytest.mark.parametrize("low_margin, high_margin", [(0.99, 1.0), (1.0, 0.99)])
+def test_just_short_of_one_step_fails(rhigh, low_margin, high_margin):
+    assert not rset_bench.check_measured(measured_around(TT, rhigh, low_margin, high_margin), TT, rhigh).ok
+
+
+def test_measured_rset_must_rise_with_the_code(rhigh):
+    rising = measured_around(TT, rhigh, 1.0, 1.0)
+    with pytest.raises(ngspice_run.BenchError, match="Rset falls from code 0 to code 1"):
+        rset_bench.check_measured(rising[::-1], TT, rhigh)
+    swapped = rising[:40] + [rising[41], rising[40]] + rising[42:]
+    with pytest.raises(ngspice_run.BenchError, match="Rset falls from code 40 to code 41"):
+        rset_bench.check_measured(swapped, TT, rhigh)
+
+
+@pytest.mark.parametrize("value, message", [(math.nan, "code 5 gives Rset nan"), (math.inf, "code 5 gives Rset inf"),
+                                            (0.0, "code 5 gives Rset 0.0"), (-1e3, "code 5 gives Rset -1000.0")])
+def test_bad_measured_rset_fails(rhigh, value, message):
+    measured = measured_around(TT, rhigh, 1.0, 1.0)
+    measured[5] = value
+    with pytest.raises(ngspice_run.BenchError, match=message):
+        rset_bench.check_measured(measured, TT, rhigh)
+
+
+def test_too_few_measured_codes_fail(rhigh):
+    with pytest.raises(ngspice_run.BenchError, match="1 measured codes"):
+        rset_bench.check_measured([250e3], TT, rhigh)

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from abode_tiles.sizing import ladder
 from abode_tiles.sizing.corners import ALL_CASES, FF_HOT, SS_COLD, Case
 from abode_tiles.sizing.ladder import (
     LadderCase, check_case, check_range, master_taps, range_ok, rhigh_length_um, segment_squares,
@@ -118,13 +119,17 @@ def test_worst_case_picks_least_margin_in_both_orders():
     assert worst_case([high_side, low_side]) is high_side
 
 
-def test_least_and_greatest_squares_in_both_orders(rhigh):
-    # a hot, fast passive case needs more squares than a cold, slow one
+@pytest.mark.parametrize("inverse_gm_ohm", [(10e3, 25e3), (25e3, 10e3)])
+def test_least_and_greatest_squares_in_both_orders(rhigh, monkeypatch, inverse_gm_ohm):
+    # the largest 1/gm leaves the least room for Rset, so it sets the least squares
+    monkeypatch.setattr(ladder, "INVERSE_GM_OHM", inverse_gm_ohm)
     cold = check_case(slave_taps(), SS_COLD, rhigh)
     hot = check_case(slave_taps(), FF_HOT, rhigh)
+    sheet = rhigh[SS_COLD.res].sheet_ohm_sq(SS_COLD.temp_c)
+    assert cold.least_squares == pytest.approx(squares_needed(sheet, SS_COLD.cap_factor, 25e3), rel=1e-12)
+    assert cold.greatest_squares == pytest.approx(squares_needed(sheet, SS_COLD.cap_factor, 10e3), rel=1e-12)
+    # a hot, fast passive case needs more squares than a cold, slow one
     assert cold.least_squares < cold.greatest_squares < hot.least_squares
-    assert min([cold, hot], key=lambda r: r.least_squares) is cold
-    assert min([hot, cold], key=lambda r: r.least_squares) is cold
     assert worst_case([cold, hot]).name == worst_case([hot, cold]).name == "ss_cold"
 
 

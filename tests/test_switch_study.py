@@ -165,3 +165,60 @@ def test_drop_follows_the_current_and_sets_lags_the_tap(results, sense_second, f
     assert row["drop"] > 0
     assert row["sense"] == pytest.approx(-results[SS_COLD.name][TAG]["sense_phase"])
     assert row["r_sense"] > 0
+
+
+# REPORT LIMITS
+def fabricated(cold=None, hot=None):
+    """Study figures of the chosen switch at both report cases, with the cold ones meeting both targets."""
+    base = {"unit_ron": 20e3, "drop_up": 0.02, "drop_down": 0.01, "loss_up": 1e-12, "loss_down": -2e-12,
+            "sense_shift": 1e-6, "sense_phase": -0.005, "sense_gain": 1.0, "tap_cap": 2e-15, "tap_current": 1e-12}
+    return {SS_COLD.name: {TAG: {**base, **(cold or {})}}, FF_HOT.name: {TAG: {**base, **(hot or {})}}}
+
+
+@pytest.mark.parametrize("up, down", [(0.1001, 0.05), (0.05, 0.1001)])
+def test_drop_just_past_its_bound_fails_in_either_direction(up, down):
+    row = study.figures(fabricated({"drop_up": up, "drop_down": down}), CHOSEN)
+    assert row["drop"] == 0.1001
+    assert not row["ok"]
+
+
+@pytest.mark.parametrize("up, down", [(0.0999, 0.05), (0.05, 0.0999)])
+def test_drop_just_inside_its_bound_passes_in_either_direction(up, down):
+    row = study.figures(fabricated({"drop_up": up, "drop_down": down}), CHOSEN)
+    assert row["drop"] == 0.0999
+    assert row["ok"]
+
+
+@pytest.mark.parametrize("phase, ok", [(-0.01001, False), (-0.00999, True)])
+def test_sense_phase_at_its_bound(phase, ok):
+    row = study.figures(fabricated({"sense_phase": phase}), CHOSEN)
+    assert row["sense"] == -phase
+    assert row["ok"] is ok
+
+
+def test_phase_and_drop_fail_each_alone():
+    assert not study.figures(fabricated({"drop_up": 0.1001, "sense_phase": -0.00999}), CHOSEN)["ok"]
+    assert not study.figures(fabricated({"drop_up": 0.0999, "sense_phase": -0.01001}), CHOSEN)["ok"]
+
+
+@pytest.mark.parametrize("up, down", [(1e-12, -3e-12), (-3e-12, 1e-12)])
+def test_largest_loss_is_taken_in_either_order(up, down):
+    assert study.figures(fabricated(hot={"loss_up": up, "loss_down": down}), CHOSEN)["loss"] == -3e-12
+
+
+@pytest.mark.parametrize("cold, hot", [({"drop_up": math.nan}, None), ({"drop_down": math.nan}, None),
+                                       ({"sense_phase": math.inf}, None), (None, {"loss_down": math.nan})])
+def test_non_finite_figure_fails(cold, hot):
+    with pytest.raises(study.BenchError, match="is (nan|inf)"):
+        study.figures(fabricated(cold, hot), CHOSEN)
+
+
+def test_missing_case_or_figure_fails():
+    results = fabricated()
+    del results[FF_HOT.name]
+    with pytest.raises(KeyError):
+        study.figures(results, CHOSEN)
+    results = fabricated()
+    del results[SS_COLD.name][TAG]["drop_down"]
+    with pytest.raises(KeyError):
+        study.figures(results, CHOSEN)

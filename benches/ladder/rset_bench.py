@@ -170,7 +170,19 @@ def expected(case, variant, rhigh):
 
 # RANGE CHECK
 def check_measured(rset_ohm, case, rhigh):
-    """Range check of the sizing code on measured Rset, given as squares of the case's own sheet."""
+    """Range check of the sizing code on measured Rset, given as squares of the case's own sheet.
+
+    The check takes the first and last codes as the ends of the range, so Rset must rise with the code.
+    """
+    if len(rset_ohm) < 2:
+        raise BenchError(f"{case.name}: {len(rset_ohm)} measured codes, the range check needs two or more")
+    for code, value in enumerate(rset_ohm):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{case.name}: code {code} gives Rset {value!r} ohm")
+    for code in range(1, len(rset_ohm)):
+        if rset_ohm[code] <= rset_ohm[code - 1]:
+            raise BenchError(f"{case.name}: Rset falls from code {code - 1} to code {code} "
+                             f"({rset_ohm[code - 1]:.6g} to {rset_ohm[code]:.6g} ohm)")
     sheet = rhigh[case.res].sheet_ohm_sq(case.temp_c)
     return ladder.check_case([value / sheet for value in rset_ohm], case, rhigh)
 
@@ -213,6 +225,12 @@ def run_case(case, variant="slave", netlist_path=None, run_root="build/ladder_be
 
 
 def worst(rows, key):
+    """The row whose key is largest in magnitude."""
+    if not rows:
+        raise BenchError(f"no rows to take the worst {key} from")
+    for row in rows:
+        if not math.isfinite(row[key]):
+            raise BenchError(f"code {row['code']}: {key} is {row[key]}")
     return max(rows, key=lambda r: abs(r[key]))
 
 

@@ -306,6 +306,10 @@ def ladder_phase(tap_cap_f, case):
 def figures(results, candidate):
     tag = tag_of(candidate)
     cold, hot = results[SS_COLD.name][tag], results[FF_HOT.name][tag]
+    for case, found in ((SS_COLD, cold), (FF_HOT, hot)):
+        for key, value in found.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{case.name}: {tag}.{key} is {value}")
     sense = -cold["sense_phase"]
     wells = 0.0
     if candidate.kind != "nmos":
