@@ -81,6 +81,21 @@ def test_bad_rhigh_tables_are_refused():
         load_rhigh_table(path=CASES / "rhigh_bad_header.csv")
 
 
+@pytest.mark.parametrize("load, name, message", [
+    (load_device_table, "inf_device_table.csv", r"inf_device_table.csv:4: ig_a is inf, not finite"),
+    (load_device_table, "nan_device_table.csv", r"nan_device_table.csv:4: gm_s is nan, not finite"),
+    (load_rhigh_table, "rhigh_inf.csv", r"rhigh_inf.csv:4: tc1_per_k is -inf, not finite"),
+    (load_rhigh_table, "rhigh_overflow.csv", r"rhigh_overflow.csv:3: tc2_per_k2 is inf, not finite"),
+])
+def test_non_finite_numbers_are_refused(load, name, message):
+    with pytest.raises(TableError, match=message):
+        load(path=CASES / name)
+
+
+def test_largest_finite_number_loads():
+    assert load_rhigh_table(path=CASES / "rhigh_huge.csv")["typ"].tc2_per_k2 == 1.7e308
+
+
 def test_missing_condition_names_the_sweep():
     with pytest.raises(TableError, match="add the condition to the sweep"):
         load_device_table().select("input", "tt", 50, 0.80)
@@ -114,3 +129,12 @@ def test_sweep_rebuilds_the_committed_tables(tmp_path):
                 assert new == pytest.approx(old, rel=1e-4, abs=1e-18)
             else:
                 assert new == old
+
+
+def test_sweep_without_the_kit_fails(tmp_path):
+    result = subprocess.run([sys.executable, "benches/device_sweep/sweep.py", "--run-dir", str(tmp_path / "run"),
+                             "--table-dir", str(tmp_path)], cwd=REPO, capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert result.returncode == 1
+    assert "set PDK_ROOT to the folder that holds ihp-sg13g2" in result.stderr
+    assert not (tmp_path / "device_table.csv").exists()
