@@ -82,37 +82,37 @@ def build_deck(mos, temp, vdd):
                                id=f"-i(vsk{tag})", ig="0"))
 
     # NMOS mirror and cascode, gates from diode replicas
-    nw, nl = NMOS_MIRROR
-    cw, cl = NMOS_CASCODE
+    mirror_w, mirror_l = NMOS_MIRROR
+    cascode_w, cascode_l = NMOS_CASCODE
     lines += [f"inm 0 gnm {MIRROR_ID}",
-              f"xnmd gnm gnm 0 0 sg13_lv_nmos w={nw}u l={nl}u ng=1 m=1",
+              f"xnmd gnm gnm 0 0 sg13_lv_nmos w={mirror_w}u l={mirror_l}u ng=1 m=1",
               f"vnmd dnm 0 {MIRROR_VDS}",
-              f"xnm dnm gnm 0 0 sg13_lv_nmos w={nw}u l={nl}u ng=1 m=1",
+              f"xnm dnm gnm 0 0 sg13_lv_nmos w={mirror_w}u l={mirror_l}u ng=1 m=1",
               f"vncr rnc 0 {MIRROR_VDS}",
               f"inc 0 gnc {MIRROR_ID}",
-              f"xncd gnc gnc rnc 0 sg13_lv_nmos w={cw}u l={cl}u ng=1 m=1",
+              f"xncd gnc gnc rnc 0 sg13_lv_nmos w={cascode_w}u l={cascode_l}u ng=1 m=1",
               f"incs snc 0 {MIRROR_ID}",
-              f"xnc out gnc snc 0 sg13_lv_nmos w={cw}u l={cl}u ng=1 m=1"]
-    probes.append(dict(role="nmos_mirror", device="sg13_lv_nmos", w=nw, l=nl, inst="xnm",
+              f"xnc out gnc snc 0 sg13_lv_nmos w={cascode_w}u l={cascode_l}u ng=1 m=1"]
+    probes.append(dict(role="nmos_mirror", device="sg13_lv_nmos", w=mirror_w, l=mirror_l, inst="xnm",
                        vg="v(gnm)", vs="0", vd="v(dnm)", vb="0", id="-i(vnmd)", ig="0"))
-    probes.append(dict(role="nmos_cascode", device="sg13_lv_nmos", w=cw, l=cl, inst="xnc",
+    probes.append(dict(role="nmos_cascode", device="sg13_lv_nmos", w=cascode_w, l=cascode_l, inst="xnc",
                        vg="v(gnc)", vs="v(snc)", vd="v(out)", vb="0", id=f"{MIRROR_ID}", ig="0"))
 
     # PMOS mirror and cascode, wells at VDD
-    pw, pl = PMOS_MIRROR
-    qw, ql = PMOS_CASCODE
+    mirror_w, mirror_l = PMOS_MIRROR
+    cascode_w, cascode_l = PMOS_CASCODE
     lines += [f"ipm gpm 0 {MIRROR_ID}",
-              f"xpmd gpm gpm vdd vdd sg13_lv_pmos w={pw}u l={pl}u ng=1 m=1",
+              f"xpmd gpm gpm vdd vdd sg13_lv_pmos w={mirror_w}u l={mirror_l}u ng=1 m=1",
               f"vpmd dpm 0 {vdd - MIRROR_VDS}",
-              f"xpm dpm gpm vdd vdd sg13_lv_pmos w={pw}u l={pl}u ng=1 m=1",
+              f"xpm dpm gpm vdd vdd sg13_lv_pmos w={mirror_w}u l={mirror_l}u ng=1 m=1",
               f"vpcr rpc 0 {vdd - MIRROR_VDS}",
               f"ipc gpc 0 {MIRROR_ID}",
-              f"xpcd gpc gpc rpc vdd sg13_lv_pmos w={qw}u l={ql}u ng=1 m=1",
+              f"xpcd gpc gpc rpc vdd sg13_lv_pmos w={cascode_w}u l={cascode_l}u ng=1 m=1",
               f"ipcs 0 spc {MIRROR_ID}",
-              f"xpc out gpc spc vdd sg13_lv_pmos w={qw}u l={ql}u ng=1 m=1"]
-    probes.append(dict(role="pmos_mirror", device="sg13_lv_pmos", w=pw, l=pl, inst="xpm",
+              f"xpc out gpc spc vdd sg13_lv_pmos w={cascode_w}u l={cascode_l}u ng=1 m=1"]
+    probes.append(dict(role="pmos_mirror", device="sg13_lv_pmos", w=mirror_w, l=mirror_l, inst="xpm",
                        vg="v(gpm)", vs="v(vdd)", vd="v(dpm)", vb="v(vdd)", id="i(vpmd)", ig="0"))
-    probes.append(dict(role="pmos_cascode", device="sg13_lv_pmos", w=qw, l=ql, inst="xpc",
+    probes.append(dict(role="pmos_cascode", device="sg13_lv_pmos", w=cascode_w, l=cascode_l, inst="xpc",
                        vg="v(gpc)", vs="v(spc)", vd="v(out)", vb="v(vdd)", id=f"{MIRROR_ID}", ig="0"))
 
     # CONTROL
