@@ -187,7 +187,9 @@ wake is low and vq is at VSS. ota_rout drives out at 1 kHz with the inputs at
 vcm and 160 kohm on setf. ota_noise integrates the input-referred noise with
 the bench Rset of 160 kohm included. ota_self_gm holds sets at ref for the
 signal through 1 F while 1 Gohm keeps the DC loop closed, and prints the op
-point of the output and set-branch devices for Eq. 8.
+point of the output and set-branch devices for Eq. 8. Only ota_self_gm reads
+device parameters, and it runs in the proof on the schematic. ota_rout prints
+Rout alone, so that it can also run on an extracted netlist.
 
 ota_gm measures Gm from a transient, as the ota starts. Its operating point is
 taken with wake high and vq at 0.2 V, where the wake switches hold the QFG

@@ -25,14 +25,6 @@ XDUT inp inn ref setf setf out wake ibias vq vdd 0 ota
 .control
 set num_threads=1
 op
-echo "m10_gds_s = $&@n.xdut.xm10.nsg13_lv_nmos[gds]"
-echo "m10c_gds_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gds]"
-echo "m10c_gm_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gm]"
-echo "m10c_gmb_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gmb]"
-echo "m12_gds_s = $&@n.xdut.xm12.nsg13_lv_pmos[gds]"
-echo "m12c_gds_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gds]"
-echo "m12c_gm_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gm]"
-echo "m12c_gmb_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gmb]"
 ac lin 1 1k 1k
 let rout = 1e-6/mag(i(VOUT))
 echo "rout_1k_mohm = $&rout"
