@@ -178,3 +178,17 @@ def ota(devices=None, compensation_units=OTA_COMPENSATION_UNITS, nulling=None):
     nulling = dict(OTA_NULLING, **(nulling or {}))
     nulling = {key: snap_size(value, f"ota nulling resistor {key}") for key, value in nulling.items()}
     return {"devices": plan, "compensation_units": compensation_units, "nulling": nulling}
+
+
+def ota_device(group, devices=None):
+    """One device group of the transconductor as a finger row: its sizes and the width of each finger."""
+    plan = ota(devices)["devices"]
+    if group not in plan:
+        raise ValueError(f"ota has no device group {group!r}")
+    device = dict(plan[group])
+    finger_w = snap_size(round(device["w"] / device["fingers"], 6), f"ota {group} finger width")
+    if abs(finger_w * device["fingers"] - device["w"]) > 1e-6:
+        raise ValueError(f"ota {group} width {device['w']} um does not split into {device['fingers']} fingers "
+                         "on the 10 nm grid")
+    device["finger_w"] = finger_w
+    return device

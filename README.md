@@ -45,6 +45,7 @@ which `make test` prints.
 | cmim_0p1 | one 0.1 pF cap_cmim unit for Cin |
 | cmim_2p | one 2 pF cap_cmim unit, the Miller capacitor of the ota's set loop |
 | qfg_bias | bias of one QFG node: a PMOS sink that carries only gate tunnelling current, and a PMOS wake switch to vq whose well follows its gate |
+| ota_tail, ota_source, ota_source_cascode, ota_sink, ota_set_cascode, ota_sink_cascode, ota_bias_n, ota_bias_p, ota_cascode_bias_n, ota_cascode_bias_p | one device group of the ota (M5 to M17) as a finger row with a shorted dummy at each end and its body tap, PMOS in its own n-well; ports d g s b, pins at the left edge, lower left corner at the origin |
 | ota | BD-QFG transconductor, schematic only so far: two pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, cascoded set and out branches, a Miller capacitor with a nulling resistor on the set loop |
 | rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of single NMOS switches, selects closed at 1.1 V, at the selected tap |
 
