@@ -34,15 +34,21 @@ def write_schematic(name, out):
     spice.write_text(SCHEMATICS[name][0]())
 
 
-def build(name, out):
-    if name in SCHEMATICS:
+def build(name, out, cells=None):
+    cells = CELLS if cells is None else cells
+    if name in SCHEMATICS and name not in cells:
         write_schematic(name, out)
         return
-    if name not in CELLS:
-        raise KeyError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
-    draw, netlist = CELLS[name][:2]
+    if name not in cells:
+        raise KeyError(f"unknown cell {name!r}; cells are {', '.join(cells)}")
+    draw, netlist = cells[name][:2]
     layout, cell, drawer = new_layout(name)
     promise = draw(drawer)
+
+    # A subcell drawn but never placed would be a second top cell, which the checks refuse.
+    tops = [top.name for top in layout.top_cells()]
+    if tops != [name]:
+        raise ValueError(f"{name} leaves the top cells {', '.join(tops)}; {name} must be the only one")
     write_gds(layout, out / "gds" / f"{name}.gds")
     spice = out / "spice" / f"{name}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)

@@ -32,6 +32,7 @@ class Drawer:
         self.layout = layout
         self.cell = cell
         self._index = {}
+        self.subcells = {}      # placed cells by name, shared by the drawers of one layout
 
     def index(self, layer, datatype=None):
         key = (layer.layer, layer.datatype if datatype is None else datatype)
