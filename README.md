@@ -64,11 +64,23 @@ differs from that declaration or its drawing from the promise. A cell with no sh
 layers, a missing or unreadable file and an empty cell list fail as well.
 `make check-layout` runs the build first, so it judges the current sources.
 
+## Blocks
+
+A block places library cells as instances with abode_tiles/place.py. `place`
+draws each cell once into the block's layout under its own name and returns its
+pins in the block's coordinates, under the block's net names. Orientation is
+KLayout's: the cell is mirrored about the x axis first and then turned
+counter-clockwise by a multiple of 90 degrees, so a mirror with a half turn
+mirrors it about the y axis. Wires run straight from a pin to a named track
+(`Tracks`, `route`, `cross`), with via stacks up to TopMetal1. `block_promise`
+gathers the rings, wells and splits of the instances into the block's promise,
+so the structure check holds a block as it holds a flat cell.
+
 ## Repository
 
 | folder | content |
 |---|---|
-| abode_tiles/ | tech (layers and rules), devices, mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), loopgain (margins of a written loop gain) |
+| abode_tiles/ | tech (layers and rules), devices, place (instances, tracks and block promises), mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), loopgain (margins of a written loop gain) |
 | abode_tiles/checks/ | own layout checks: ring and n-well structure against each cell's declaration and promise, LU.b and wide-metal spacing |
 | abode_tiles/templates/ | jinja2 netlist templates |
 | benches/ | ngspice decks and bench scripts |
