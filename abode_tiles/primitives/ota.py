@@ -49,10 +49,12 @@ LABELS = {"inp": "bias", "inn": "bias", "ref": "bias", "sets": "bias", "wake": "
 
 
 # QFG_BIAS DROPS
-# Points on its Metal2 in its own um, clear of its Metal3 jumpers; vq and vdd land on their own jumper.
-QFG_DROPS = {"qfg": (2.3, 4.8, -0.6), "vq": (6.6, 6.6, -1.2), "vdd": (11.175, 11.175, -2.4),
+# Points on its Metal2 in its own um, clear of its Metal3 jumpers. The vdd stack lands on the vdd jumper,
+# and the vq stack sits 0.215 um from a wakeb jumper, just over Mn.b but under the search's margin, so both
+# are placed without the search.
+QFG_DROPS = {"qfg": (2.3, 4.8, -0.6), "vq": (6.3, 6.3, -1.2), "vdd": (11.175, 11.175, -2.4),
              "wake": (11.8, 14.9, 0.65), "vss": (7.6, 10.2, -3.0)}
-OWN_JUMPER = ("vq", "vdd")
+PLACED_BY_HAND = ("vq", "vdd")
 
 # The B row's tap sits under the ba strap, so bb rises on Metal1 to a Via1 between that strap and the ring.
 BB_VIA_Y = 4.65
@@ -128,10 +130,11 @@ class Block:
         return out
 
     # SHAPES
-    def free(self, metal, r, net):
+    def free(self, metal, r, net=None):
+        """No shape of another net within SPACE of r; with net None, no shape at all."""
         grown = r.grown(SPACE)
         for other, owner in self.metal[metal]:
-            if owner == net and owner is not None:
+            if net is not None and owner == net:
                 continue
             if grown.x1 < other.x2 and other.x1 < grown.x2 and grown.y1 < other.y2 and other.y1 < grown.y2:
                 return False
@@ -169,11 +172,16 @@ class Block:
         return metal, to_rect(pieces.bbox().transformed(placed.trans))
 
     def clear(self, x, y, track_y, bottom, net):
-        column = Rect(x - LAND, min(y, track_y) - LAND, x + LAND, max(y, track_y) + LAND)
-        if not self.free(tech.METAL4, column, net):
+        # Landings keep clear of their own net too, since two cuts a little apart break V3.a and V3.b.
+        h = WIDTH / 2
+        column = Rect(x - h, min(y, track_y) - h, x + h, max(y, track_y) + h)
+        ends = [Rect(x - LAND, v - LAND, x + LAND, v + LAND) for v in (y, track_y)]
+        if bottom == tech.METAL4:
+            ends = ends[1:]     # the stack at the start is drawn already
+        if not self.free(tech.METAL4, column, net) or not all(self.free(tech.METAL4, end) for end in ends):
             return False
         if bottom in (tech.METAL1, tech.METAL2):
-            return self.free(tech.METAL3, Rect(x - LAND, y - LAND, x + LAND, y + LAND), net)
+            return self.free(tech.METAL3, ends[0])
         return True
 
     def drop(self, channel, net, x_range, y, bottom, prefer=None, force=False):
@@ -357,7 +365,7 @@ def layout(drawer):
         placed = row[name]
         for port, (x1, x2, yy) in QFG_DROPS.items():
             metal = tech.METAL2
-            block.local_drop("bias", placed, placed.nets[port], x1, x2, yy, metal, force=port in OWN_JUMPER)
+            block.local_drop("bias", placed, placed.nets[port], x1, x2, yy, metal, force=port in PLACED_BY_HAND)
     for name in ("XC1", "XC2", "XC3", "XC4"):
         placed = row[name]
         x, yy = plate_stack(block, placed)
