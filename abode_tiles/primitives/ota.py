@@ -459,8 +459,8 @@ def layout(drawer):
         if net == "vss":
             ends += list(ring_x)
         spans[channel, net] = (min(ends), max(ends))
-    for channel, rows_ in CHANNELS.items():
-        for nets in rows_:
+    for channel, track_rows in CHANNELS.items():
+        for nets in track_rows:
             taken = sorted(spans[channel, net] for net in nets if (channel, net) in spans)
             for (a1, a2), (b1, b2) in zip(taken, taken[1:]):
                 if b1 < a2 + PITCH:
@@ -496,3 +496,6 @@ DECLARATION = {
 }
 
 CELLS = {NAME: (layout, schematic, PORTS, DECLARATION)}
+
+# The benches read the netlist through the schematic table, so the ota stays listed there too.
+SCHEMATICS = {NAME: (schematic, PORTS)}
