@@ -496,6 +496,3 @@ DECLARATION = {
 }
 
 CELLS = {NAME: (layout, schematic, PORTS, DECLARATION)}
-
-# The benches read the netlist through the schematic table, so the ota stays listed there too.
-SCHEMATICS = {NAME: (schematic, PORTS)}

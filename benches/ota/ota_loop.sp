@@ -55,6 +55,8 @@ IZ 0 sets dc 0 ac 0
 .nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
 .nodeset v(xdut.miller)=0.3 v(xdut.sink9)=0.18 v(xdut.sink10)=0.2 v(xdut.source11)={vdd-0.18}
 .nodeset v(xdut.source12)={vdd-0.18} v(xdut.xn1.na)=0.05 v(xdut.xn1.nb)=0.05
+* the extracted netlist names the mirror's inner nodes xn1_na and xn1_nb; ngspice skips a nodeset on a missing node
+.nodeset v(xdut.xn1_na)=0.05 v(xdut.xn1_nb)=0.05
 .nodeset v(lsets)={vdd/2} v(xladder.fg0)={vdd/2} v(xladder.fg1)={vdd/2} v(xladder.fg2)={vdd/2} v(xladder.fg3)={vdd/2}
 .nodeset v(xladder.fg4)={vdd/2} v(xladder.fg5)={vdd/2} v(xladder.fg6)={vdd/2} v(xladder.fg7)={vdd/2}
 .nodeset v(xladder.sg0)={vdd/2} v(xladder.sg1)={vdd/2} v(xladder.sg2)={vdd/2} v(xladder.sg3)={vdd/2}
