@@ -32,7 +32,7 @@ QFG_NODES = {
     "qfg3": {"input": ("xp2.xma1", "xp2.xma2"), "sink": "xb3.xms1", "wake": "xb3.xmw", "cin": "xc3"},
     "qfg4": {"input": ("xp2.xmb",), "sink": "xb4.xms1", "wake": "xb4.xmw", "cin": "xc4"},
 }
-BRANCH_DEVICES = {"xm9": "nmos", "xm10": "nmos", "xm11": "pmos", "xm12": "pmos"}
+BRANCH_DEVICES = {"xm9.xm": "nmos", "xm10.xm": "nmos", "xm11.xm": "pmos", "xm12.xm": "pmos"}   # main device of each drawn cell
 INPUT_FIGURES = ("gm", "gmb", "cgg", "cgsol", "cgdol", "igs", "igd")
 SINK_FIGURES = ("cgg", "cgsol", "cgdol", "igs", "igd")
 WAKE_FIGURES = ("cgdol", "cjd", "igd")
