@@ -3,9 +3,10 @@ Transconductor (ota)
 
 The ota is the BD-QFG transconductor of "Ultra-Low Voltage Tunable Transconductor
 Based on Bulk-Driven Quasi-Floating-Gate Technique" (section 3), rebuilt for
-SG13G2 at 0.8 V from our primitives. Only its schematic exists so far. The
-netlist is ``build/spice/ota.spice``, rendered from
-``abode_tiles/templates/ota.spice.j2`` with the sizes of ``cells.ota()``.
+SG13G2 at 0.8 V from our primitives. The netlist is
+``build/spice/ota.spice``, rendered from ``abode_tiles/templates/ota.spice.j2``
+with the sizes of ``cells.ota()``, and the layout ``build/gds/ota.gds`` is
+drawn by ``abode_tiles/primitives/ota.py`` from the same sizes.
 
 Ports
 -----
@@ -177,6 +178,83 @@ Sizes
 The mirror_cas_n and the new cmim_2p pass drc, lvs and pex in the sign-off
 as primitives, in the whole ``signoff run signoff/bdqfg.toml`` inside
 ``.ci/run`` on a clean clone of commit 81dcc50.
+
+Layout
+------
+
+.. image:: figures/ota_layout.png
+   :width: 100%
+
+The block is 148 by 135 um (20,026 um2) inside a p+ ring on vss. The plot is
+drawn from the GDS by ``python doc/figures/render_layout.py ota``. The rows
+run from top to bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - instances
+   * - QFG
+     - XC1, XB1, XB2, XC2 left of the axis, XC4, XB4, XB3, XC3 mirrored on the right
+   * - input pairs
+     - XP1 left, XP2 its mirror image about the axis
+   * - tails
+     - M5 under XP1, M6 under XP2
+   * - load
+     - XN1 (mirror_cas_n) on the axis, XCE1 beside it, XCC turned by 90 degrees on the left with Rz under it
+   * - sources and PMOS bias
+     - M11, M12 mirrored, then M8, M14, M17
+   * - PMOS cascodes
+     - M11c, M12c mirrored
+   * - NMOS cascodes
+     - M9c, M10c
+   * - sinks and NMOS bias
+     - M9, M10, M7, M13, M16, M15
+
+Each bias and branch device is a drawn cell of one finger row with a dummy
+at each end (ota_tail, ota_source, ota_source_cascode, ota_sink,
+ota_set_cascode, ota_sink_cascode, ota_bias_n, ota_bias_p,
+ota_cascode_bias_n, ota_cascode_bias_p). The schematic instances the same
+cells, so it carries the dummies that the layout draws. The two pairs are
+mirror images, so M1/M2 and M3/M4 and the error and diode straps see the same
+wiring. Every qfg_bias and Cin unit sits above the gate it holds, and the QFG
+nets run only in the top channel. The nets run on Metal3 tracks in the
+channels between rows, with a Metal4 drop from each pin. out runs only in the
+channel between the PMOS and NMOS cascodes and on the right half, at least one
+row away from the error node and four rows from the QFG nets.
+
+The ota passes drc (the kit's deck, no density), lvs (100 devices and 11 ports
+match) and pex (748.5 fF of wiring) in ``signoff run signoff/bdqfg.toml
+--only drc,lvs,pex`` at commit 0476646. It is extracted with capacitance only
+(parasitics "c"), because every node carries microamps into kilo- to
+megaohms. Its own checks (``make check-layout``) find the eight promised p+
+rings closed and the four input devices in their own n-wells.
+
+.. list-table:: Wiring capacitance of the sensitive nodes, from ``signoff extract signoff/bdqfg.toml ota``
+   :header-rows: 1
+
+   * - node
+     - wiring (fF)
+     - to out (fF)
+   * - qfg1, qfg3
+     - 20.4, 20.5
+     - 0
+   * - qfg2, qfg4
+     - 16.1, 16.1
+     - 0
+   * - error
+     - 99.4, of which 14.5 to diode
+     - 0
+   * - diode
+     - 46.5
+     - 0
+   * - setf
+     - 40.0
+     - 0.37
+
+The QFG wiring adds 11 to 14% to the 144 fF of the node, which lowers the
+coupling ratio k a little. The error node's wiring is as large as its own
+0.1 pF unit and slows the set loop's first pole (see Results).
 
 Benches
 -------
