@@ -313,8 +313,86 @@ landed in the squeezed state (tails at 0.097 V).
 Results
 -------
 
-Each figure comes from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
---schematic --corner CORNER`` on the compensated circuit, which for ota_gm also
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run`` judges the ota rows on the extracted netlist. The extracted
+figures below come from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
+--out DIR`` at commit b7bbf2a for ota_gm (three corners, the 20 mismatch
+samples at tt and the 0.6 V case) and at commit 53913ff for the other benches.
+The schematic figures come from the same command with ``--schematic`` at those
+commits, and ota_noise on the schematic at b7bbf2a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row or figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ota_idd (uA), schematic / extracted
+     - 22.5 / 22.5
+     - 16.2 / 19.1
+     - 25.2 / 25.2
+   * - gm_160k
+     - 1.016 / 1.036
+     - 1.024 / 1.044
+     - 1.001 / 1.021
+   * - gm_320k
+     - 1.035 / 1.055
+     - 1.040 / 1.060
+     - 1.027 / 1.048
+   * - gm_160k_mc and gm_320k_mc, 20 samples at tt, extracted
+     - 1.006 to 1.060 and 1.024 to 1.079
+     -
+     -
+   * - rout_1k (Mohm)
+     - 16.1 / 16.1
+     - 17.5 / 17.8
+     - 13.8 / 13.8
+   * - ota_loop phase margin (deg), least case
+     - 78.6 / 67.6
+     - 108.1 / refused
+     - 58.2 / 51.4
+   * - unity gain there (MHz)
+     - 3.8 / 4.1
+     - 5.2 / -
+     - 4.2 / 3.7
+   * - ota_kick ring (uV)
+     - 0.027 / 0.138
+     - 0.072 / 0.164
+     - 0.202 / 0.210
+   * - gm_160k_0v6 (stretch)
+     - 1.025 / 1.046
+     - 1.088 / 1.117
+     - 1.052 / 1.076
+   * - noise_in (uVrms, stretch)
+     - 398 / 343
+     - 258 / 238
+     - 839 / 713
+   * - Gm phase at 30 kHz, 160 and 320 kohm (mrad lead), extracted
+     - 59.7, 120.8
+     - 65.9, 132.6
+     - 53.4, 108.6
+
+Every row is met on the extracted ota except ota_loop at ss_cold. There the
+DC solver lands the extracted ota in the squeezed QFG state, with 0.048 V of
+tail VSD against the 0.115 V that the ota_gm transient settles to, and the
+loop post refuses the case. The schematic's ota_dc at ss_cold lands in that
+state too (16.2 uA and 0.049 V of tail VSD), while the extracted one finds
+the settled state. Which state the solver finds changed when the device cells
+with their dummies entered the schematic, so it is a property of the solver's
+path and not of the circuit. Both are listed as open. Gm*Rset comes out about
+2% higher on the extraction, the phase margin about 7 degrees lower, because
+the error node carries 99 fF of wiring.
+
+Schematic figures
+~~~~~~~~~~~~~~~~~
+
+The tables below are of the schematic before the device cells with their
+dummies replaced the plain devices (commit 81dcc50). Each figure comes from
+``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH --schematic --corner
+CORNER`` on the compensated circuit, which for ota_gm also
 runs the 20 mismatch samples and the 0.6 V case of the rows. The earlier
 tables, taken on the oscillating circuit, are gone.
 
@@ -549,6 +627,14 @@ Misses and open items
   below). Meeting 50 uV would need a QFG corner of a few Hz or far larger Cin,
   and longer output devices.
 - vq is tied by the benches; no replica exists yet.
+- At ss_cold the DC benches can find a squeezed QFG state (QFG near 0.32 V,
+  tail VSD near 0.05 V) instead of the settled one. ota_loop refuses it, so
+  ota_loop at ss_cold stays open on the extracted netlist, where its DC run
+  also takes 17 minutes. ota_dc, ota_rout and ota_kick have no such guard.
+- The closure crossings ran on the schematic with
+  ``signoff sim signoff/ota_closure.toml BENCH --schematic --samples 0``. Every
+  row holds, but ota_loop at ss_passive_bcs_cold finds the squeezed state
+  (0.069 V of tail VSD) and is refused.
 
 Proof against the hand equations
 --------------------------------
