@@ -114,7 +114,6 @@ def contacts(drawer, area):
     return cut_array(drawer, tech.CONT, area, size, space)
 
 
-VIA_SIZE = {tech.VIA1: "V1.a", tech.VIA2: "Vn.a", tech.VIA3: "Vn.a", tech.VIA4: "Vn.a"}
 METAL_MIN_WIDTH = {tech.METAL1: "M1.a", tech.METAL2: "Mn.a", tech.METAL3: "Mn.a", tech.METAL4: "Mn.a",
                    tech.METAL5: "Mn.a"}
 LANDING = 0.38    # square pad around one via: the 0.19 um cut, 0.05 endcaps and Mn.d's 0.144 um2
@@ -122,16 +121,9 @@ LANDING = 0.38    # square pad around one via: the 0.19 um cut, 0.05 endcaps and
 
 def via(drawer, x, y, bottom, top):
     """Single vias from metal bottom up to metal top, centred at (x, y), with square landings."""
-    order = tech.METALS
-    lo, hi = order.index(bottom), order.index(top)
-    if hi <= lo or top not in order[:5]:
-        raise ValueError(f"no via stack from {bottom.name} to {top.name}")
-    half = LANDING / 2
-    cut = rule("V1.a") / 2
-    for metal in order[lo:hi + 1]:
-        drawer.box(metal, x - half, y - half, x + half, y + half)
-    for metal in order[lo:hi]:
-        drawer.box(tech.VIAS[metal], x - cut, y - cut, x + cut, y + cut)
+    from .place import via_stack     # place builds on this module, so it is imported here
+
+    via_stack(drawer, x, y, bottom, top)
 
 
 def wire(drawer, metal, x1, y1, x2, y2, width):
