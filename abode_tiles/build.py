@@ -69,7 +69,7 @@ def main(argv=None):
     except ValueError as error:
         parser.error(str(error))
     out = Path(args.out)
-    known = list(CELLS) + list(SCHEMATICS)
+    known = list(dict.fromkeys(list(CELLS) + list(SCHEMATICS)))
     for name in args.cells or known:
         if name not in known:
             parser.error(f"unknown cell {name!r}; cells are {', '.join(known)}")

@@ -3,9 +3,10 @@ Transconductor (ota)
 
 The ota is the BD-QFG transconductor of "Ultra-Low Voltage Tunable Transconductor
 Based on Bulk-Driven Quasi-Floating-Gate Technique" (section 3), rebuilt for
-SG13G2 at 0.8 V from our primitives. Only its schematic exists so far. The
-netlist is ``build/spice/ota.spice``, rendered from
-``abode_tiles/templates/ota.spice.j2`` with the sizes of ``cells.ota()``.
+SG13G2 at 0.8 V from our primitives. The netlist is
+``build/spice/ota.spice``, rendered from ``abode_tiles/templates/ota.spice.j2``
+with the sizes of ``cells.ota()``, and the layout ``build/gds/ota.gds`` is
+drawn by ``abode_tiles/primitives/ota.py`` from the same sizes.
 
 Ports
 -----
@@ -178,6 +179,83 @@ The mirror_cas_n and the new cmim_2p pass drc, lvs and pex in the sign-off
 as primitives, in the whole ``signoff run signoff/bdqfg.toml`` inside
 ``.ci/run`` on a clean clone of commit 81dcc50.
 
+Layout
+------
+
+.. image:: figures/ota_layout.png
+   :width: 100%
+
+The block is 148 by 135 um (20,026 um2) inside a p+ ring on vss. The plot is
+drawn from the GDS by ``python doc/figures/render_layout.py ota``. The rows
+run from top to bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - instances
+   * - QFG
+     - XC1, XB1, XB2, XC2 left of the axis, XC4, XB4, XB3, XC3 mirrored on the right
+   * - input pairs
+     - XP1 left, XP2 its mirror image about the axis
+   * - tails
+     - M5 under XP1, M6 under XP2
+   * - load
+     - XN1 (mirror_cas_n) on the axis, XCE1 beside it, XCC turned by 90 degrees on the left with Rz under it
+   * - sources and PMOS bias
+     - M11, M12 mirrored, then M8, M14, M17
+   * - PMOS cascodes
+     - M11c, M12c mirrored
+   * - NMOS cascodes
+     - M9c, M10c
+   * - sinks and NMOS bias
+     - M9, M10, M7, M13, M16, M15
+
+Each bias and branch device is a drawn cell of one finger row with a dummy
+at each end (ota_tail, ota_source, ota_source_cascode, ota_sink,
+ota_set_cascode, ota_sink_cascode, ota_bias_n, ota_bias_p,
+ota_cascode_bias_n, ota_cascode_bias_p). The schematic instances the same
+cells, so it carries the dummies that the layout draws. The two pairs are
+mirror images, so M1/M2 and M3/M4 and the error and diode straps see the same
+wiring. Every qfg_bias and Cin unit sits above the gate it holds, and the QFG
+nets run only in the top channel. The nets run on Metal3 tracks in the
+channels between rows, with a Metal4 drop from each pin. out runs only in the
+channel between the PMOS and NMOS cascodes and on the right half, at least one
+row away from the error node and four rows from the QFG nets.
+
+The ota passes drc (the kit's deck, no density), lvs (100 devices and 11 ports
+match) and pex (748.5 fF of wiring) in ``signoff run signoff/bdqfg.toml
+--only drc,lvs,pex`` at commit 0476646. It is extracted with capacitance only
+(parasitics "c"), because every node carries microamps into kilo- to
+megaohms. Its own checks (``make check-layout``) find the eight promised p+
+rings closed and the four input devices in their own n-wells.
+
+.. list-table:: Wiring capacitance of the sensitive nodes, from ``signoff extract signoff/bdqfg.toml ota``
+   :header-rows: 1
+
+   * - node
+     - wiring (fF)
+     - to out (fF)
+   * - qfg1, qfg3
+     - 20.4, 20.5
+     - 0
+   * - qfg2, qfg4
+     - 16.1, 16.1
+     - 0
+   * - error
+     - 99.4, of which 14.5 to diode
+     - 0
+   * - diode
+     - 46.5
+     - 0
+   * - setf
+     - 40.0
+     - 0.37
+
+The QFG wiring adds 11 to 14% to the 144 fF of the node, which lowers the
+coupling ratio k a little. The error node's wiring is as large as its own
+0.1 pF unit and slows the set loop's first pole (see Results).
+
 Benches
 -------
 
@@ -235,8 +313,86 @@ landed in the squeezed state (tails at 0.097 V).
 Results
 -------
 
-Each figure comes from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
---schematic --corner CORNER`` on the compensated circuit, which for ota_gm also
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run`` judges the ota rows on the extracted netlist. The extracted
+figures below come from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
+--out DIR`` at commit b7bbf2a for ota_gm (three corners, the 20 mismatch
+samples at tt and the 0.6 V case) and at commit 53913ff for the other benches.
+The schematic figures come from the same command with ``--schematic`` at those
+commits, and ota_noise on the schematic at b7bbf2a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row or figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ota_idd (uA), schematic / extracted
+     - 22.5 / 22.5
+     - 16.2 / 19.1
+     - 25.2 / 25.2
+   * - gm_160k
+     - 1.016 / 1.036
+     - 1.024 / 1.044
+     - 1.001 / 1.021
+   * - gm_320k
+     - 1.035 / 1.055
+     - 1.040 / 1.060
+     - 1.027 / 1.048
+   * - gm_160k_mc and gm_320k_mc, 20 samples at tt, extracted
+     - 1.006 to 1.060 and 1.024 to 1.079
+     -
+     -
+   * - rout_1k (Mohm)
+     - 16.1 / 16.1
+     - 17.5 / 17.8
+     - 13.8 / 13.8
+   * - ota_loop phase margin (deg), least case
+     - 78.6 / 67.6
+     - 108.1 / refused
+     - 58.2 / 51.4
+   * - unity gain there (MHz)
+     - 3.8 / 4.1
+     - 5.2 / -
+     - 4.2 / 3.7
+   * - ota_kick ring (uV)
+     - 0.027 / 0.138
+     - 0.072 / 0.164
+     - 0.202 / 0.210
+   * - gm_160k_0v6 (stretch)
+     - 1.025 / 1.046
+     - 1.088 / 1.117
+     - 1.052 / 1.076
+   * - noise_in (uVrms, stretch)
+     - 398 / 343
+     - 258 / 238
+     - 839 / 713
+   * - Gm phase at 30 kHz, 160 and 320 kohm (mrad lead), extracted
+     - 59.7, 120.8
+     - 65.9, 132.6
+     - 53.4, 108.6
+
+Every row is met on the extracted ota except ota_loop at ss_cold. There the
+DC solver lands the extracted ota in the squeezed QFG state, with 0.048 V of
+tail VSD against the 0.115 V that the ota_gm transient settles to, and the
+loop post refuses the case. The schematic's ota_dc at ss_cold lands in that
+state too (16.2 uA and 0.049 V of tail VSD), while the extracted one finds
+the settled state. Which state the solver finds changed when the device cells
+with their dummies entered the schematic, so it is a property of the solver's
+path and not of the circuit. Both are listed as open. Gm*Rset comes out about
+2% higher on the extraction, the phase margin about 7 degrees lower, because
+the error node carries 99 fF of wiring.
+
+Schematic figures
+~~~~~~~~~~~~~~~~~
+
+The tables below are of the schematic before the device cells with their
+dummies replaced the plain devices (commit 81dcc50). Each figure comes from
+``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH --schematic --corner
+CORNER`` on the compensated circuit, which for ota_gm also
 runs the 20 mismatch samples and the 0.6 V case of the rows. The earlier
 tables, taken on the oscillating circuit, are gone.
 
@@ -471,6 +627,14 @@ Misses and open items
   below). Meeting 50 uV would need a QFG corner of a few Hz or far larger Cin,
   and longer output devices.
 - vq is tied by the benches; no replica exists yet.
+- At ss_cold the DC benches can find a squeezed QFG state (QFG near 0.32 V,
+  tail VSD near 0.05 V) instead of the settled one. ota_loop refuses it, so
+  ota_loop at ss_cold stays open on the extracted netlist, where its DC run
+  also takes 17 minutes. ota_dc, ota_rout and ota_kick have no such guard.
+- The closure crossings ran on the schematic with
+  ``signoff sim signoff/ota_closure.toml BENCH --schematic --samples 0``. Every
+  row holds, but ota_loop at ss_passive_bcs_cold finds the squeezed state
+  (0.069 V of tail VSD) and is refused.
 
 Proof against the hand equations
 --------------------------------

@@ -23,9 +23,9 @@ XDUT inp inn ref setf setf out wake ibias vq vdd 0 ota
 * OPTIONS
 * The QFG nodes settle with time constants of tens of ms when cold, and no DC solver finds their balance
 * in every mismatch sample; the transient does. It integrates with trap, which does not damp a ringing set loop
-* as gear did. abstol is 1e-14: at 1e-15 Newton took four times the iterations on the rhigh nulling resistor, and
-* both give the same Gm*Rset within 1e-4 at tt and ss_cold.
-.options abstol=1e-14 gmin=1e-15 itl1=1000
+* as gear did. abstol is 1e-13. On the extracted ota at ss_cold and 0.6 V, 1e-14 took 13 Newton iterations a step
+* and ran past 30 minutes. At tt 1e-13 gives Gm*Rset within 4e-4 of 1e-14 and the QFG levels within 5 uV.
+.options abstol=1e-13 gmin=1e-15 itl1=1000
 .control
 set num_threads=1
 let start = 290e-3

@@ -43,10 +43,13 @@ RSENSE lsets sets 1m
 * holds nets that only capacitors reach, so every node gets 1e15 ohm to ground (rshunt), 0.2 fA at a QFG node.
 .options abstol=1e-14 gmin=1e-15 itl1=1000 rshunt=1e15
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
-.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
-.nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
-.nodeset v(xdut.miller)=0.3 v(xdut.sink9)=0.18 v(xdut.sink10)=0.2 v(xdut.source11)={vdd-0.18}
-.nodeset v(xdut.source12)={vdd-0.18} v(xdut.xn1.na)=0.05 v(xdut.xn1.nb)=0.05
+* Nodesets inside the ota are constants, because ngspice refuses a brace value on a node that the netlist lacks
+.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)=0.6 v(xdut.tail2)=0.6
+.nodeset v(ibias)=0.35 v(xdut.pbias)=0.4 v(xdut.vcn)=0.5 v(xdut.vcp)=0.15
+.nodeset v(xdut.miller)=0.3 v(xdut.sink9)=0.18 v(xdut.sink10)=0.2 v(xdut.source11)=0.62
+.nodeset v(xdut.source12)=0.62 v(xdut.xn1.na)=0.05 v(xdut.xn1.nb)=0.05
+* the extracted netlist names the mirror's inner nodes xn1_na and xn1_nb; ngspice skips a nodeset on a missing node
+.nodeset v(xdut.xn1_na)=0.05 v(xdut.xn1_nb)=0.05
 .nodeset v(lsets)={vdd/2} v(xladder.fg0)={vdd/2} v(xladder.fg1)={vdd/2} v(xladder.fg2)={vdd/2} v(xladder.fg3)={vdd/2}
 .nodeset v(xladder.fg4)={vdd/2} v(xladder.fg5)={vdd/2} v(xladder.fg6)={vdd/2} v(xladder.fg7)={vdd/2}
 .nodeset v(xladder.sg0)={vdd/2} v(xladder.sg1)={vdd/2} v(xladder.sg2)={vdd/2} v(xladder.sg3)={vdd/2}

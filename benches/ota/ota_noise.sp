@@ -22,8 +22,9 @@ XDUT inp inn ref setf setf out wake ibias vq vdd 0 ota
 * sinks carry well under a pA.
 .options abstol=1e-16 gmin=1e-15 itl1=1000
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
-.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
-.nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
+* Nodesets inside the ota are constants, because ngspice refuses a brace value on a node that the netlist lacks
+.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)=0.6 v(xdut.tail2)=0.6
+.nodeset v(ibias)=0.35 v(xdut.pbias)=0.4 v(xdut.vcn)=0.5 v(xdut.vcp)=0.15
 .control
 set num_threads=1
 noise v(sense) VINP dec 20 100 100k

@@ -23,31 +23,32 @@ XDUT inp inn ref setf sets out wake ibias vq vdd 0 ota
 * sinks carry well under a pA.
 .options abstol=1e-16 gmin=1e-15 itl1=1000
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
-.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)={vdd-0.2} v(xdut.tail2)={vdd-0.2}
-.nodeset v(ibias)=0.35 v(xdut.pbias)={vdd-0.4} v(xdut.vcn)=0.5 v(xdut.vcp)={vdd-0.65}
+* Nodesets inside the ota are constants, because ngspice refuses a brace value on a node that the netlist lacks
+.nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)=0.6 v(xdut.tail2)=0.6
+.nodeset v(ibias)=0.35 v(xdut.pbias)=0.4 v(xdut.vcn)=0.5 v(xdut.vcp)=0.15
 .control
 set num_threads=1
 op
 * OUTPUT CASCODES FOR EQ. 8
-echo "m10_gds_s = $&@n.xdut.xm10.nsg13_lv_nmos[gds]"
-echo "m10c_gds_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gds]"
-echo "m10c_gm_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gm]"
-echo "m10c_gmb_s = $&@n.xdut.xm10c.nsg13_lv_nmos[gmb]"
-echo "m12_gds_s = $&@n.xdut.xm12.nsg13_lv_pmos[gds]"
-echo "m12c_gds_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gds]"
-echo "m12c_gm_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gm]"
-echo "m12c_gmb_s = $&@n.xdut.xm12c.nsg13_lv_pmos[gmb]"
+echo "m10_gds_s = $&@n.xdut.xm10.xm.nsg13_lv_nmos[gds]"
+echo "m10c_gds_s = $&@n.xdut.xm10c.xm.nsg13_lv_nmos[gds]"
+echo "m10c_gm_s = $&@n.xdut.xm10c.xm.nsg13_lv_nmos[gm]"
+echo "m10c_gmb_s = $&@n.xdut.xm10c.xm.nsg13_lv_nmos[gmb]"
+echo "m12_gds_s = $&@n.xdut.xm12.xm.nsg13_lv_pmos[gds]"
+echo "m12c_gds_s = $&@n.xdut.xm12c.xm.nsg13_lv_pmos[gds]"
+echo "m12c_gm_s = $&@n.xdut.xm12c.xm.nsg13_lv_pmos[gm]"
+echo "m12c_gmb_s = $&@n.xdut.xm12c.xm.nsg13_lv_pmos[gmb]"
 * SET-BRANCH CASCODES, WHOSE OUTPUT RESISTANCE SHUNTS RSET
-echo "m9_gm_s = $&@n.xdut.xm9.nsg13_lv_nmos[gm]"
-echo "m10_gm_s = $&@n.xdut.xm10.nsg13_lv_nmos[gm]"
-echo "m9_gds_s = $&@n.xdut.xm9.nsg13_lv_nmos[gds]"
-echo "m9c_gds_s = $&@n.xdut.xm9c.nsg13_lv_nmos[gds]"
-echo "m9c_gm_s = $&@n.xdut.xm9c.nsg13_lv_nmos[gm]"
-echo "m9c_gmb_s = $&@n.xdut.xm9c.nsg13_lv_nmos[gmb]"
-echo "m11_gds_s = $&@n.xdut.xm11.nsg13_lv_pmos[gds]"
-echo "m11c_gds_s = $&@n.xdut.xm11c.nsg13_lv_pmos[gds]"
-echo "m11c_gm_s = $&@n.xdut.xm11c.nsg13_lv_pmos[gm]"
-echo "m11c_gmb_s = $&@n.xdut.xm11c.nsg13_lv_pmos[gmb]"
+echo "m9_gm_s = $&@n.xdut.xm9.xm.nsg13_lv_nmos[gm]"
+echo "m10_gm_s = $&@n.xdut.xm10.xm.nsg13_lv_nmos[gm]"
+echo "m9_gds_s = $&@n.xdut.xm9.xm.nsg13_lv_nmos[gds]"
+echo "m9c_gds_s = $&@n.xdut.xm9c.xm.nsg13_lv_nmos[gds]"
+echo "m9c_gm_s = $&@n.xdut.xm9c.xm.nsg13_lv_nmos[gm]"
+echo "m9c_gmb_s = $&@n.xdut.xm9c.xm.nsg13_lv_nmos[gmb]"
+echo "m11_gds_s = $&@n.xdut.xm11.xm.nsg13_lv_pmos[gds]"
+echo "m11c_gds_s = $&@n.xdut.xm11c.xm.nsg13_lv_pmos[gds]"
+echo "m11c_gm_s = $&@n.xdut.xm11c.xm.nsg13_lv_pmos[gm]"
+echo "m11c_gmb_s = $&@n.xdut.xm11c.xm.nsg13_lv_pmos[gmb]"
 ac lin 1 1k 1k
 let gm = mag(i(VOUT))*1e6
 echo "gm_self_us = $&gm"

@@ -8,14 +8,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from abode_tiles import sim
-from abode_tiles.primitives import cell_table, schematic_table
+from abode_tiles.primitives import cell_table, ota_devices
 from abode_tiles.sizing.corners import TT
 from abode_tiles.sizing.equations import cascode_rout_ohm, effective_gm_s
 
 KIT = sim.KIT
 COMMAND = "python benches/ota/proof.py"
 BENCHES = Path(__file__).resolve().parent
-CELLS = ("pair_cc", "cmim_0p1", "cmim_2p", "qfg_bias", "mirror_cas_n")
+CELLS = ("pair_cc", "cmim_0p1", "cmim_2p", "qfg_bias", "mirror_cas_n", *ota_devices.CELLS)
 
 RSET_OHM = tuple(range(80_000, 320_001, 40_000))
 BENCH_RSET_OHM = 160e3
@@ -32,7 +32,7 @@ QFG_NODES = {
     "qfg3": {"input": ("xp2.xma1", "xp2.xma2"), "sink": "xb3.xms1", "wake": "xb3.xmw", "cin": "xc3"},
     "qfg4": {"input": ("xp2.xmb",), "sink": "xb4.xms1", "wake": "xb4.xmw", "cin": "xc4"},
 }
-BRANCH_DEVICES = {"xm9": "nmos", "xm10": "nmos", "xm11": "pmos", "xm12": "pmos"}
+BRANCH_DEVICES = {"xm9.xm": "nmos", "xm10.xm": "nmos", "xm11.xm": "pmos", "xm12.xm": "pmos"}   # main device of each drawn cell
 INPUT_FIGURES = ("gm", "gmb", "cgg", "cgsol", "cgdol", "igs", "igd")
 SINK_FIGURES = ("cgg", "cgsol", "cgdol", "igs", "igd")
 WAKE_FIGURES = ("cgdol", "cjd", "igd")
@@ -47,7 +47,7 @@ kit_root = sim.kit_root
 def cells_netlist():
     layouts = cell_table()
     parts = [layouts[name][1]() for name in CELLS]
-    parts.append(schematic_table()["ota"][0]())
+    parts.append(layouts["ota"][1]())
     return "\n".join(part.rstrip() + "\n" for part in parts)
 
 

@@ -8,12 +8,12 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from abode_tiles import sim
-from abode_tiles.primitives import cell_table, schematic_table
+from abode_tiles.primitives import cell_table, ota_devices
 from abode_tiles.sizing.corners import CI_CORNERS, SS_COLD, case_by_name
 
 COMMAND = "python benches/ota/wake_study.py"
 BENCHES = Path(__file__).resolve().parent
-CELLS = ("pair_cc", "cmim_0p1", "cmim_2p", "qfg_bias", "mirror_cas_n")
+CELLS = ("pair_cc", "cmim_0p1", "cmim_2p", "qfg_bias", "mirror_cas_n", *ota_devices.CELLS)
 QFG_NODES = ("qfg1", "qfg2", "qfg3", "qfg4")
 
 # BENCH CONDITIONS
@@ -180,7 +180,7 @@ def results(fine, long, source="case"):
 def cells_netlist():
     layouts = cell_table()
     parts = [layouts[name][1]() for name in CELLS]
-    parts.append(schematic_table()["ota"][0]())
+    parts.append(layouts["ota"][1]())
     return "\n".join(part.rstrip() + "\n" for part in parts)
 
 

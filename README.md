@@ -46,7 +46,7 @@ which `make test` prints.
 | cmim_2p | one 2 pF cap_cmim unit, the Miller capacitor of the ota's set loop |
 | qfg_bias | bias of one QFG node: a PMOS sink that carries only gate tunnelling current, and a PMOS wake switch to vq whose well follows its gate |
 | ota_tail, ota_source, ota_source_cascode, ota_sink, ota_set_cascode, ota_sink_cascode, ota_bias_n, ota_bias_p, ota_cascode_bias_n, ota_cascode_bias_p | one device group of the ota (M5 to M17) as a finger row with a shorted dummy at each end and its body tap, PMOS in its own n-well; ports d g s b, pins at the left edge, lower left corner at the origin |
-| ota | BD-QFG transconductor, schematic only so far: two pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, cascoded set and out branches, a Miller capacitor with a nulling resistor on the set loop |
+| ota | BD-QFG transconductor laid out from instances: two mirrored pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, the ota device cells for the cascoded set and out branches and the bias, a Miller capacitor with an rhigh nulling resistor on the set loop, all inside a p+ ring |
 | rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of single NMOS switches, selects closed at 1.1 V, at the selected tap |
 
 The guard ring cell holds a device because the sign-off LVS refuses a cell
@@ -100,6 +100,8 @@ so the structure check holds a block as it holds a flat cell.
 | `.venv/bin/python benches/ladder/rset_bench.py` | Rset for every code and the range check per case | Rset ladder |
 | `signoff sim signoff/bdqfg.toml ota_gm --schematic --corner tt` | one transconductor bench at one corner (also ota_dc, ota_rout, ota_noise, ota_self_gm, ota_loop, ota_kick, ota_gm30k) | Transconductor (ota) |
 | `.venv/bin/python benches/ota/proof.py` | Gm over Rset, Rout and noise against the hand equations | Transconductor (ota) |
+| `signoff sim signoff/ota_closure.toml ota_gm --corner ff_hot_0v76` | an ota bench at a closure crossing, on the extracted netlist | Transconductor (ota) |
+| `.venv/bin/python doc/figures/render_layout.py ota` | the layout plot of a built cell into doc/figures | Transconductor (ota) |
 | `.venv/bin/python benches/ota/wake_study.py` | output offset after wake against its 300 ms value at tt, ss_cold, ff_hot and five ss_cold seeds | Wake study of the transconductor |
 
 Each writes into its own folder under build/.
