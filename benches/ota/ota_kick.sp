@@ -37,11 +37,12 @@ RSENSE lsets sets 1m
 
 * OPTIONS
 * Newton needs more than the default iterations and a start near the QFG balance when cold, where the sinks carry
-* well under a pA. The open ladder buses and taps float on pA, so they start at vcm too. abstol is 1e-14, not the
+* well under a pA; itl1 is that of ota_loop, where 1000 stopped the direct Newton short of the settled QFG state
+* on the extracted ota at ss_cold. The open ladder buses and taps float on pA, so they start at vcm too. abstol is 1e-14, not the
 * 1e-16 of the DC decks: at 1e-16 the transient stops with "timestep too small" on the near-zero branch currents of
 * VREF and VOUT, and 1e-14 A moves a QFG node (144 fF) by about 1.4 uV over the whole run. The extracted ladder
 * holds nets that only capacitors reach, so every node gets 1e15 ohm to ground (rshunt), 0.2 fA at a QFG node.
-.options abstol=1e-14 gmin=1e-15 itl1=1000 rshunt=1e15
+.options abstol=1e-14 gmin=1e-15 itl1=20000 rshunt=1e15
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
 * Nodesets inside the ota are constants, because ngspice refuses a brace value on a node that the netlist lacks
 .nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)=0.6 v(xdut.tail2)=0.6

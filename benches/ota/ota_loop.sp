@@ -42,14 +42,16 @@ VZ sets lsets dc 0 ac 1
 IZ 0 sets dc 0 ac 0
 
 * OPTIONS
-* Newton needs more than the default iterations and a start near the QFG balance when cold, where the sinks carry
-* well under a pA. The open ladder buses and taps float on pA, so they start at vcm too. Newton can still land in
-* the squeezed QFG state (tails near 0.05 V) with a loop gain that looks normal, and which nodes carry a nodeset
-* decides it, so the branch and mirror nodes start near their levels too, so each case writes its tail
-* VSD and the post refuses a case under the headroom floor. The extracted ladder holds nets that only
-* capacitors reach, which leave Newton without a DC path there, so every node gets 1e15 ohm to ground (rshunt),
-* 0.2 fA at a QFG node.
-.options abstol=1e-16 gmin=1e-15 itl1=1000 rshunt=1e15
+* Newton needs more than the default iterations and a start near the QFG balance when cold, where the sinks carry well
+* under a pA. On the extracted ota at ss_cold with the ladder at code 0, the direct Newton took 1494 iterations to the
+* settled QFG state (the schematic ota_dc needs more than 5000); with itl1=1000 it stopped short, and the gmin
+* stepping, source stepping and transient op that ngspice then tries ended in the squeezed state. The open ladder
+* buses and taps float on pA, so they start at vcm too. Newton can still land in the squeezed QFG state (tails near
+* 0.05 V) with a loop gain that looks normal, and which nodes carry a nodeset decides it, so the branch and mirror
+* nodes start near their levels too, so each case writes its tail VSD and the post refuses a case under the headroom
+* floor. The extracted ladder holds nets that only capacitors reach, which leave Newton without a DC path there, so
+* every node gets 1e15 ohm to ground (rshunt), 0.2 fA at a QFG node.
+.options abstol=1e-16 gmin=1e-15 itl1=20000 rshunt=1e15
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
 * Nodesets inside the ota are constants, because ngspice refuses a brace value on a node that the netlist lacks
 .nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)=0.6 v(xdut.tail2)=0.6

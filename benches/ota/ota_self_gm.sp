@@ -20,8 +20,10 @@ XDUT inp inn ref setf sets out wake ibias vq vdd 0 ota
 
 * OPTIONS
 * Newton needs more than the default iterations and a start near the QFG balance when cold, where the
-* sinks carry well under a pA.
-.options abstol=1e-16 gmin=1e-15 itl1=1000
+* sinks carry well under a pA. The schematic ota_dc at ss_cold took more than 5000 direct Newton iterations to the
+* settled QFG state; when the direct Newton stops short, ngspice's gmin stepping, source stepping and transient op
+* end in the squeezed state.
+.options abstol=1e-16 gmin=1e-15 itl1=20000
 .nodeset v(xdut.qfg1)=0.2 v(xdut.qfg2)=0.2 v(xdut.qfg3)=0.2 v(xdut.qfg4)=0.2
 * Nodesets inside the ota are constants, because ngspice refuses a brace value on a node that the netlist lacks
 .nodeset v(setf)={vdd/2} v(xdut.error)=0.3 v(xdut.diode)=0.3 v(xdut.tail1)=0.6 v(xdut.tail2)=0.6

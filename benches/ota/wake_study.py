@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -200,9 +201,9 @@ def op_deck(case, iterations=OP_ITERATIONS[0]):
     if not path.is_file():
         raise StudyError("bench ota_dc.sp is missing")
     title, _, rest = path.read_text().partition("\n")
-    if rest.count("itl1=1000") != 1:
-        raise StudyError("ota_dc.sp must set itl1=1000 exactly once")
-    return "\n".join([title, *header(case), rest.replace("itl1=1000", f"itl1={iterations}")])
+    if len(re.findall(r"\bitl1=\d+", rest)) != 1:
+        raise StudyError("ota_dc.sp must set itl1 exactly once")
+    return "\n".join([title, *header(case), re.sub(r"\bitl1=\d+", f"itl1={iterations}", rest)])
 
 
 def newton_found(log_text):
