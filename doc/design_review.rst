@@ -176,8 +176,9 @@ Review findings
      - Covered by the own rows ota_loop (phase margin 45 degrees or more,
        least over every unity crossing, at 80 kohm and with the ladder at
        codes 0 and 63) and ota_kick (ringing after a 1 mV step), and by the
-       faults uncompensated_loop and uncompensated_kick, which keep the old
-       circuit as a patch (note "Transconductor (ota)", section Set loop).
+       faults uncompensated_loop and uncompensated_kick, which take the
+       compensation out of a copy (note "Transconductor (ota)", section Set
+       loop).
    * - R13
      - The Kelvin sense switch is a pole inside the set loop. With
        transmission gates at VDD levels the sense path was 1.8 Mohm with

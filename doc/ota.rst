@@ -120,8 +120,10 @@ omega Cc Rset, 60 mrad at 160 kohm and 121 mrad at 320 kohm at 30 kHz by hand
 Rset C) the lead is Cc/C = 0.1 rad whatever Rset and corner, which by our
 estimate lowers Q to sqrt(1 + x + x^2)/(1 + 2x) = 0.88 with x = Cc/C. Because
 Cc and C are both cap_cmim, the biquad can take this into its C2/C1 ratio.
-The old circuit is kept as the patch tests/faults/uncompensated_loop.patch,
-which the faults uncompensated_loop and uncompensated_kick apply to a copy.
+The faults uncompensated_loop and uncompensated_kick take the compensation
+out of a copy. Their patch moves the nulling resistor's far end from the
+error node to setf, in the netlist template and in the layout alike, so the
+Miller branch only loads setf.
 
 Sizes
 -----
@@ -305,10 +307,16 @@ The set loop has three benches of its own:
   prints Gm·Rset and its phase at 1 kHz and 30 kHz. An ideal Gm gives 0 rad,
   and a positive phase is a lead.
 
-Newton needs itl1=1000 and nodesets near the expected levels when cold; the
-DC decks carry both. The error and diode nodes start at 0.3 V and every
-ladder tap and bus at vcm. With the error nodeset at 0.4 V, ota_dc at ss_cold
-landed in the squeezed state (tails at 0.097 V).
+Newton needs nodesets near the expected levels when cold and many more
+iterations than the default. The error and diode nodes start at 0.3 V and
+every ladder tap and bus at vcm. With the error nodeset at 0.4 V, ota_dc at
+ss_cold landed in the squeezed state (tails at 0.097 V). The DC decks allow
+itl1=20000 direct Newton iterations. At ss_cold the extracted ota with the
+ladder at code 0 took 1494 of them and the schematic ota_dc more than 5000.
+When the direct Newton stops short, ngspice goes on to gmin stepping, source
+stepping and a transient op, and these ended in the squeezed state every
+time we ran them. With itl1=1000 this is what kept ota_loop at ss_cold open
+on the extracted netlist, where its DC runs took 17 minutes.
 
 Results
 -------
@@ -316,23 +324,23 @@ Results
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run`` judges the ota rows on the extracted netlist. The extracted
-figures below come from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
---out DIR`` at commit b7bbf2a for ota_gm (three corners, the 20 mismatch
-samples at tt and the 0.6 V case) and at commit 53913ff for the other benches.
-The schematic figures come from the same command with ``--schematic`` at those
-commits, and ota_noise on the schematic at b7bbf2a.
+``signoff run`` judges the ota rows on the extracted netlist. The figures
+below come from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH --out
+DIR`` (extracted) and the same command with ``--schematic``. ota_gm (three
+corners, the 20 mismatch samples at tt and the 0.6 V case) ran at commit
+b7bbf2a. The other benches ran at commit 640ecce, after the DC decks went to
+itl1=20000.
 
 .. list-table::
    :header-rows: 1
 
-   * - row or figure
+   * - row or figure, schematic / extracted
      - tt
      - ss_cold
      - ff_hot
-   * - ota_idd (uA), schematic / extracted
+   * - ota_idd (uA)
      - 22.5 / 22.5
-     - 16.2 / 19.1
+     - 19.2 / 19.1
      - 25.2 / 25.2
    * - gm_160k
      - 1.016 / 1.036
@@ -347,44 +355,40 @@ commits, and ota_noise on the schematic at b7bbf2a.
      -
      -
    * - rout_1k (Mohm)
-     - 16.1 / 16.1
-     - 17.5 / 17.8
+     - 16.1 / 16.0
+     - 17.7 / 17.8
      - 13.8 / 13.8
    * - ota_loop phase margin (deg), least case
-     - 78.6 / 67.6
-     - 108.1 / refused
+     - 78.6 / 68.5
+     - 108.1 / 93.2
      - 58.2 / 51.4
    * - unity gain there (MHz)
-     - 3.8 / 4.1
-     - 5.2 / -
+     - 3.8 / 4.0
+     - 5.2 / 5.6
      - 4.2 / 3.7
    * - ota_kick ring (uV)
      - 0.027 / 0.138
-     - 0.072 / 0.164
-     - 0.202 / 0.210
+     - 0.072 / 0.005
+     - 0.129 / 0.210
    * - gm_160k_0v6 (stretch)
      - 1.025 / 1.046
      - 1.088 / 1.117
      - 1.052 / 1.076
    * - noise_in (uVrms, stretch)
      - 398 / 343
-     - 258 / 238
+     - 254 / 238
      - 839 / 713
    * - Gm phase at 30 kHz, 160 and 320 kohm (mrad lead), extracted
      - 59.7, 120.8
      - 65.9, 132.6
      - 53.4, 108.6
 
-Every row is met on the extracted ota except ota_loop at ss_cold. There the
-DC solver lands the extracted ota in the squeezed QFG state, with 0.048 V of
-tail VSD against the 0.115 V that the ota_gm transient settles to, and the
-loop post refuses the case. The schematic's ota_dc at ss_cold lands in that
-state too (16.2 uA and 0.049 V of tail VSD), while the extracted one finds
-the settled state. Which state the solver finds changed when the device cells
-with their dummies entered the schematic, so it is a property of the solver's
-path and not of the circuit. Both are listed as open. Gm*Rset comes out about
-2% higher on the extraction, the phase margin about 7 degrees lower, because
-the error node carries 99 fF of wiring.
+Every row is met on the extracted ota at every corner. Gm*Rset comes out
+about 2% higher on the extraction and the phase margin 7 to 15 degrees
+lower, because the error node carries 99 fF of wiring. The extracted ota at
+ss_cold sits at 0.113 V of tail VSD in ota_loop, the level that the ota_gm
+transient settles to. With itl1=1000 the solver had put it in the squeezed
+state there (0.048 V), and the schematic ota_dc too (16.2 uA, 0.049 V).
 
 Schematic figures
 ~~~~~~~~~~~~~~~~~
@@ -627,14 +631,17 @@ Misses and open items
   below). Meeting 50 uV would need a QFG corner of a few Hz or far larger Cin,
   and longer output devices.
 - vq is tied by the benches; no replica exists yet.
-- At ss_cold the DC benches can find a squeezed QFG state (QFG near 0.32 V,
-  tail VSD near 0.05 V) instead of the settled one. ota_loop refuses it, so
-  ota_loop at ss_cold stays open on the extracted netlist, where its DC run
-  also takes 17 minutes. ota_dc, ota_rout and ota_kick have no such guard.
-- The closure crossings ran on the schematic with
-  ``signoff sim signoff/ota_closure.toml BENCH --schematic --samples 0``. Every
-  row holds, but ota_loop at ss_passive_bcs_cold finds the squeezed state
-  (0.069 V of tail VSD) and is refused.
+- Cold, a DC bench can still find a squeezed QFG state (QFG near 0.32 V,
+  tail VSD near 0.05 V) if its direct Newton stops short. ota_loop refuses
+  such a case, but ota_dc, ota_rout and ota_kick have no such guard yet.
+- The closure crossings ran on the extracted ota with ``signoff sim
+  signoff/ota_closure.toml BENCH --samples 0`` (ota_loop and ota_kick at
+  commit 640ecce). ota_idd, gm_160k, gm_320k and rout_1k hold at all five.
+  ota_loop holds at ff_hot_0v76 (51.1 degrees) and at both ff MOS crossings
+  with wcs passives (90.6 and 71.7). ss MOS with bcs passives leaves the
+  tail near its 0.1 V floor. Hot, ota_loop refuses 0.099 V of tail VSD.
+  Cold, the direct Newton fails even at itl1=20000, and neither ota_loop
+  nor ota_kick finds an operating point there.
 
 Proof against the hand equations
 --------------------------------
