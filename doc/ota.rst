@@ -640,8 +640,9 @@ Misses and open items
   ota_loop holds at ff_hot_0v76 (51.1 degrees) and at both ff MOS crossings
   with wcs passives (90.6 and 71.7). ss MOS with bcs passives leaves the
   tail near its 0.1 V floor. Hot, ota_loop refuses 0.099 V of tail VSD.
-  Cold, the direct Newton fails even at itl1=20000, and neither ota_loop
-  nor ota_kick finds an operating point there.
+  Cold, the direct Newton fails even at itl1=20000. ota_loop lands at
+  0.078 V of tail VSD at 80 kohm and does not end within 30 minutes, and
+  ota_kick finds no operating point.
 
 Proof against the hand equations
 --------------------------------
