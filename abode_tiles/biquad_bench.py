@@ -1,0 +1,197 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .sizing.qfg import MIN_TAIL_VSD_V
+
+RESPONSES = ("lp", "bp", "hp")
+TAILS = 4                   # two per transconductor
+MIN_POINTS = 20
+HARMONICS = 10
+MIN_SAMPLES_PER_PERIOD = 64
+
+
+class BenchError(ValueError):
+    """A bench output that cannot be judged."""
+
+
+# READING
+def read_columns(path, columns, what):
+    """Rows of a wrdata file as an array; a missing, garbled or non-finite file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no {what} written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise BenchError(f"{path}:{number}: expected {columns} columns of {what}, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: garbled line {line.strip()[:80]!r}") from None
+    data = np.array(rows)
+    if not rows or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: empty, or holds a value that is not finite")
+    return data
+
+
+def read_response(path):
+    """Frequency and complex response from a wrdata file of one complex vector."""
+    data = read_columns(path, 3, "response")
+    frequency = data[:, 0]
+    if len(frequency) < MIN_POINTS:
+        raise BenchError(f"{path}: {len(frequency)} points, fewer than {MIN_POINTS}")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BenchError(f"{path}: frequencies are not positive and rising")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def read_wave(path):
+    """Time and value from a wrdata file of one real vector."""
+    data = read_columns(path, 2, "waveform")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: times are not rising")
+    return data[:, 0], data[:, 1]
+
+
+def read_tails(path, count=TAILS):
+    """Least tail VSD of each tail over the rows of a wrdata file of count vectors (scale and value each)."""
+    data = read_columns(path, 2 * count, "tail VSD")
+    return [float(value) for value in data[:, 1::2].min(axis=0)]
+
+
+def check_tails(values):
+    """The least tail VSD; under the headroom floor the operating point is the squeezed QFG state."""
+    if not values:
+        raise BenchError("no tail VSD values")
+    least = min(values)
+    if least < MIN_TAIL_VSD_V:
+        raise BenchError(f"tail VSD {least:.4f} V is under {MIN_TAIL_VSD_V} V, so the operating point is not "
+                         "the settled QFG state")
+    return least
+
+
+# AC
+def bandpass_f0_q(frequency, response):
+    """f0 at the BP peak (a parabola through the three points around it, in log f and log |H|) and Q as f0 over
+    the bandwidth between the two points 3 dB under the peak."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(magnitude) - 1:
+        raise BenchError(f"BP peak lies at the end of the sweep ({frequency[peak]:g} Hz)")
+    x = np.log(frequency[peak - 1: peak + 2])
+    y = np.log(magnitude[peak - 1: peak + 2])
+    curve = np.polyfit(x, y, 2)
+    top_log_f = -curve[1] / (2 * curve[0])
+    f0 = math.exp(top_log_f)
+    level = math.exp(np.polyval(curve, top_log_f)) / math.sqrt(2)
+    below = np.nonzero(magnitude[:peak] < level)[0]
+    above = np.nonzero(magnitude[peak:] < level)[0]
+    if not len(below) or not len(above):
+        raise BenchError("BP does not fall 3 dB under its peak on both sides within the sweep")
+    low_index, high_index = below[-1], peak + above[0]
+    log_f = np.log(frequency)
+    low = math.exp(np.interp(level, magnitude[low_index: low_index + 2], log_f[low_index: low_index + 2]))
+    high = math.exp(np.interp(-level, -magnitude[high_index - 1: high_index + 1],
+                              log_f[high_index - 1: high_index + 1]))
+    return f0, f0 / (high - low)
+
+
+def ac_figures(folder, codes=()):
+    """f0 and Q of the BP response, DC gain of LP and the least tail VSD; f0 and Q at each further code."""
+    folder = Path(folder)
+    least = check_tails(read_tails(folder / "tails.txt"))
+    traces = [read_response(folder / f"{name}.txt") for name in RESPONSES]
+    frequency = traces[0][0]
+    if any(len(other) != len(frequency) or not np.allclose(other, frequency) for other, _ in traces[1:]):
+        raise BenchError("the LP, BP and HP sweeps have different frequencies")
+    f0_hz, q = bandpass_f0_q(frequency, traces[1][1])
+    found = {"f0_khz": f0_hz / 1e3, "q": q, "lp_dc_gain": abs(traces[0][1][0]),
+             "bp_peak": float(np.max(np.abs(traces[1][1])))}
+    for code in codes:
+        f0_hz, q = bandpass_f0_q(*read_response(folder / f"bp_code{code}.txt"))
+        found[f"f0_code{code}_khz"] = f0_hz / 1e3
+        found[f"q_code{code}"] = q
+    found["tail_vsd_v"] = least
+    return found
+
+
+# DISTORTION
+def harmonics(time, value, fundamental_hz, periods, count=HARMONICS):
+    """Complex amplitudes of harmonics 1 to count over the last whole periods of a uniform waveform."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    fundamental_hz = float(fundamental_hz)
+    if not fundamental_hz > 0 or int(periods) != periods or periods < 1:
+        raise BenchError(f"need a positive fundamental and a whole number of periods, got {fundamental_hz}, "
+                         f"{periods}")
+    window = periods / fundamental_hz
+    if time[-1] - time[0] < window * (1 - 1e-9):
+        raise BenchError(f"waveform spans {time[-1] - time[0]:.4g} s, shorter than {periods} periods")
+    step = np.diff(time)
+    if not np.allclose(step, step[0], rtol=1e-6):
+        raise BenchError("waveform is not on a uniform time step")
+    samples = int(round(window / step[0]))
+    if samples < periods * MIN_SAMPLES_PER_PERIOD or abs(samples * step[0] - window) > 1e-6 * window:
+        raise BenchError(f"{samples} samples do not make {periods} whole periods of {MIN_SAMPLES_PER_PERIOD} "
+                         "or more points")
+    tail = value[-samples:]
+    spectrum = np.fft.rfft(tail) * 2 / samples
+    if count * periods >= len(spectrum):
+        raise BenchError(f"harmonic {count} lies above the Nyquist frequency")
+    return np.array([spectrum[k * periods] for k in range(1, count + 1)])
+
+
+def thd_pct(amplitudes):
+    amplitudes = np.abs(np.asarray(amplitudes))
+    if len(amplitudes) < 2 or amplitudes[0] <= 0:
+        raise BenchError("THD needs a fundamental and one harmonic or more")
+    return 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0]
+
+
+def thd_figures(folder, fundamental_hz, periods):
+    least = check_tails(read_tails(Path(folder) / "tails.txt"))
+    amplitudes = harmonics(*read_wave(Path(folder) / "out_wave.txt"), fundamental_hz, periods)
+    return {"thd_pct": thd_pct(amplitudes), "out_fundamental_mv": 1e3 * abs(amplitudes[0]),
+            "hd2_pct": 100 * abs(amplitudes[1]) / abs(amplitudes[0]),
+            "hd3_pct": 100 * abs(amplitudes[2]) / abs(amplitudes[0]), "tail_vsd_v": least}
+
+
+# COMMAND LINE
+def main(argv=None):
+    """python -m abode_tiles.biquad_bench ac [CODE ...] | thd FREQUENCY_HZ PERIODS | tails, on the files in $SIGNOFF_DIR."""
+    args = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if args[:1] == ["ac"]:
+            try:
+                codes = [int(code) for code in args[1:]]
+            except ValueError:
+                raise BenchError(f"ac takes whole ladder codes, got {args[1:]}") from None
+            found = ac_figures(folder, codes)
+        elif len(args) == 3 and args[0] == "thd":
+            try:
+                fundamental_hz, periods = float(args[1]), int(args[2])
+            except ValueError:
+                raise BenchError(f"thd needs a frequency and a whole number of periods, got {args[1:]}") from None
+            found = thd_figures(folder, fundamental_hz, periods)
+        elif args == ["tails"]:
+            found = {"tail_vsd_v": check_tails(read_tails(folder / "tails.txt"))}
+        else:
+            print("usage: python -m abode_tiles.biquad_bench ac [CODE ...] | thd FREQUENCY_HZ PERIODS | tails", file=sys.stderr)
+            return 2
+    except BenchError as error:
+        print(f"biquad_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(f"{name} = {value:.6g}" for name, value in found.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
