@@ -1,5 +1,6 @@
 import argparse
 
+from .biquad import biquad_lines as measured_biquad_lines
 from .corners import ALL_CASES
 from .equations import biquad_f0_hz, biquad_q, cascode_rout_ohm, effective_gm_s, lossy_biquad
 from .ladder import INVERSE_GM_OHM, check_range, master_taps, range_ok, slave_taps, step_ratio, worst_case
@@ -96,7 +97,7 @@ def device_lines():
 
 
 def report_lines():
-    return biquad_lines() + [""] + ladder_lines() + [""] + device_lines()
+    return biquad_lines() + [""] + measured_biquad_lines() + [""] + ladder_lines() + [""] + device_lines()
 
 
 def main(argv=None):

@@ -67,31 +67,30 @@ VGH7 gh7 0 0
 .nodeset v(xdut.xr2.t56)=0.4 v(xdut.xr2.t57)=0.4 v(xdut.xr2.t58)=0.4 v(xdut.xr2.t59)=0.4 v(xdut.xr2.t60)=0.4 v(xdut.xr2.t61)=0.4 v(xdut.xr2.t62)=0.4 v(xdut.xr2.t63)=0.4
 .control
 set num_threads=1
-let periods = 60
 
 * F0
 * The pole frequency, where the HP phase passes 90 degrees
 op
-let still = v(out)
+set still_level = $&v(out)
 ac dec 50 1k 300k
 let hp_phase = cph(v(out))
 meas ac f0 when hp_phase=1.5707963
+set drive = $&f0
 let f0_khz = f0/1e3
 echo "f0_khz = $&f0_khz"
 
 * DRIVE AT F0
 * 12 ms from the undriven balance, 360 periods at 30 kHz. The shift is the mean of out over the last 60 whole periods
 * against its operating point, and the settling is the move of that mean from the 60 periods before.
-alter @VLP[sin] = [ 0 50m $&f0 ]
+alter @VLP[sin] = [ 0 50m $drive ]
 tran 0.5u 12m 0 0.5u
-let stop = 12e-3
-let late = stop - periods/f0
-let early = stop - 2*periods/f0
-meas tran moved avg v(out) from=$&late to=$&stop
+let late = 12e-3 - 60/$drive
+let early = 12e-3 - 120/$drive
+meas tran moved avg v(out) from=$&late to=12e-3
 meas tran before avg v(out) from=$&early to=$&late
-meas tran top max v(out) from=$&late to=$&stop
-meas tran bottom min v(out) from=$&late to=$&stop
-let out_shift_mv = 1000*(moved - still)
+meas tran top max v(out) from=$&late to=12e-3
+meas tran bottom min v(out) from=$&late to=12e-3
+let out_shift_mv = 1000*(moved - $still_level)
 let out_settle_mv = 1000*(moved - before)
 let out_peak_mv = 500*(top - bottom)
 echo "out_shift_mv = $&out_shift_mv"

@@ -1,0 +1,172 @@
+import math
+
+import numpy as np
+import pytest
+
+from abode_tiles import biquad_bench
+from abode_tiles.biquad_bench import BenchError
+
+FREQUENCY = np.logspace(3, math.log10(300e3), 124)
+F0_HZ = 30e3
+
+
+def bandpass(q, f0_hz=F0_HZ, frequency=FREQUENCY):
+    s = 2j * math.pi * frequency
+    omega = 2 * math.pi * f0_hz
+    return s * omega / q / (s ** 2 + s * omega / q + omega ** 2)
+
+
+def write_response(path, frequency, response):
+    path.write_text("".join(f" {f:.8e} {h.real:.8e} {h.imag:.8e}\n" for f, h in zip(frequency, response)))
+    return path
+
+
+def write_tails(path, rows):
+    path.write_text("".join(" ".join(f"0 {value:.6e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def sine_wave(fundamental_hz=1e3, periods=8, step_s=1e-6, levels=(50e-3, 0.0, 0.0)):
+    time = np.arange(0, periods / fundamental_hz + step_s / 2, step_s)
+    value = 0.4 + sum(level * np.sin(2 * math.pi * (k + 1) * fundamental_hz * time + 0.3 * k)
+                      for k, level in enumerate(levels))
+    return time, value
+
+
+# BANDPASS F0 AND Q
+@pytest.mark.parametrize("q", [0.5, 0.83, 1.0, 2.0])
+def test_bandpass_reads_f0_and_q_of_an_ideal_biquad(q):
+    f0, found = biquad_bench.bandpass_f0_q(FREQUENCY, bandpass(q))
+    assert f0 == pytest.approx(F0_HZ, rel=0.003)
+    assert found == pytest.approx(q, rel=0.005)
+
+
+def test_bandpass_peak_at_the_sweep_end_fails():
+    with pytest.raises(BenchError, match="end of the sweep"):
+        biquad_bench.bandpass_f0_q(FREQUENCY, bandpass(1.0, f0_hz=400e3))
+
+
+def test_bandpass_that_never_falls_3_db_fails():
+    with pytest.raises(BenchError, match="3 dB"):
+        biquad_bench.bandpass_f0_q(FREQUENCY, bandpass(0.05))
+
+
+# FILES
+def test_response_file_reads_back(tmp_path):
+    frequency, response = biquad_bench.read_response(write_response(tmp_path / "bp.txt", FREQUENCY, bandpass(1.0)))
+    assert np.allclose(frequency, FREQUENCY)
+    assert np.allclose(response, bandpass(1.0), rtol=1e-7)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no response written"),
+    ("", "empty"),
+    (" 1e3 0.1 oops\n" * 30, "garbled"),
+    (" 1e3 0.1\n" * 30, "expected 3 columns"),
+    (" 1e3 nan 0\n" * 30, "not finite"),
+    (" 1e3 0.1 0\n" * 5, "fewer than"),
+    ("".join(f" {3e5 - k:g} 0.1 0\n" for k in range(30)), "not positive and rising"),
+])
+def test_missing_or_garbled_response_fails(tmp_path, text, message):
+    path = tmp_path / "bp.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        biquad_bench.read_response(path)
+
+
+# TAILS
+def test_tail_floor_is_a_pass_just_above_and_a_fail_just_below(tmp_path):
+    assert biquad_bench.check_tails([0.1001, 0.3]) == pytest.approx(0.1001)
+    with pytest.raises(BenchError, match="squeezed|settled"):
+        biquad_bench.check_tails([0.3, 0.0999])
+
+
+def test_least_tail_is_found_in_either_order(tmp_path):
+    rows = [[0.28, 0.29, 0.13, 0.30], [0.27, 0.29, 0.12, 0.31]]
+    assert biquad_bench.read_tails(write_tails(tmp_path / "a.txt", rows)) == pytest.approx([0.27, 0.29, 0.12, 0.30])
+    assert biquad_bench.read_tails(write_tails(tmp_path / "b.txt", rows[::-1])) == pytest.approx(
+        [0.27, 0.29, 0.12, 0.30])
+    assert biquad_bench.check_tails([0.12, 0.27]) == biquad_bench.check_tails([0.27, 0.12]) == 0.12
+
+
+@pytest.mark.parametrize("text", [None, "0 0.3 0 0.3\n", "0 0.3 0 x 0 0.3 0 0.3\n"])
+def test_missing_short_or_garbled_tails_fail(tmp_path, text):
+    path = tmp_path / "tails.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError):
+        biquad_bench.read_tails(path)
+
+
+def test_no_tails_fails():
+    with pytest.raises(BenchError):
+        biquad_bench.check_tails([])
+
+
+# DISTORTION
+def test_thd_of_a_known_waveform():
+    time, value = sine_wave(levels=(50e-3, 0.5e-3, 0.2e-3))
+    amplitudes = biquad_bench.harmonics(time, value, 1e3, 5)
+    assert abs(amplitudes[0]) == pytest.approx(50e-3, rel=1e-6)
+    assert biquad_bench.thd_pct(amplitudes) == pytest.approx(100 * math.hypot(0.5, 0.2) / 50, rel=1e-4)
+
+
+def test_thd_of_a_pure_sine_is_nil():
+    time, value = sine_wave()
+    assert biquad_bench.thd_pct(biquad_bench.harmonics(time, value, 1e3, 5)) < 1e-6
+
+
+@pytest.mark.parametrize("periods, message", [(9, "shorter than"), (0, "whole number"), (2.5, "whole number")])
+def test_thd_window_must_fit_the_waveform(periods, message):
+    time, value = sine_wave()
+    with pytest.raises(BenchError, match=message):
+        biquad_bench.harmonics(time, value, 1e3, periods)
+
+
+def test_thd_needs_a_uniform_step():
+    time, value = sine_wave()
+    time = time.copy()
+    time[-100] += 2e-7
+    with pytest.raises(BenchError, match="uniform"):
+        biquad_bench.harmonics(time, value, 1e3, 5)
+
+
+def test_thd_needs_enough_points_a_period():
+    time, value = sine_wave(fundamental_hz=1e3, step_s=50e-6)
+    with pytest.raises(BenchError, match="whole periods"):
+        biquad_bench.harmonics(time, value, 1e3, 5)
+
+
+def test_thd_without_a_fundamental_fails():
+    with pytest.raises(BenchError):
+        biquad_bench.thd_pct([0.0, 1e-3])
+
+
+# COMMAND LINE
+def test_ac_post_prints_figures_and_refuses_a_squeezed_state(tmp_path, monkeypatch, capsys):
+    for name, response in (("lp", bandpass(1.0) / (2j * math.pi * FREQUENCY / (2 * math.pi * F0_HZ))),
+                           ("bp", bandpass(1.0)), ("hp", bandpass(1.0)), ("bp_code9", bandpass(0.9, 29e3))):
+        write_response(tmp_path / f"{name}.txt", FREQUENCY, response)
+    write_tails(tmp_path / "tails.txt", [[0.28, 0.29, 0.28, 0.29]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert biquad_bench.main(["ac", "9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f0_khz"]) == pytest.approx(30.0, rel=0.003)
+    assert float(printed["q"]) == pytest.approx(1.0, rel=0.005)
+    assert float(printed["q_code9"]) == pytest.approx(0.9, rel=0.005)
+    write_tails(tmp_path / "tails.txt", [[0.28, 0.05, 0.28, 0.29]])
+    assert biquad_bench.main(["ac", "9"]) == 1
+    assert "settled QFG state" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("args", [[], ["thd"], ["thd", "1k", "5"], ["ac", "x"], ["noise"]])
+def test_bad_command_line_fails(tmp_path, monkeypatch, args):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert biquad_bench.main(args) != 0
+
+
+def test_post_without_its_files_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for args in (["ac"], ["thd", "1000", "5"], ["tails"]):
+        assert biquad_bench.main(args) == 1
