@@ -12,6 +12,7 @@ TAILS = 4                   # two per transconductor
 MIN_POINTS = 20
 HARMONICS = 10
 MIN_SAMPLES_PER_PERIOD = 64
+USAGE = "ac [CODE ...] | thd FREQUENCY_HZ PERIODS | tails"
 
 
 class BenchError(ValueError):
@@ -165,7 +166,7 @@ def thd_figures(folder, fundamental_hz, periods):
 
 # COMMAND LINE
 def main(argv=None):
-    """python -m abode_tiles.biquad_bench ac [CODE ...] | thd FREQUENCY_HZ PERIODS | tails, on the files in $SIGNOFF_DIR."""
+    """Figures of one bench run from its files in $SIGNOFF_DIR."""
     args = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -184,7 +185,7 @@ def main(argv=None):
         elif args == ["tails"]:
             found = {"tail_vsd_v": check_tails(read_tails(folder / "tails.txt"))}
         else:
-            print("usage: python -m abode_tiles.biquad_bench ac [CODE ...] | thd FREQUENCY_HZ PERIODS | tails", file=sys.stderr)
+            print(f"usage: python -m abode_tiles.biquad_bench {USAGE}", file=sys.stderr)
             return 2
     except BenchError as error:
         print(f"biquad_bench: {error}", file=sys.stderr)

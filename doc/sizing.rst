@@ -59,6 +59,12 @@ integrators lose the same share. Finite Rout lowers Q and raises f0. At the
 tuning loop has to take up a 7% shift of f0 from its code range. Rout is
 therefore sized for 20 Mohm.
 
+The report also recomputes f0 and Q from the measured transconductor (Gm at
+1 kHz, its lead at 30 kHz, Rout, the input and output capacitance) and the
+plate parasitics of the extracted cmim_20p, and picks the ladder code nearest
+30 kHz at each corner. Those figures are discussed in the note "Biquad",
+section Hand recomputation of f0 and Q.
+
 Rset ladder
 -----------
 

@@ -92,3 +92,24 @@ def test_report_lines_name_every_corner_code():
     text = "\n".join(biquad.biquad_lines())
     for case, code in zip(CI_CORNERS, (33, 9, 59)):
         assert f"{case.name:8s} code {code:2d}" in text
+
+
+# C2/C1 FOR Q = 1
+def test_unit_split_for_q_of_1():
+    for case, code in zip(CI_CORNERS, (33, 9, 59)):
+        c1_units, c2_units, _, q = biquad.unit_split(case, code)
+        assert (c1_units, c2_units) == (12, 20)
+        assert q == pytest.approx(1.0, abs=0.02)
+
+
+def test_unit_split_picks_the_nearest_q_from_either_side():
+    low = biquad.unit_split(TT, 33, target_q=0.9)
+    high = biquad.unit_split(TT, 33, target_q=1.1)
+    assert low[0] > high[0]
+    assert abs(low[3] - 0.9) < 0.03 and abs(high[3] - 1.1) < 0.03
+
+
+@pytest.mark.parametrize("units", [1, 2.5, "x"])
+def test_unit_split_needs_whole_units(units):
+    with pytest.raises(ValueError):
+        biquad.unit_split(TT, 33, units=units)

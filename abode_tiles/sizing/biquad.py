@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -175,6 +175,23 @@ def nearest_code(case, target_hz=F0_HZ, figures=None, rhigh=None, taps=None):
     return best[1:]
 
 
+# C2/C1 FOR Q = 1
+def unit_split(case, code, units=32, target_q=1.0, figures=None):
+    """C1 and C2 units (of the cmim_20p's 32) whose BP Q lies nearest target_q, with f0 and Q. Splits beyond 1:3
+    are left out, because their BP is too wide to read within the sweep."""
+    if int(units) != units or units < 2:
+        raise ValueError(f"units must be a whole number of 2 or more, got {units!r}")
+    _, loaded = corner_biquad(case, code, figures)
+    unit_f = (loaded.c1_f + loaded.c2_f) / units
+    best = None
+    for c1_units in range(units // 4, units - units // 4 + 1):
+        split = replace(loaded, c1_f=c1_units * unit_f, c2_f=(units - c1_units) * unit_f)
+        f0, q = split.bandpass()
+        if best is None or abs(q - target_q) < best[0]:
+            best = (abs(q - target_q), c1_units, units - c1_units, f0, q)
+    return best[1:]
+
+
 def biquad_lines(cases=CI_CORNERS):
     lines = [f"BIQUAD FROM MEASURED FIGURES (C1 = C2 = 20 pF, Rset = {PAPER_RSET_OHM / 1e3:g} kohm, schematic)",
              f"  {'step':32s} " + " ".join(f"{case.name:>16s}" for case in cases)]
@@ -188,4 +205,9 @@ def biquad_lines(cases=CI_CORNERS):
         code, rset, f0, q = nearest_code(case)
         lines.append(f"  {case.name:8s} code {code:2d} (group {code // 8}, select {code % 8}), Rset "
                      f"{rset / 1e3:6.1f} kohm: f0 = {f0 / 1e3:.2f} kHz, Q = {q:.3f}")
+    lines.append("UNITS OF C1 AND C2 FOR Q = 1 at those codes, 32 units of the cmim_20p")
+    for case in cases:
+        code = nearest_code(case)[0]
+        c1_units, c2_units, f0, q = unit_split(case, code)
+        lines.append(f"  {case.name:8s} {c1_units} and {c2_units} units: f0 = {f0 / 1e3:.2f} kHz, Q = {q:.3f}")
     return lines
