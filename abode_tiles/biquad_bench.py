@@ -62,20 +62,29 @@ def read_wave(path):
 
 
 def read_tails(path, count=TAILS):
-    """Least tail VSD of each tail over the rows of a wrdata file of count vectors (scale and value each)."""
-    data = read_columns(path, 2 * count, "tail VSD")
-    return [float(value) for value in data[:, 1::2].min(axis=0)]
+    """Tail VSD values, one row for each point of the run, from a wrdata file of count vectors."""
+    return read_columns(path, 2 * count, "tail VSD")[:, 1::2]
 
 
 def check_tails(values):
     """The least tail VSD; under the headroom floor the operating point is the squeezed QFG state."""
-    if not values:
+    if not len(values):
         raise BenchError("no tail VSD values")
-    least = min(values)
+    least = float(min(values))
     if least < MIN_TAIL_VSD_V:
         raise BenchError(f"tail VSD {least:.4f} V is under {MIN_TAIL_VSD_V} V, so the operating point is not "
                          "the settled QFG state")
     return least
+
+
+def tail_figures(path, count=TAILS):
+    """The least tail VSD at the operating point (the first row), which must be the settled QFG state, and for a
+    transient the least over the run, which a large signal may take lower."""
+    rows = read_tails(path, count)
+    found = {"tail_vsd_v": check_tails(rows[0])}
+    if len(rows) > 1:
+        found["tail_vsd_run_v"] = float(rows.min())
+    return found
 
 
 # AC
@@ -108,7 +117,7 @@ def bandpass_f0_q(frequency, response):
 def ac_figures(folder, codes=()):
     """f0 and Q of the BP response, DC gain of LP and the least tail VSD; f0 and Q at each further code."""
     folder = Path(folder)
-    least = check_tails(read_tails(folder / "tails.txt"))
+    tails = tail_figures(folder / "tails.txt")
     traces = [read_response(folder / f"{name}.txt") for name in RESPONSES]
     frequency = traces[0][0]
     if any(len(other) != len(frequency) or not np.allclose(other, frequency) for other, _ in traces[1:]):
@@ -120,8 +129,7 @@ def ac_figures(folder, codes=()):
         f0_hz, q = bandpass_f0_q(*read_response(folder / f"bp_code{code}.txt"))
         found[f"f0_code{code}_khz"] = f0_hz / 1e3
         found[f"q_code{code}"] = q
-    found["tail_vsd_v"] = least
-    return found
+    return {**found, **tails}
 
 
 # DISTORTION
@@ -157,11 +165,11 @@ def thd_pct(amplitudes):
 
 
 def thd_figures(folder, fundamental_hz, periods):
-    least = check_tails(read_tails(Path(folder) / "tails.txt"))
+    tails = tail_figures(Path(folder) / "tails.txt")
     amplitudes = harmonics(*read_wave(Path(folder) / "out_wave.txt"), fundamental_hz, periods)
     return {"thd_pct": thd_pct(amplitudes), "out_fundamental_mv": 1e3 * abs(amplitudes[0]),
             "hd2_pct": 100 * abs(amplitudes[1]) / abs(amplitudes[0]),
-            "hd3_pct": 100 * abs(amplitudes[2]) / abs(amplitudes[0]), "tail_vsd_v": least}
+            "hd3_pct": 100 * abs(amplitudes[2]) / abs(amplitudes[0]), **tails}
 
 
 # COMMAND LINE
@@ -183,7 +191,7 @@ def main(argv=None):
                 raise BenchError(f"thd needs a frequency and a whole number of periods, got {args[1:]}") from None
             found = thd_figures(folder, fundamental_hz, periods)
         elif args == ["tails"]:
-            found = {"tail_vsd_v": check_tails(read_tails(folder / "tails.txt"))}
+            found = tail_figures(folder / "tails.txt")
         else:
             print(f"usage: python -m abode_tiles.biquad_bench {USAGE}", file=sys.stderr)
             return 2

@@ -84,10 +84,24 @@ def test_tail_floor_is_a_pass_just_above_and_a_fail_just_below(tmp_path):
 
 def test_least_tail_is_found_in_either_order(tmp_path):
     rows = [[0.28, 0.29, 0.13, 0.30], [0.27, 0.29, 0.12, 0.31]]
-    assert biquad_bench.read_tails(write_tails(tmp_path / "a.txt", rows)) == pytest.approx([0.27, 0.29, 0.12, 0.30])
-    assert biquad_bench.read_tails(write_tails(tmp_path / "b.txt", rows[::-1])) == pytest.approx(
-        [0.27, 0.29, 0.12, 0.30])
+    for name, order in (("a.txt", rows), ("b.txt", rows[::-1])):
+        found = biquad_bench.tail_figures(write_tails(tmp_path / name, order))
+        assert found["tail_vsd_v"] == pytest.approx(min(order[0]))
+        assert found["tail_vsd_run_v"] == pytest.approx(0.12)
     assert biquad_bench.check_tails([0.12, 0.27]) == biquad_bench.check_tails([0.27, 0.12]) == 0.12
+
+
+def test_operating_point_decides_and_the_run_is_only_printed(tmp_path):
+    swing = write_tails(tmp_path / "swing.txt", [[0.127, 0.131, 0.127, 0.131], [0.088, 0.13, 0.12, 0.13]])
+    assert biquad_bench.tail_figures(swing) == pytest.approx({"tail_vsd_v": 0.127, "tail_vsd_run_v": 0.088})
+    squeezed = write_tails(tmp_path / "squeezed.txt", [[0.030, 0.030, 0.029, 0.030], [0.2, 0.2, 0.2, 0.2]])
+    with pytest.raises(BenchError, match="settled QFG state"):
+        biquad_bench.tail_figures(squeezed)
+
+
+def test_single_operating_point_has_no_run_figure(tmp_path):
+    found = biquad_bench.tail_figures(write_tails(tmp_path / "op.txt", [[0.28, 0.29, 0.28, 0.29]]))
+    assert found == {"tail_vsd_v": pytest.approx(0.28)}
 
 
 @pytest.mark.parametrize("text", [None, "0 0.3 0 0.3\n", "0 0.3 0 x 0 0.3 0 0.3\n"])
@@ -96,7 +110,7 @@ def test_missing_short_or_garbled_tails_fail(tmp_path, text):
     if text is not None:
         path.write_text(text)
     with pytest.raises(BenchError):
-        biquad_bench.read_tails(path)
+        biquad_bench.tail_figures(path)
 
 
 def test_no_tails_fails():

@@ -74,7 +74,7 @@ def simulate(folder, case=TT):
     found = {}
     found["gm"] = run_deck(folder / "gm", "biquad_gm", bench_text("biquad_gm"), case)
     frequency, gm = biquad_bench.read_response(folder / "gm" / "gm.txt")
-    biquad_bench.check_tails(biquad_bench.read_tails(folder / "gm" / "tails.txt", count=2))
+    biquad_bench.tail_figures(folder / "gm" / "tails.txt", count=2)
     found["ac"] = run_deck(folder / "ac", "biquad_ac", bench_text("biquad_ac"), case)
     found["ac"].update(biquad_bench.ac_figures(folder / "ac"))
     responses = {}
