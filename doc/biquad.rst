@@ -18,7 +18,7 @@ Ports
    * - port
      - function
    * - lp, bp, hp
-     - filter inputs; an unused input is tied to vcm outside the cell
+     - filter inputs, each tied to vcm outside the cell when unused
    * - out
      - filter output, Gm2's output and the top plate of C2
    * - v1
@@ -180,9 +180,10 @@ writes the VSD of the four tails, and its post
 the operating point is under 0.1 V, the squeezed QFG state. For a transient
 it also prints the least tail VSD over the run (tail_vsd_run_v), which a
 large signal can take lower without leaving the settled state.
+
 At ff_hot the direct Newton does not converge within itl1, and ngspice's
-dynamic gmin stepping then finds the settled state (0.41 V of tail VSD), so
-a biquad_ac run there takes about seven minutes against seconds at tt.
+dynamic gmin stepping then finds the settled state (0.41 V of tail VSD). A
+biquad_ac run there takes several minutes against seconds at tt.
 
 - biquad_ac runs LP, BP and HP from 1 kHz to 300 kHz, 124 points, one input
   at a time, and writes the three responses. The post reads f0 at the peak of
@@ -191,7 +192,7 @@ a biquad_ac run there takes about seven minutes against seconds at tt.
   ff_hot. The q_mc row reads q.
 - lp_thd drives lp with 100 mVpp at 1 kHz for 8 ms. The post takes the DFT
   of out over the last five periods on a 1 us grid and prints thd_pct from
-  harmonics 2 to 10. The transient needs abstol 1e-13, as ota_gm does; at
+  harmonics 2 to 10. The transient needs abstol 1e-13, as ota_gm does. At
   1e-16 its step collapses on the pA currents of the QFG nodes.
 - lp_shift finds the pole f0 where the HP phase passes 90 degrees, then
   drives lp with 100 mVpp at that frequency for 12 ms from the undriven
@@ -215,7 +216,7 @@ the 0.6 V cases) and the 40 mismatch samples of biquad_ac at commit 5084dd7,
 biquad_ac at the three corners with ``--samples 0`` at commit 48b968e,
 biquad_gm at commit 61ffe4d and lp_shift at commit 0a0bd7e. The decks and the
 cell are the same at those commits. The post of 5084dd7 refused a run on its
-least tail VSD over the whole run; the operating-point values below are the
+least tail VSD over the whole run. The operating-point values below are the
 first rows of the same runs' tails.txt.
 
 .. list-table:: Biquad on the schematic
@@ -386,7 +387,7 @@ The test accepts 5% of the peak at every frequency. Eq. 9 leaves out Rout
 which together account for the deviation near f0. A doubled C, a halved Gm
 and BP and HP swapped each fail the comparison, and the test holds those three
 cases too. The same test file runs lp_thd at tt and compares the post's THD
-with that of ngspice's ``fourier`` on the last period; they agree within 0.3%
+with that of ngspice's ``fourier`` on the last period. They agree within 0.3%
 (0.0193% and 0.0194%), and the test accepts 20%.
 
 .. image:: figures/biquad_responses.png
@@ -415,7 +416,7 @@ Misses and open items
   1.96%, lower) would lie nearer 30 kHz. The hand model reads f0 0.6% low
   there and picks 59.
 - lp_shift runs 12 ms. The QFG nodes settle over ms at tt and tens of ms
-  when cold, so the printed shift is not the settled one; out_settle_mv gives
+  when cold, so the printed shift is not the settled one. out_settle_mv gives
   the drift of the last 2 ms (0.03 to 0.12 mV).
 - The biquad has no layout, so every biquad row is judged on the schematic
   and stays open until the layout is drawn and extracted.
