@@ -79,7 +79,8 @@ class Router:
             self.rise(tech.METAL4, x, min(ys), max(ys))
 
 
-def layout(drawer):
+def draw(drawer):
+    """The placed instances by name and the block's promise."""
     router = Router(drawer)
     ota = subcell(drawer, "ota").cell.dbbox()
     array = subcell(drawer, "cmim_20p").cell.dbbox()
@@ -212,7 +213,12 @@ def layout(drawer):
     for net in SELECTS:
         select.pin(drawer, net, snap(min(select_reach[net])), net)
 
-    return block_promise([xg1, xg2, xc, xl1, xl2])
+    placed = [xg1, xg2, xc, xl1, xl2]
+    return {p.name: p for p in placed}, block_promise(placed)
+
+
+def layout(drawer):
+    return draw(drawer)[1]
 
 
 DECLARATION = {
