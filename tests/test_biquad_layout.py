@@ -80,7 +80,7 @@ def top_nets(layout, cell):
     return l2n, layers
 
 
-@pytest.mark.parametrize("ladder, port", [("XL1", "setf"), ("XL1", "sets"), ("XL2", "setf"), ("XL2", "sets")])
+@pytest.mark.parametrize("ladder, port", [("XR1", "setf"), ("XR1", "sets"), ("XR2", "setf"), ("XR2", "sets")])
 def test_set_nets_stay_short(ladder, port):
     layout, cell, drawer = build.new_layout("probe")
     placed, _ = biquad.draw(drawer)

@@ -161,22 +161,22 @@ def draw(drawer):
     router.column("XG1.vss", "vss", x_vss, y)
 
     # LADDERS
-    # XL2 sits on the main channel with its force and sense end over XG2's left columns; XL1, mirrored, sits
+    # XR2 sits on the main channel with its force and sense end over XG2's left columns; XR1, mirrored, sits
     # above the select channel with its force and sense end over XG1's left columns.
     select_y0 = snap(main_top + ladder.height() + EDGE)
     lower = snap(main_top - ladder.bottom)
-    xl2 = place(drawer, "rset_ladder", snap(xg2.bbox.x1 - EDGE - ladder.right), lower, name="XL2",
+    xr2 = place(drawer, "rset_ladder", snap(xg2.bbox.x1 - EDGE - ladder.right), lower, name="XR2",
                 nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf2", "sets": "sets2", "vss": "vss"})
-    select_y = {net: snap(xl2.bbox.y2 + EDGE + k * PITCH) for k, net in enumerate(SELECT_CHANNEL)}
-    select_top = snap(xl2.bbox.y2 + 2 * EDGE + (len(SELECT_CHANNEL) - 1) * PITCH)
-    xl1 = place(drawer, "rset_ladder", snap(xg1.bbox.x1 + ladder.right), snap(select_top - ladder.bottom),
-                mirror=True, rotation=180, name="XL1",
+    select_y = {net: snap(xr2.bbox.y2 + EDGE + k * PITCH) for k, net in enumerate(SELECT_CHANNEL)}
+    select_top = snap(xr2.bbox.y2 + 2 * EDGE + (len(SELECT_CHANNEL) - 1) * PITCH)
+    xr1 = place(drawer, "rset_ladder", snap(xg1.bbox.x1 + ladder.right), snap(select_top - ladder.bottom),
+                mirror=True, rotation=180, name="XR1",
                 nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf1", "sets": "sets1", "vss": "vss"})
     # LADDER PINS
     # Every ladder pin rises or falls on Metal5, which the ladder leaves free, to its channel track.
     link_x = {"vss": snap(xg1.bbox.x1 + 20.0), "vcm": snap(xg1.bbox.x1 + 22.0)}
     select_reach = {net: [link_x[net]] if net in link_x else [] for net in SELECT_CHANNEL}
-    for placed, main_nets in ((xl1, ("setf1", "sets1")), (xl2, ("setf2", "sets2"))):
+    for placed, main_nets in ((xr1, ("setf1", "sets1")), (xr2, ("setf2", "sets2"))):
         for port in SELECTS + ["ref", "vss"]:
             pin = placed.pin(port)
             net = placed.nets[port]
@@ -213,7 +213,7 @@ def draw(drawer):
     for net in SELECTS:
         select.pin(drawer, net, snap(min(select_reach[net])), net)
 
-    placed = [xg1, xg2, xc, xl1, xl2]
+    placed = [xg1, xg2, xc, xr1, xr2]
     return {p.name: p for p in placed}, block_promise(placed)
 
 
