@@ -116,7 +116,8 @@ def test_lp_thd_agrees_with_ngspice_fourier(thd_run):
     match = FOURIER_THD.search((thd_run / "lp_thd.log").read_text())
     assert match, "ngspice printed no fourier THD"
     fourier = float(match.group(1))
-    # The post takes five periods on the 1 us grid, fourier the last period on its own 200-point grid. At tt they
-    # agree within 0.3%; 20% still catches a factor of 2 in either.
+    # The post takes five periods on the 4 us grid, fourier the last period on its own 200-point grid. At tt
+    # they differ by 15% (0.104% and 0.091%), likely from the QFG drift after wake inside the five periods. 20%
+    # still catches a factor of 2 in either.
     assert found["thd_pct"] == pytest.approx(fourier, rel=0.2)
     assert found["thd_pct"] < 2.0

@@ -4,8 +4,11 @@ biquad output DC shift under 100 mVpp at f0 on lp
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IBIAS 0 ibias 2u
-VWAKE wake 0 0
-VQ vq 0 0
+* Both the operating point and the transients start with wake high, the QFG nodes held by the wake switches at
+* vq, and wake falls at 20 us, as after power-up. From wake low Newton finds no operating point on the extracted
+* biquad at ss_cold. The QFG nodes then drift for tens of ms, so the shift is taken against an undriven run.
+VWAKE wake 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 21u 0)
+VQ vq 0 dc 0.2
 
 * INPUTS
 * HP carries the AC that finds f0. The sine on lp starts at 0 from the operating point, bp and hp rest at vcm.
@@ -69,27 +72,34 @@ VGH7 gh7 0 0
 set num_threads=1
 
 * F0
-* The pole frequency, where the HP phase passes 90 degrees
+* The pole frequency, where the HP phase passes 90 degrees, at the wake-high operating point; it only sets the drive
 op
-set still_level = $&v(out)
 ac dec 50 1k 300k
 let hp_phase = cph(v(out))
 meas ac f0 when hp_phase=1.5707963
 set drive = $&f0
 let f0_khz = f0/1e3
 echo "f0_khz = $&f0_khz"
+let late = 12e-3 - 60/f0
+let early = 12e-3 - 120/f0
+set late = $&late
+set early = $&early
+
+* UNDRIVEN REFERENCE
+* The same 12 ms after wake without drive; out only drifts with the QFG nodes, so a long step serves.
+tran 20u 12m 0 20u
+meas tran still avg v(out) from=$late to=12e-3
+set still_level = $&still
 
 * DRIVE AT F0
-* 12 ms from the undriven balance, 360 periods at 30 kHz. The shift is the mean of out over the last 60 whole periods
-* against its operating point, and the settling is the move of that mean from the 60 periods before.
+* 12 ms from wake, 360 periods at 30 kHz. The shift is the mean of out over the last 60 whole periods against the
+* undriven run's, and the settling is the move of that mean from the 60 periods before.
 alter @VLP[sin] = [ 0 50m $drive ]
-tran 0.5u 12m 0 0.5u
-let late = 12e-3 - 60/$drive
-let early = 12e-3 - 120/$drive
-meas tran moved avg v(out) from=$&late to=12e-3
-meas tran before avg v(out) from=$&early to=$&late
-meas tran top max v(out) from=$&late to=12e-3
-meas tran bottom min v(out) from=$&late to=12e-3
+tran 2u 12m 0 2u
+meas tran moved avg v(out) from=$late to=12e-3
+meas tran before avg v(out) from=$early to=$late
+meas tran top max v(out) from=$late to=12e-3
+meas tran bottom min v(out) from=$late to=12e-3
 let out_shift_mv = 1000*(moved - $still_level)
 let out_settle_mv = 1000*(moved - before)
 let out_peak_mv = 500*(top - bottom)
