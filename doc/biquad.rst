@@ -6,8 +6,8 @@ Transconductor Based on Bulk-Driven Quasi-Floating-Gate Technique" (section 4,
 Fig. 4, Eq. 9), built from two of our transconductors, two Rset ladders and one
 cmim_20p. The netlist is ``build/spice/biquad.spice``, rendered from
 ``abode_tiles/templates/biquad.spice.j2`` by ``abode_tiles/primitives/biquad.py``.
-The cell has no layout yet, so the build writes the netlist alone and the
-sign-off configuration lists the cell with ``layout = ""``.
+The same module draws the layout, and ``signoff run`` judges the biquad rows
+on its extracted netlist.
 
 Ports
 -----
@@ -77,6 +77,40 @@ the same select lines, so one code sets both Gm.
   the tuner.
 - The cell holds no ideal element, and every instance is one of our cells,
   without m=.
+
+Layout
+------
+
+.. image:: figures/biquad_layout.png
+   :width: 100%
+
+The two transconductors stand on either side of the cmim_20p, whose pins face
+XG1, with the tops of all three in line. XR2 lies on the channel above them
+with its force and sense end over the left side of XG2. XR1, mirrored, lies
+one row higher with its force and sense end over the left side of XG1. The
+select channel between the two ladders carries the 16 select lines, vcm and
+vss. Each ota port leaves its channel track on Metal3 beside the block and
+rises on its own Metal4 column to the channel above the integrators, which
+carries twelve Metal3 tracks. Ladder pins rise or fall on Metal5, which the
+ladders leave free. The top plates of C1 and C2 leave the array on TopMetal1
+and drop onto the v1 and out columns beside XG1. The block is 647 by 296 um.
+
+- ``PDK=ihp-sg13g2 signoff run signoff/bdqfg.toml --only drc,lvs,pex -v`` at
+  commit 2d4bd0d passed drc, gave "706 devices and 27 ports match" in lvs and
+  6536 fF of wiring in pex. ``make check-layout`` found the 18 rings of the
+  instances closed, every promised n-well split present and no LU.b or
+  wide-metal violation.
+- Summed capacitance of some nets in the extracted netlist of commit 11d423e,
+  the cells' own wiring included: v1 351 fF, out 402 fF, setf1 276, sets1 283,
+  setf2 270, sets2 277, bp 324 and hp 306 fF. Most of a set net's figure is
+  the sense or force bus inside its ladder. bp and hp couple by 51 fF inside
+  the array.
+- ``tests/test_biquad_layout.py`` checks the instances, the array between the
+  integrators, the promise, every port label and that the top-level wiring of
+  each set net spans under 200 um (78 um for sets1; up to 170 um for setf,
+  because setf leaves the ota at its bottom).
+- The plot was drawn by ``python doc/figures/render_layout.py biquad`` from
+  the build of commit 2d4bd0d.
 
 Hand recomputation of f0 and Q
 ------------------------------
@@ -172,9 +206,14 @@ Benches
 
 The decks are in ``benches/biquad``. Each feeds 2 uA into ibias, drives the
 selects at 1.1 V (code 33 unless stated) and holds unused inputs at vcm.
-Wake is low and vq at VSS. The operating point is found directly, as in the DC
-benches of the transconductor: itl1=20000, gmin=1e-15 and nodesets near the
-settled QFG state on both transconductors and both ladders. Every bench
+In biquad_ac and biquad_gm wake is low and vq at VSS, and the operating point
+is found directly, as in the DC benches of the transconductor: itl1=20000,
+gmin=1e-15 and nodesets near the settled QFG state on both transconductors
+and both ladders. lp_thd and lp_shift start as the filter does after a wake.
+Their operating point is taken with wake high, the QFG nodes held by the wake
+switches at vq (a quarter of vdd in lp_thd, 0.2 V in lp_shift), and wake
+falls at 20 us. From wake low Newton found no operating point on the
+extracted biquad at ss_cold, and the failed search took some 13 minutes. Every bench
 writes the VSD of the four tails, and its post
 (``python -m abode_tiles.biquad_bench``) refuses a run whose least tail VSD at
 the operating point is under 0.1 V, the squeezed QFG state. For a transient
@@ -191,14 +230,15 @@ biquad_ac run there takes several minutes against seconds at tt.
   f0 and Q. The deck also runs BP at codes 9 and 59, the codes of ss_cold and
   ff_hot. The q_mc row reads q.
 - lp_thd drives lp with 100 mVpp at 1 kHz for 8 ms. The post takes the DFT
-  of out over the last five periods on a 1 us grid and prints thd_pct from
+  of out over the last five periods on a 4 us grid and prints thd_pct from
   harmonics 2 to 10. The transient needs abstol 1e-13, as ota_gm does. At
   1e-16 its step collapses on the pA currents of the QFG nodes.
-- lp_shift finds the pole f0 where the HP phase passes 90 degrees, then
-  drives lp with 100 mVpp at that frequency for 12 ms from the undriven
-  operating point. It prints the mean of out over the last 60 whole periods
-  against the operating point (out_shift_mv) and the move of that mean from
-  the 60 periods before (out_settle_mv).
+- lp_shift finds the pole f0 where the HP phase passes 90 degrees at the
+  wake-high operating point, then runs 12 ms from wake twice, once undriven
+  and once with 100 mVpp at that frequency on lp. It prints the mean of out
+  over the last 60 whole periods of the driven run against that of the
+  undriven run (out_shift_mv), so the QFG drift after wake cancels, and the
+  move of the driven mean from the 60 periods before (out_settle_mv).
 - biquad_gm measures one ota with its slave ladder at code 33, out held at
   vcm, from 1 kHz to 300 kHz. It prints |Gm| and its lead at 30 kHz and the
   input and output capacitance, and writes Gm for the proof. It is an ota
@@ -209,6 +249,66 @@ the second review's wake cases (S4) allow the slave.
 
 Results
 -------
+
+Extracted biquad
+~~~~~~~~~~~~~~~~
+
+``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH --out DIR`` on the
+extracted biquad printed the figures below, lp_thd and lp_shift with the decks
+of commit 1a08c4e and biquad_ac with that of commit 11d423e.
+
+.. list-table:: Biquad rows on the extracted netlist
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - thd_pct (row lp_thd, at most 2)
+     - 0.095
+     - 0.052
+     - 0.081
+   * - HD2, HD3 (%)
+     - 0.067, 0.030
+     - 0.049, 0.011
+     - 0.054, 0.059
+   * - least tail VSD at the operating point and over the run (V)
+     - 0.247, 0.228
+     - 0.146, 0.121
+     - 0.352, 0.340
+   * - thd_pct at 0.6 V (row lp_thd_0v6, stretch)
+     - 0.915
+     - refused, 0.045 V of tail VSD at the operating point
+     - 0.869
+   * - out_shift_mv (row lp_shift, within 2)
+     - 1.69
+     - -0.72
+     - 1.38
+   * - out_settle_mv, last 2 ms
+     - 0.28
+     - 0.27
+     - 0.08
+   * - drive frequency of lp_shift (kHz)
+     - 28.84
+     - 18.84
+     - 46.73
+   * - f0 and Q at code 33 (biquad_ac)
+     - 29.93 kHz, 0.814
+     -
+     -
+
+Both binding rows are met at every corner. From the wake-low operating point
+the extracted biquad gave 0.020% at tt (deck of commit 11d423e), against
+0.095% from the wake start. The QFG nodes still drift inside the window after
+wake, which we take to be the cause; the two have not been separated. lp_shift at tt holds 1.69 mV of its 2 mV. At 0.6 V and ss_cold
+the wake switches hold the QFG nodes at 0.15 V, where the tails have 0.045 V
+left, and the post refuses the run.
+
+Schematic
+~~~~~~~~~
+
+The schematic tables were taken before lp_thd and lp_shift moved to the wake
+start, with the operating point found from wake low.
 
 The figures come from ``PDK=ihp-sg13g2 signoff sim signoff/bdqfg.toml BENCH
 --schematic --out DIR`` with ``-j 3`` or less: lp_thd (its three corners and
@@ -387,8 +487,9 @@ The test accepts 5% of the peak at every frequency. Eq. 9 leaves out Rout
 which together account for the deviation near f0. A doubled C, a halved Gm
 and BP and HP swapped each fail the comparison, and the test holds those three
 cases too. The same test file runs lp_thd at tt and compares the post's THD
-with that of ngspice's ``fourier`` on the last period. They agree within 0.3%
-(0.0193% and 0.0194%), and the test accepts 20%.
+with that of ngspice's ``fourier`` on the last period. From the wake-low start
+they agreed within 0.3% (0.0193% and 0.0194%). From the wake start at commit
+1a08c4e they differ by 15% (0.104% and 0.091%), and the test accepts 20%.
 
 .. image:: figures/biquad_responses.png
    :width: 80%
@@ -399,24 +500,21 @@ The plot is drawn by ``python doc/figures/biquad_responses.py`` at commit
 Misses and open items
 ---------------------
 
-- Q is 0.82 to 0.83 at every corner, against 0.9 to 1.1 for the stretch row
+- Q is 0.82 to 0.83 at every corner on the schematic and 0.814 at tt on the
+  extraction, against 0.9 to 1.1 for the stretch row
   q_mc, which misses in all 40 samples (0.793 to 0.850). The lead of Gm
   (todo:miss:gm_phase_30k) is the cause. The sizing report finds that
   splitting the 32 units of the cmim_20p as 12 for C1 and 20 for C2 gives a
   hand Q of 1.00 to 1.02 at the three corner codes, with f0 about 4% higher,
   which the tuner takes up. That changes the cmim_20p array and is not done.
-- lp_thd_0v6 is refused at ss_cold. There the DC solver lands both
-  transconductors in the squeezed QFG state (0.029 V of tail VSD at the
-  operating point), while ota_gm, which starts with the wake sequence, finds a
-  working state at the same corner (gm_160k_0v6 is 1.088). The case needs
-  that start-up in lp_thd. fourier gives 2.19% on the squeezed state. A copy
-  of the deck with the tail nodesets at 0.45 V instead of 0.6 V, run by hand,
-  found the same state (0.030 V).
+- lp_thd_0v6 is refused at ss_cold on the extracted biquad. The wake start
+  holds the QFG nodes at vq = 0.15 V there, which leaves the tails 0.045 V.
+  A vq nearer the cold balance at 0.6 V would need the vq replica, which is
+  not designed.
 - At ff_hot the measured f0 at code 59 is 30.42 kHz, so code 60 (one step,
   1.96%, lower) would lie nearer 30 kHz. The hand model reads f0 0.6% low
   there and picks 59.
-- lp_shift runs 12 ms. The QFG nodes settle over ms at tt and tens of ms
-  when cold, so the printed shift is not the settled one. out_settle_mv gives
-  the drift of the last 2 ms (0.03 to 0.12 mV).
-- The biquad has no layout, so every biquad row is judged on the schematic
-  and stays open until the layout is drawn and extracted.
+- lp_shift runs 12 ms from wake. The QFG nodes settle over ms at tt and tens
+  of ms when cold, so the printed shift is not the settled one.
+  out_settle_mv gives the move of the last 2 ms (0.08 to 0.28 mV on the
+  extraction).

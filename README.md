@@ -48,7 +48,7 @@ which `make test` prints.
 | ota_tail, ota_source, ota_source_cascode, ota_sink, ota_set_cascode, ota_sink_cascode, ota_bias_n, ota_bias_p, ota_cascode_bias_n, ota_cascode_bias_p | one device group of the ota (M5 to M17) as a finger row with a shorted dummy at each end and its body tap, PMOS in its own n-well; ports d g s b, pins at the left edge, lower left corner at the origin |
 | ota | BD-QFG transconductor laid out from instances: two mirrored pair_cc input pairs with their Cin and qfg_bias, a mirror_cas_n load, the ota device cells for the cascoded set and out branches and the bias, a Miller capacitor with an rhigh nulling resistor on the set loop, all inside a p+ ring |
 | rset_ladder, rset_ladder_m | 64-tap rhigh ladder, 100 to 340 squares (master half a step higher), with two-level force and sense muxes of single NMOS switches, selects closed at 1.1 V, at the selected tap |
-| biquad | Gm-C biquad of section 4 (Fig. 4): two ota instances, a slave rset_ladder for each on one shared code, C1 and C2 from one cmim_20p with the bottom plates on bp and hp; schematic only, no layout yet |
+| biquad | Gm-C biquad of section 4 (Fig. 4): two ota instances, a slave rset_ladder for each on one shared code, C1 and C2 from one cmim_20p with the bottom plates on bp and hp; laid out with the array between the two ota and the ladders stacked above them |
 
 The guard ring cell holds a device because the sign-off LVS refuses a cell
 without one.
@@ -104,6 +104,9 @@ so the structure check holds a block as it holds a flat cell.
 | `signoff sim signoff/ota_closure.toml ota_gm --corner ff_hot_0v76` | an ota bench at a closure crossing, on the extracted netlist | Transconductor (ota) |
 | `.venv/bin/python doc/figures/render_layout.py ota` | the layout plot of a built cell into doc/figures | Transconductor (ota) |
 | `.venv/bin/python benches/ota/wake_study.py` | output offset after wake against its 300 ms value at tt, ss_cold, ff_hot and five ss_cold seeds | Wake study of the transconductor |
+| `signoff sim signoff/bdqfg.toml lp_thd --corner tt` | a biquad bench at one corner on the extracted netlist (also biquad_ac, lp_shift, biquad_gm) | Biquad |
+| `.venv/bin/python benches/biquad/proof.py` | LP, BP and HP of biquad_ac against Eq. 9 evaluated with lcapy | Biquad |
+| `.venv/bin/python doc/figures/biquad_responses.py` | the plot of the three responses against Eq. 9 | Biquad |
 
 Each writes into its own folder under build/.
 `.ci/run` runs the whole flow from a clean clone and prints each stage's time and
