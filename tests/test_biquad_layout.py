@@ -1,13 +1,12 @@
 import klayout.db as kdb
 import pytest
 
-from abode_tiles import build, tech
+from abode_tiles import build
 from abode_tiles.checks import structure
 from abode_tiles.checks.layout import read_cell
 from abode_tiles.primitives import biquad
+from layout_nets import METALS, connectivity, instances, labels
 
-METALS = [tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5, tech.TOPMETAL1]
-VIAS = [tech.VIA1, tech.VIA2, tech.VIA3, tech.VIA4, tech.TOPVIA1]
 # Longest side of the top-level wiring of a set net. setf leaves the ota at its bottom, so its wires span the
 # ota (135 um), the channel and the ladder rows above it; a ladder placed by the array would be 300 um away.
 SET_SPAN = 200.0
@@ -23,11 +22,6 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="module")
 def gds(built):
     return read_cell(built / "gds" / f"{biquad.NAME}.gds", biquad.NAME)
-
-
-def instances(cell, name):
-    layout = cell.layout()
-    return [inst for inst in cell.each_inst() if layout.cell(inst.cell_index).name == name]
 
 
 def test_biquad_places_two_integrators_two_ladders_and_the_array(gds):
@@ -53,31 +47,7 @@ def test_promise_passes_the_structure_check(built):
 
 def test_every_port_is_labelled_in_the_top_cell(gds):
     layout, cell = gds
-    labels = set()
-    for metal in METALS:
-        index = layout.find_layer(metal.layer, tech.LABEL_DATATYPE)
-        if index is not None:
-            labels |= {s.text.string for s in cell.shapes(index).each() if s.is_text()}
-    assert labels == set(biquad.PORTS)
-
-
-def top_nets(layout, cell):
-    """Metal connectivity of the top cell's own wiring, instances left out."""
-    shapes = kdb.RecursiveShapeIterator(layout, cell, [])
-    shapes.max_depth = 0
-    l2n = kdb.LayoutToNetlist(shapes)
-    layers = {}
-    for layer in METALS + VIAS:
-        layers[layer] = l2n.make_layer(layout.layer(layer.layer, layer.datatype), layer.name)
-        l2n.connect(layers[layer])
-    for via, (below, above) in zip(VIAS, zip(METALS, METALS[1:])):
-        l2n.connect(layers[below], layers[via])
-        l2n.connect(layers[via], layers[above])
-    for metal in METALS:
-        labels = l2n.make_text_layer(layout.layer(metal.layer, tech.LABEL_DATATYPE), f"{metal.name}.label")
-        l2n.connect(layers[metal], labels)
-    l2n.extract_netlist()
-    return l2n, layers
+    assert labels(layout, cell) == set(biquad.PORTS)
 
 
 @pytest.mark.parametrize("ladder, port", [("XR1", "setf"), ("XR1", "sets"), ("XR2", "setf"), ("XR2", "sets")])
@@ -85,7 +55,7 @@ def test_set_nets_stay_short(ladder, port):
     layout, cell, drawer = build.new_layout("probe")
     placed, _ = biquad.draw(drawer)
     pin = placed[ladder].pin(port)
-    l2n, layers = top_nets(layout, cell)
+    l2n, layers = connectivity(layout, cell, depth=0)
     net = l2n.probe_net(layers[pin.metal], kdb.DPoint(pin.rect.cx, pin.rect.cy))
     assert net is not None
     wires = kdb.Region()

@@ -5,11 +5,10 @@ from abode_tiles import build, tech
 from abode_tiles.checks import structure
 from abode_tiles.checks.layout import read_cell
 from abode_tiles.primitives import ota
+from layout_nets import METALS, connectivity, instances, labels
 
 QFG_NETS = {"XB1": "qfg1", "XB2": "qfg2", "XB3": "qfg3", "XB4": "qfg4"}
 CLEARANCE = 5.0         # um from any QFG wire to an out wire
-METALS = [tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5, tech.TOPMETAL1]
-VIAS = [tech.VIA1, tech.VIA2, tech.VIA3, tech.VIA4, tech.TOPVIA1]
 
 
 @pytest.fixture(scope="module")
@@ -22,11 +21,6 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="module")
 def gds(built):
     return read_cell(built / "gds" / f"{ota.NAME}.gds", ota.NAME)
-
-
-def instances(cell, name):
-    layout = cell.layout()
-    return [inst for inst in cell.each_inst() if layout.cell(inst.cell_index).name == name]
 
 
 def test_ota_builds_one_top_cell(gds):
@@ -47,12 +41,7 @@ def test_ota_promise_passes_the_structure_check(built):
 
 def test_every_port_is_labelled_in_the_top_cell(gds):
     layout, cell = gds
-    labels = set()
-    for metal in METALS:
-        index = layout.find_layer(metal.layer, tech.LABEL_DATATYPE)
-        if index is not None:
-            labels |= {s.text.string for s in cell.shapes(index).each() if s.is_text()}
-    assert labels == set(ota.PORTS)
+    assert labels(layout, cell) == set(ota.PORTS)
 
 
 @pytest.mark.parametrize("cell_name", ["pair_cc", "qfg_bias"])
@@ -66,23 +55,6 @@ def test_left_and_right_cells_mirror_about_the_axis(gds, cell_name):
         assert str(kdb.Trans(kdb.Trans.M90) * trans) in right
 
 
-def nets(layout, cell):
-    """Metal connectivity of the flattened block, vias included, no devices."""
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = {}
-    for layer in METALS + VIAS:
-        layers[layer] = l2n.make_layer(layout.layer(layer.layer, layer.datatype), layer.name)
-        l2n.connect(layers[layer])
-    for via, (below, above) in zip(VIAS, zip(METALS, METALS[1:])):
-        l2n.connect(layers[below], layers[via])
-        l2n.connect(layers[via], layers[above])
-    for metal in METALS:
-        labels = l2n.make_text_layer(layout.layer(metal.layer, tech.LABEL_DATATYPE), f"{metal.name}.label")
-        l2n.connect(layers[metal], labels)
-    l2n.extract_netlist()
-    return l2n, layers
-
-
 def net_region(l2n, layers, net, metals):
     region = kdb.Region()
     for metal in metals:
@@ -92,7 +64,7 @@ def net_region(l2n, layers, net, metals):
 
 def test_qfg_nets_keep_clear_of_the_out_net(gds):
     layout, cell = gds
-    l2n, layers = nets(layout, cell)
+    l2n, layers = connectivity(layout, cell)
     out = next(n for n in l2n.netlist().top_circuit().each_net() if n.name == "out")
     out_wires = net_region(l2n, layers, out, [tech.METAL3, tech.METAL4])
     assert not out_wires.is_empty()

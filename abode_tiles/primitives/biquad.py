@@ -176,23 +176,18 @@ def draw(drawer):
     # Every ladder pin rises or falls on Metal5, which the ladder leaves free, to its channel track.
     link_x = {"vss": snap(xg1.bbox.x1 + 20.0), "vcm": snap(xg1.bbox.x1 + 22.0)}
     select_reach = {net: [link_x[net]] if net in link_x else [] for net in SELECT_CHANNEL}
-    for placed, main_nets in ((xr1, ("setf1", "sets1")), (xr2, ("setf2", "sets2"))):
-        for port in SELECTS + ["ref", "vss"]:
-            pin = placed.pin(port)
-            net = placed.nets[port]
-            x, y = snap(pin.rect.cx), snap(pin.rect.cy)
-            via_stack(drawer, x, y, pin.metal, tech.METAL5)
-            router.rise(tech.METAL5, x, y, select_y[net])
-            via_stack(drawer, x, select_y[net], tech.METAL4, tech.METAL5)
-            select_reach[net].append(x)
-        for port in ("setf", "sets"):
-            pin = placed.pin(port)
-            net = placed.nets[port]
-            x, y = snap(pin.rect.cx), snap(pin.rect.cy)
-            via_stack(drawer, x, y, pin.metal, tech.METAL5)
-            router.rise(tech.METAL5, x, y, main_y[net])
-            via_stack(drawer, x, main_y[net], tech.METAL3, tech.METAL5)
-            reach[net].append(x)
+    channels = [(SELECTS + ["ref", "vss"], select_y, tech.METAL4, select_reach),
+                (["setf", "sets"], main_y, tech.METAL3, reach)]
+    for placed in (xr1, xr2):
+        for ports, track_y, track_metal, reached in channels:
+            for port in ports:
+                pin = placed.pin(port)
+                net = placed.nets[port]
+                x, y = snap(pin.rect.cx), snap(pin.rect.cy)
+                via_stack(drawer, x, y, pin.metal, tech.METAL5)
+                router.rise(tech.METAL5, x, y, track_y[net])
+                via_stack(drawer, x, track_y[net], track_metal, tech.METAL5)
+                reached[net].append(x)
 
     # CHANNEL LINKS
     for net, x in link_x.items():
