@@ -209,11 +209,14 @@ selects at 1.1 V (code 33 unless stated) and holds unused inputs at vcm.
 In biquad_ac and biquad_gm wake is low and vq at VSS, and the operating point
 is found directly, as in the DC benches of the transconductor: itl1=20000,
 gmin=1e-15 and nodesets near the settled QFG state on both transconductors
-and both ladders. lp_thd and lp_shift start as the filter does after a wake.
-Their operating point is taken with wake high, the QFG nodes held by the wake
-switches at vq (a quarter of vdd in lp_thd, 0.2 V in lp_shift), and wake
-falls at 20 us. From wake low Newton found no operating point on the
-extracted biquad at ss_cold, and the failed search took some 13 minutes. Every bench
+and both ladders. lp_thd and lp_shift start with a wake pulse. In lp_shift
+the operating point is taken with wake high and vq at 0.2 V, the QFG nodes
+held by the wake switches. lp_thd takes the DC values (wake low, vq at VSS),
+as ngspice notes in the log, and at t = 0 wake rises with vq at a quarter of
+vdd. In both, wake falls at 20 us. With the lp_thd deck of commit 11d423e,
+which had no pulse, Newton found no operating point on the extracted biquad
+at ss_cold, and the failed search took some 13 minutes. The deck with the
+pulse reaches it directly, for a reason we have not found. Every bench
 writes the VSD of the four tails, and its post
 (``python -m abode_tiles.biquad_bench``) refuses a run whose least tail VSD at
 the operating point is under 0.1 V, the squeezed QFG state. For a transient
@@ -227,10 +230,11 @@ biquad_ac run there takes several minutes against seconds at tt.
 - biquad_ac runs LP, BP and HP from 1 kHz to 300 kHz, 124 points, one input
   at a time, and writes the three responses. The post reads f0 at the peak of
   BP and Q as f0 over the 3 dB bandwidth of BP, which for Eq. 9 are the pole
-  f0 and Q. The deck also runs BP at codes 9 and 59, the codes of ss_cold and
-  ff_hot. The q_mc row reads q.
-- lp_thd drives lp with 100 mVpp at 1 kHz for 8 ms. The post takes the DFT
-  of out over the last five periods on a 4 us grid and prints thd_pct from
+  f0 and Q. The q_mc row reads q. Up to commit 1a08c4e the deck also ran BP
+  at codes 9 and 59, the codes of ss_cold and ff_hot; those sweeps were
+  dropped to keep CI within its hour, and the figures below come from them.
+- lp_thd drives lp with 100 mVpp at 1 kHz for 5 ms. The post takes the DFT
+  of out over the last four periods on a 4 us grid and prints thd_pct from
   harmonics 2 to 10. The transient needs abstol 1e-13, as ota_gm does. At
   1e-16 its step collapses on the pA currents of the QFG nodes.
 - lp_shift finds the pole f0 where the HP phase passes 90 degrees at the
@@ -297,12 +301,14 @@ of commit 1a08c4e and biquad_ac with that of commit 11d423e.
      -
      -
 
-Both binding rows are met at every corner. From the wake-low operating point
-the extracted biquad gave 0.020% at tt (deck of commit 11d423e), against
-0.095% from the wake start. The QFG nodes still drift inside the window after
-wake, which we take to be the cause; the two have not been separated. lp_shift at tt holds 1.69 mV of its 2 mV. At 0.6 V and ss_cold
-the wake switches hold the QFG nodes at 0.15 V, where the tails have 0.045 V
-left, and the post refuses the run.
+Both binding rows are met at every corner. Without the wake pulse the
+extracted biquad gave 0.020% at tt (deck of commit 11d423e), against 0.095%
+with it. The QFG nodes still drift inside the window after wake, which we
+take to be the cause; the two have not been separated. lp_shift at tt holds
+1.69 mV of its 2 mV. At 0.6 V and ss_cold the operating point itself lands
+in the squeezed QFG state with 0.045 V of tail VSD, and the post refuses the
+run. lp_thd ran 8 ms with five judged periods at commit 1a08c4e; it now runs
+5 ms with four, to keep CI within its hour.
 
 Schematic
 ~~~~~~~~~
@@ -488,8 +494,9 @@ which together account for the deviation near f0. A doubled C, a halved Gm
 and BP and HP swapped each fail the comparison, and the test holds those three
 cases too. The same test file runs lp_thd at tt and compares the post's THD
 with that of ngspice's ``fourier`` on the last period. From the wake-low start
-they agreed within 0.3% (0.0193% and 0.0194%). From the wake start at commit
-1a08c4e they differ by 15% (0.104% and 0.091%), and the test accepts 20%.
+they agreed within 0.3% (0.0193% and 0.0194%). With the wake pulse of commit
+1a08c4e they differ by 15% (0.104% and 0.091%), and with the present 5 ms
+run and four periods by 12% (0.122% and 0.109%). The test accepts 20%.
 
 .. image:: figures/biquad_responses.png
    :width: 80%
@@ -507,10 +514,10 @@ Misses and open items
   splitting the 32 units of the cmim_20p as 12 for C1 and 20 for C2 gives a
   hand Q of 1.00 to 1.02 at the three corner codes, with f0 about 4% higher,
   which the tuner takes up. That changes the cmim_20p array and is not done.
-- lp_thd_0v6 is refused at ss_cold on the extracted biquad. The wake start
-  holds the QFG nodes at vq = 0.15 V there, which leaves the tails 0.045 V.
-  A vq nearer the cold balance at 0.6 V would need the vq replica, which is
-  not designed.
+- lp_thd_0v6 is refused at ss_cold on the extracted biquad. Its operating
+  point, taken at wake low, lands in the squeezed QFG state with 0.045 V of
+  tail VSD. An operating point taken with the QFG nodes held at a replica
+  level may avoid it; the replica is not designed.
 - At ff_hot the measured f0 at code 59 is 30.42 kHz, so code 60 (one step,
   1.96%, lower) would lie nearer 30 kHz. The hand model reads f0 0.6% low
   there and picks 59.

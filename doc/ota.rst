@@ -271,15 +271,21 @@ point of the output and set-branch devices for Eq. 8. Only ota_self_gm reads
 device parameters, and it runs in the proof on the schematic. ota_rout prints
 Rout alone, so that it can also run on an extracted netlist.
 
-ota_gm measures Gm from a transient, as the ota starts. Its operating point is
-taken with wake high and vq at 0.2 V, where the wake switches hold the QFG
-nodes; wake falls at 80 us and the nodes settle to their balance for 290 ms.
+ota_gm measures Gm from a transient, as the ota starts. Its operating point
+takes the DC values, wake low and vq at VSS, as ngspice notes in the log. At
+t = 0 wake rises with vq at 0.2 V, so the wake switches pull the QFG nodes
+towards vq. Wake falls at 80 us and the nodes settle to their balance for
+290 ms.
 A 5 mV differential sine at 1 kHz then runs for ten periods, and the bench
 takes the fundamental of the out current against it. Rset runs from setf and
 sets, tied together, to ref, and out is held at vcm. The bench also prints the
 QFG levels and both tail VSDs over the last ten periods. It integrates with
 trap, a 20 us maximum step and abstol 1e-14, and it gives the figures of gear
-and abstol 1e-15 within 0.0003 at 160 and 320 kohm at tt.
+and abstol 1e-15 within 0.0003 at 160 and 320 kohm at tt. The deck now
+runs abstol 1e-13 and a 40 us maximum step, the step to keep CI within its
+hour. On the extracted ota the 40 us step moved Gm*Rset by at most 0.0023
+from 20 us at tt, ss_cold and ff_hot, 0.6 V included (ff_hot at 160 kohm:
+1.0207 and 1.0226).
 
 The set loop has three benches of its own:
 

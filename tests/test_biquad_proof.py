@@ -112,12 +112,12 @@ def thd_run(tmp_path_factory):
 def test_lp_thd_agrees_with_ngspice_fourier(thd_run):
     if isinstance(thd_run, Exception):
         pytest.fail(f"lp_thd failed: {thd_run}")
-    found = biquad_bench.thd_figures(thd_run, 1e3, 5)
+    found = biquad_bench.thd_figures(thd_run, 1e3, 4)
     match = FOURIER_THD.search((thd_run / "lp_thd.log").read_text())
     assert match, "ngspice printed no fourier THD"
     fourier = float(match.group(1))
-    # The post takes five periods on the 4 us grid, fourier the last period on its own 200-point grid. At tt
-    # they differ by 15% (0.104% and 0.091%), likely from the QFG drift after wake inside the five periods. 20%
-    # still catches a factor of 2 in either.
+    # The post takes four periods on the 4 us grid, fourier the last period on its own 200-point grid. At tt
+    # they differ by 12% (0.122% and 0.109%), likely from the QFG drift after the wake pulse inside the four periods.
+    # 20% still catches a factor of 2 in either.
     assert found["thd_pct"] == pytest.approx(fourier, rel=0.2)
     assert found["thd_pct"] < 2.0

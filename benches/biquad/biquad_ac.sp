@@ -91,20 +91,5 @@ alter @VBP[acmag] = 0
 alter @VHP[acmag] = 1
 ac dec 50 1k 300k
 wrdata hp.txt v(out)
-
-* BP AT THE CODES NEAREST 30 KHZ AT SS_COLD AND FF_HOT
-* Code 9 (group 1, select 1) and code 59 (group 7, select 3), from the sizing report
-alter @VHP[acmag] = 0
-alter @VBP[acmag] = 1
-alter VGH4 = 0
-alter VGH1 = 1.1
-ac dec 50 1k 300k
-wrdata bp_code9.txt v(out)
-alter VGL1 = 0
-alter VGH1 = 0
-alter VGL3 = 1.1
-alter VGH7 = 1.1
-ac dec 50 1k 300k
-wrdata bp_code59.txt v(out)
 .endc
 .end

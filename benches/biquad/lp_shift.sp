@@ -5,8 +5,9 @@ VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IBIAS 0 ibias 2u
 * Both the operating point and the transients start with wake high, the QFG nodes held by the wake switches at
-* vq, and wake falls at 20 us, as after power-up. From wake low Newton finds no operating point on the extracted
-* biquad at ss_cold. The QFG nodes then drift for tens of ms, so the shift is taken against an undriven run.
+* vq, and wake falls at 20 us, as after power-up. At commit 11d423e lp_thd found no operating point from wake low on
+* the extracted biquad at ss_cold. The QFG nodes then drift for tens of ms, so the shift is taken against an
+* undriven run.
 VWAKE wake 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 21u 0)
 VQ vq 0 dc 0.2
 

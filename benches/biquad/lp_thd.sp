@@ -4,10 +4,11 @@ biquad low-pass distortion, 100 mVpp at 1 kHz on lp
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IBIAS 0 ibias 2u
-* The transient starts from the operating point with wake high, the QFG nodes held by the wake switches at vq, and
-* wake falls at 20 us, as after power-up. vq is a quarter of vdd (0.2 V at 0.8 V, as ota_gm has it), so that it
-* scales with the supply. From wake low Newton finds no operating point on the extracted biquad at
-* ss_cold, and the failed search takes some 13 minutes.
+* Wake pulse at the start. The operating point takes the DC values (wake low, vq at VSS), as ngspice notes in the
+* log; at t = 0 wake rises with vq at a quarter of vdd, so the wake switches pull the QFG nodes towards vq, and wake
+* falls at 20 us, as after a wake. With the deck of commit 11d423e (no pulse, a 2 us step) the operating point on the
+* extracted biquad at ss_cold failed after some 13 minutes of stepping; this deck reaches it directly, for a reason
+* we have not found.
 VWAKE wake 0 dc 0 pwl(0 {vdd} 20u {vdd} 21u 0)
 VQ vq 0 dc 0 pwl(0 {vdd/4} 1 {vdd/4})
 
@@ -74,9 +75,9 @@ VGH7 gh7 0 0
 set num_threads=1
 
 * TRANSIENT
-* Three periods settle and the post judges the last five, on the 4 us grid that linearize gives. It also takes the
+* One period settles and the post judges the last four, on the 4 us grid that linearize gives. It also takes the
 * least tail VSD over the run. fourier gives a second THD, from the last period alone, for the comparison test.
-tran 4u 8m 0 4u
+tran 4u 5m 0 4u
 let g1_tail1_vsd = v(vdd) - v(xdut.xg1.tail1)
 let g1_tail2_vsd = v(vdd) - v(xdut.xg1.tail2)
 let g2_tail1_vsd = v(vdd) - v(xdut.xg2.tail1)

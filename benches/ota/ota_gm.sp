@@ -1,9 +1,9 @@
 ota gm times rset at 1 kHz, from a start-up transient
 * SUPPLY AND BIAS
-* The operating point is taken with wake high, the QFG nodes held by the wake switches at vq. Wake falls
-* at 80 us, as it does after power-up, and the QFG nodes settle to their balance. vq at 0.2 V is near the
-* balance, as a replica would give; with vq at VSS the switches hold the nodes too weakly for Newton.
-* The DC values, wake low and vq at VSS, and the AC inputs serve a plain op and ac on this circuit.
+* The transient's operating point takes the DC values, wake low and vq at VSS, as ngspice notes in the log. At
+* t = 0 wake rises with vq at 0.2 V, near the balance, as a replica would give, so the wake switches pull the QFG
+* nodes towards vq. Wake falls at 80 us, as it does after power-up, and the QFG nodes settle to their balance.
+* The DC values and the AC inputs also serve a plain op and ac on this circuit.
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IBIAS 0 ibias 1u
@@ -25,6 +25,8 @@ XDUT inp inn ref setf setf out wake ibias vq vdd 0 ota
 * in every mismatch sample; the transient does. It integrates with trap, which does not damp a ringing set loop
 * as gear did. abstol is 1e-13. On the extracted ota at ss_cold and 0.6 V, 1e-14 took 13 Newton iterations a step
 * and ran past 30 minutes. At tt 1e-13 gives Gm*Rset within 4e-4 of 1e-14 and the QFG levels within 5 uV.
+* The maximum step is 40 us, 25 points a period of the sine, to keep CI within its hour; on the extracted ota it moves
+* Gm*Rset by at most 0.0023 from a 20 us step at tt, ss_cold and ff_hot, 0.6 V included.
 .options abstol=1e-13 gmin=1e-15 itl1=1000
 .control
 set num_threads=1
@@ -33,7 +35,7 @@ let stop = 300e-3
 let amplitude = 5e-3
 
 * RSET 160 KOHM
-tran 10u 300m 0 20u
+tran 10u 300m 0 40u
 let in_phase = i(VOUT)*sin(2*pi*1e3*(time-start))
 let quadrature = i(VOUT)*cos(2*pi*1e3*(time-start))
 meas tran out_sine_as integ in_phase from=$&start to=$&stop
@@ -53,7 +55,7 @@ meas tran tail2_vsd_v avg vsd2 from=$&start to=$&stop
 
 * RSET 320 KOHM
 alter RSET = 320k
-tran 10u 300m 0 20u
+tran 10u 300m 0 40u
 let in_phase = i(VOUT)*sin(2*pi*1e3*(time-start))
 let quadrature = i(VOUT)*cos(2*pi*1e3*(time-start))
 meas tran out_sine_as integ in_phase from=$&start to=$&stop
