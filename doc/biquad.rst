@@ -508,7 +508,8 @@ Misses and open items
 ---------------------
 
 - Q is 0.82 to 0.83 at every corner on the schematic and 0.814 at tt on the
-  extraction, against 0.9 to 1.1 for the stretch row
+  extraction (0.778 to 0.832 over the 40 samples of the clean-clone CI of
+  commit 1a08c4e), against 0.9 to 1.1 for the stretch row
   q_mc, which misses in all 40 samples (0.793 to 0.850). The lead of Gm
   (todo:miss:gm_phase_30k) is the cause. The sizing report finds that
   splitting the 32 units of the cmim_20p as 12 for C1 and 20 for C2 gives a
