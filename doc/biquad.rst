@@ -308,7 +308,9 @@ take to be the cause; the two have not been separated. lp_shift at tt holds
 1.69 mV of its 2 mV. At 0.6 V and ss_cold the operating point itself lands
 in the squeezed QFG state with 0.045 V of tail VSD, and the post refuses the
 run. lp_thd ran 8 ms with five judged periods at commit 1a08c4e; it now runs
-5 ms with four, to keep CI within its hour.
+5 ms with four, to keep CI within its hour. The clean-clone CI of commit
+5d11600 gave 0.111%, 0.049% and 0.085% at tt, ss_cold and ff_hot, and 0.921%
+and 0.865% at 0.6 V at tt and ff_hot.
 
 Schematic
 ~~~~~~~~~
