@@ -50,8 +50,13 @@ def track_of(drawer, placed, port):
     return pin, to_rect(hits[0].bbox().transformed(placed.trans))
 
 
-class Router:
-    """Columns on Metal4 beside the blocks, tracks on Metal3 in the channels, jogs and pins."""
+def wire(drawer, metal, direction, at, start, end):
+    """A straight wire on one unnamed track, square ends half a width beyond."""
+    Tracks(metal, direction, WIDTH, {"wire": at}).draw(drawer, "wire", snap(start), snap(end))
+
+
+class Columns:
+    """Metal4 columns beside the blocks, each drawn once over every point that it must reach."""
 
     def __init__(self, drawer):
         self.drawer = drawer
@@ -64,24 +69,14 @@ class Router:
         entry[2].extend(snap(y) for y in ys)
         return entry[1]
 
-    def stub(self, metal, x1, x2, y, net):
-        lo, hi = sorted((snap(x1), snap(x2)))
-        h = WIDTH / 2
-        self.drawer.rect(metal, Rect(lo - h, y - h, hi + h, y + h))
-
-    def rise(self, metal, x, y1, y2):
-        lo, hi = sorted((snap(y1), snap(y2)))
-        h = WIDTH / 2
-        self.drawer.rect(metal, Rect(x - h, lo - h, x + h, hi + h))
-
     def finish(self):
-        for name, (net, x, ys) in self.columns.items():
-            self.rise(tech.METAL4, x, min(ys), max(ys))
+        for net, x, ys in self.columns.values():
+            wire(self.drawer, tech.METAL4, "vertical", x, min(ys), max(ys))
 
 
 def draw(drawer):
     """The placed instances by name and the block's promise."""
-    router = Router(drawer)
+    router = Columns(drawer)
     ota = subcell(drawer, "ota").cell.dbbox()
     array = subcell(drawer, "cmim_20p").cell.dbbox()
     ladder = subcell(drawer, "rset_ladder").cell.dbbox()
@@ -89,7 +84,6 @@ def draw(drawer):
     # INTEGRATORS AND ARRAY
     # Each ota's top lines up with the array's top; the array's pins face XG1.
     left_columns = len(LEFT_EXITS) + 1
-    right_columns = len(RIGHT_EXITS) + 2
     x = snap(EDGE + left_columns * PITCH - ota.left)
     top = snap(array.top - array.bottom)
     xg1 = place(drawer, "ota", x, snap(top - ota.top), name="XG1",
@@ -102,7 +96,6 @@ def draw(drawer):
     xg2 = place(drawer, "ota", x, snap(top - ota.top), name="XG2",
                 nets={"inp": "v1", "inn": "out", "ref": "vcm", "setf": "setf2", "sets": "sets2", "out": "out",
                       "wake": "wake", "ibias": "ibias", "vq": "vq", "vdd": "vdd", "vss": "vss"})
-    right_edge = snap(xg2.bbox.x2 + EDGE + right_columns * PITCH)
 
     # MAIN CHANNEL
     main_y = {net: snap(top + EDGE + k * PITCH) for k, net in enumerate(MAIN)}
@@ -118,7 +111,7 @@ def draw(drawer):
             pin, track = track_of(drawer, placed, port)
             x = snap(placed.bbox.x1 - EDGE - k * PITCH)
             y = snap(pin.rect.cy)
-            router.stub(tech.METAL3, track.x1 + WIDTH, x, y, net)
+            wire(drawer, tech.METAL3, "horizontal", y, track.x1 + WIDTH, x)
             via_stack(drawer, x, y, tech.METAL3, tech.METAL4)
             if net in main_y:
                 router.column(f"{placed.name}.{port}", net, x, y, main_y[net])
@@ -133,7 +126,7 @@ def draw(drawer):
             pin, track = track_of(drawer, placed, port)
             x = snap(placed.bbox.x2 + EDGE + k * PITCH)
             y = snap(pin.rect.cy)
-            router.stub(tech.METAL3, track.x2 - WIDTH, x, y, net)
+            wire(drawer, tech.METAL3, "horizontal", y, track.x2 - WIDTH, x)
             via_stack(drawer, x, y, tech.METAL3, tech.METAL4)
             router.column(f"{placed.name}.{port}", net, x, y, main_y[net])
             via_stack(drawer, x, main_y[net], tech.METAL3, tech.METAL4)
@@ -163,7 +156,6 @@ def draw(drawer):
     # LADDERS
     # XR2 sits on the main channel with its force and sense end over XG2's left columns; XR1, mirrored, sits
     # above the select channel with its force and sense end over XG1's left columns.
-    select_y0 = snap(main_top + ladder.height() + EDGE)
     lower = snap(main_top - ladder.bottom)
     xr2 = place(drawer, "rset_ladder", snap(xg2.bbox.x1 - EDGE - ladder.right), lower, name="XR2",
                 nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf2", "sets": "sets2", "vss": "vss"})
@@ -185,13 +177,13 @@ def draw(drawer):
                 net = placed.nets[port]
                 x, y = snap(pin.rect.cx), snap(pin.rect.cy)
                 via_stack(drawer, x, y, pin.metal, tech.METAL5)
-                router.rise(tech.METAL5, x, y, track_y[net])
+                wire(drawer, tech.METAL5, "vertical", x, y, track_y[net])
                 via_stack(drawer, x, track_y[net], track_metal, tech.METAL5)
                 reached[net].append(x)
 
     # CHANNEL LINKS
     for net, x in link_x.items():
-        router.rise(tech.METAL5, x, main_y[net], select_y[net])
+        wire(drawer, tech.METAL5, "vertical", x, main_y[net], select_y[net])
         via_stack(drawer, x, main_y[net], tech.METAL3, tech.METAL5)
         via_stack(drawer, x, select_y[net], tech.METAL4, tech.METAL5)
         reach[net].append(x)
