@@ -1,10 +1,12 @@
 import math
+import numbers
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from .measure import BenchError, bandpass_f0_q
 from .sizing.qfg import MIN_TAIL_VSD_V
 
 RESPONSES = ("lp", "bp", "hp")
@@ -12,11 +14,8 @@ TAILS = 4                   # two per transconductor
 MIN_POINTS = 20
 HARMONICS = 10
 MIN_SAMPLES_PER_PERIOD = 64
+STEP_TOLERANCE = 1e-6     # relative, on every step of the judged window
 USAGE = "ac [CODE ...] | thd FREQUENCY_HZ PERIODS | tails"
-
-
-class BenchError(ValueError):
-    """A bench output that cannot be judged."""
 
 
 # READING
@@ -68,9 +67,12 @@ def read_tails(path, count=TAILS):
 
 def check_tails(values):
     """The least tail VSD; under the headroom floor the operating point is the squeezed QFG state."""
+    values = np.asarray(values, dtype=float)
     if not len(values):
         raise BenchError("no tail VSD values")
-    least = float(min(values))
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"tail VSD values {values.tolist()} hold a value that is not finite")
+    least = float(values.min())
     if least < MIN_TAIL_VSD_V:
         raise BenchError(f"tail VSD {least:.4f} V is under {MIN_TAIL_VSD_V} V, so the operating point is not "
                          "the settled QFG state")
@@ -88,30 +90,15 @@ def tail_figures(path, count=TAILS):
 
 
 # AC
-def bandpass_f0_q(frequency, response):
-    """f0 at the BP peak (a parabola through the three points around it, in log f and log |H|) and Q as f0 over
-    the bandwidth between the two points 3 dB under the peak."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response, dtype=complex))
-    peak = int(np.argmax(magnitude))
-    if peak == 0 or peak == len(magnitude) - 1:
-        raise BenchError(f"BP peak lies at the end of the sweep ({frequency[peak]:g} Hz)")
-    x = np.log(frequency[peak - 1: peak + 2])
-    y = np.log(magnitude[peak - 1: peak + 2])
-    curve = np.polyfit(x, y, 2)
-    top_log_f = -curve[1] / (2 * curve[0])
-    f0 = math.exp(top_log_f)
-    level = math.exp(np.polyval(curve, top_log_f)) / math.sqrt(2)
-    below = np.nonzero(magnitude[:peak] < level)[0]
-    above = np.nonzero(magnitude[peak:] < level)[0]
-    if not len(below) or not len(above):
-        raise BenchError("BP does not fall 3 dB under its peak on both sides within the sweep")
-    low_index, high_index = below[-1], peak + above[0]
-    log_f = np.log(frequency)
-    low = math.exp(np.interp(level, magnitude[low_index: low_index + 2], log_f[low_index: low_index + 2]))
-    high = math.exp(np.interp(-level, -magnitude[high_index - 1: high_index + 1],
-                              log_f[high_index - 1: high_index + 1]))
-    return f0, f0 / (high - low)
+def lowpass_dc_gain(frequency, response, f0_hz, q):
+    """DC gain of LP from its first point, with the second-order roll-off at f0 and Q taken out."""
+    first = abs(complex(response[0]))
+    if not first > 0:
+        raise BenchError(f"LP is zero at {frequency[0]:g} Hz, the first point of its sweep")
+    if frequency[0] > f0_hz / 10:
+        raise BenchError(f"LP sweep starts at {frequency[0]:g} Hz, less than a decade below f0 ({f0_hz:g} Hz)")
+    x = frequency[0] / f0_hz
+    return first * abs(1 - x * x + 1j * x / q)
 
 
 def ac_figures(folder, codes=()):
@@ -123,7 +110,7 @@ def ac_figures(folder, codes=()):
     if any(len(other) != len(frequency) or not np.allclose(other, frequency) for other, _ in traces[1:]):
         raise BenchError("the LP, BP and HP sweeps have different frequencies")
     f0_hz, q = bandpass_f0_q(frequency, traces[1][1])
-    found = {"f0_khz": f0_hz / 1e3, "q": q, "lp_dc_gain": abs(traces[0][1][0]),
+    found = {"f0_khz": f0_hz / 1e3, "q": q, "lp_dc_gain": lowpass_dc_gain(frequency, traces[0][1], f0_hz, q),
              "bp_peak": float(np.max(np.abs(traces[1][1])))}
     for code in codes:
         f0_hz, q = bandpass_f0_q(*read_response(folder / f"bp_code{code}.txt"))
@@ -137,19 +124,31 @@ def harmonics(time, value, fundamental_hz, periods, count=HARMONICS):
     """Complex amplitudes of harmonics 1 to count over the last whole periods of a uniform waveform."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     fundamental_hz = float(fundamental_hz)
-    if not fundamental_hz > 0 or int(periods) != periods or periods < 1:
+    if not fundamental_hz > 0 or isinstance(periods, bool) or not isinstance(periods, numbers.Integral) \
+            or periods < 1:
         raise BenchError(f"need a positive fundamental and a whole number of periods, got {fundamental_hz}, "
-                         f"{periods}")
+                         f"{periods!r}")
+    periods = int(periods)
     window = periods / fundamental_hz
+    if len(time) < 2:
+        raise BenchError(f"waveform holds {len(time)} point(s)")
     if time[-1] - time[0] < window * (1 - 1e-9):
         raise BenchError(f"waveform spans {time[-1] - time[0]:.4g} s, shorter than {periods} periods")
-    step = np.diff(time)
-    if not np.allclose(step, step[0], rtol=1e-6):
-        raise BenchError("waveform is not on a uniform time step")
-    samples = int(round(window / step[0]))
-    if samples < periods * MIN_SAMPLES_PER_PERIOD or abs(samples * step[0] - window) > 1e-6 * window:
+
+    # The window is counted from the last step and every step inside it is then held to the window's own
+    # step with no absolute tolerance, because on a microsecond grid numpy's default of 10 ns hides a step
+    # that is a few tenths of a percent off.
+    samples = int(round(window / (time[-1] - time[-2])))
+    if samples < periods * MIN_SAMPLES_PER_PERIOD or samples > len(time):
         raise BenchError(f"{samples} samples do not make {periods} whole periods of {MIN_SAMPLES_PER_PERIOD} "
                          "or more points")
+    step = np.diff(time[-samples:])
+    nominal = window / samples
+    if np.any(np.abs(step - step.mean()) > STEP_TOLERANCE * step.mean()):
+        raise BenchError("waveform is not on a uniform time step over the judged periods")
+    if abs(step.mean() - nominal) > STEP_TOLERANCE * nominal:
+        raise BenchError(f"{samples} samples of {step.mean():.6g} s do not make {periods} whole periods of "
+                         f"{1 / fundamental_hz:.6g} s")
     tail = value[-samples:]
     spectrum = np.fft.rfft(tail) * 2 / samples
     if count * periods >= len(spectrum):

@@ -25,6 +25,15 @@ def snap_size(value, name="size"):
     return round(steps) * tech.SIZE_GRID
 
 
+def on_grid(value, what):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ValueError(f"{what} must be a number of um, not {value!r}")
+    steps = value / tech.GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"{what} {value} um is off the {tech.GRID * 1000:.0f} nm grid")
+    return round(round(steps) * tech.GRID, 6)
+
+
 class Drawer:
     """Draws rectangles and labels into one cell, in um."""
 
@@ -119,11 +128,55 @@ METAL_MIN_WIDTH = {tech.METAL1: "M1.a", tech.METAL2: "Mn.a", tech.METAL3: "Mn.a"
 LANDING = 0.38    # square pad around one via: the 0.19 um cut, 0.05 endcaps and Mn.d's 0.144 um2
 
 
-def via(drawer, x, y, bottom, top):
-    """Single vias from metal bottom up to metal top, centred at (x, y), with square landings."""
-    from .place import via_stack     # place builds on this module, so it is imported here
+# VIA STACKS
+STACK = {tech.METAL1: (tech.VIA1, "V1.a"), tech.METAL2: (tech.VIA2, "Vn.a"), tech.METAL3: (tech.VIA3, "Vn.a"),
+         tech.METAL4: (tech.VIA4, "Vn.a"), tech.METAL5: (tech.TOPVIA1, "TV1.a")}
+STACK_METALS = tech.METALS[:6]      # no TopVia2 rules in tech.RULES, so stacks stop at TopMetal1
 
-    via_stack(drawer, x, y, bottom, top)
+
+def pads(via):
+    """Square landings (below, above) for one cut of this via."""
+    if via == tech.TOPVIA1:
+        cut = rule("TV1.a")
+        return cut + 2 * rule("TV1.c"), max(cut + 2 * rule("TV1.d"), rule("TM1.a"))
+    return LANDING, LANDING
+
+
+def landing(metal):
+    """Widest landing a stack can put on this metal, for track spacing."""
+    level = STACK_METALS.index(metal)
+    sizes = [pads(STACK[metal][0])[0]] if metal in STACK else []
+    if level > 0:
+        sizes.append(pads(STACK[STACK_METALS[level - 1]][0])[1])
+    return max(sizes)
+
+
+def via_stack(drawer, x, y, bottom, top):
+    """One cut per level from bottom up to top, centred at (x, y); returns the landing of each metal."""
+    if bottom not in STACK_METALS or top not in STACK_METALS:
+        raise ValueError(f"no via stack from {bottom.name} to {top.name}: stacks run Metal1 to TopMetal1")
+    lo, hi = STACK_METALS.index(bottom), STACK_METALS.index(top)
+    if hi <= lo:
+        raise ValueError(f"no via stack from {bottom.name} up to {top.name}")
+    x, y = on_grid(x, "via stack x"), on_grid(y, "via stack y")
+
+    size = {}
+    for metal in STACK_METALS[lo:hi]:
+        below, above = pads(STACK[metal][0])
+        upper = STACK_METALS[STACK_METALS.index(metal) + 1]
+        size[metal] = max(size.get(metal, 0.0), below)
+        size[upper] = max(size.get(upper, 0.0), above)
+
+    landings = {}
+    for metal, side in size.items():
+        half = side / 2
+        landings[metal] = Rect(x - half, y - half, x + half, y + half)
+        drawer.rect(metal, landings[metal])
+    for metal in STACK_METALS[lo:hi]:
+        via, name = STACK[metal]
+        half = rule(name) / 2
+        drawer.box(via, x - half, y - half, x + half, y + half)
+    return landings
 
 
 def wire(drawer, metal, x1, y1, x2, y2, width):

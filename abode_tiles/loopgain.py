@@ -12,6 +12,9 @@ from .sizing.qfg import MIN_TAIL_VSD_V
 MIN_DC_GAIN_DB = 15.1
 # T must start near 0 degrees: a loop whose low-frequency phase is near 180 degrees is positive feedback.
 MAX_DC_PHASE_DEG = 30.0
+# Neighbouring points further apart than this leave unwrap free to pick the wrong branch: a true step of 200
+# degrees reads as 160 the other way.
+MAX_PHASE_STEP_DEG = 90.0
 
 
 class LoopError(ValueError):
@@ -52,16 +55,18 @@ def read_tails(path):
         raise LoopError(f"{path}: no operating point written")
     fields = path.read_text().split()
     try:
-        values = [float(field) for field in fields[1::2]]
+        numbers = [float(field) for field in fields]
     except ValueError:
         raise LoopError(f"{path}: garbled operating point {' '.join(fields)!r}") from None
-    if len(fields) != 4 or not all(math.isfinite(value) for value in values):
+    if len(fields) != 4 or not all(math.isfinite(number) for number in numbers):
         raise LoopError(f"{path}: expected two tail VSD values, got {' '.join(fields)!r}")
-    return values
+    return numbers[1::2]
 
 
 def check_tails(values, case):
     """An operating point with a tail under its headroom floor is the squeezed QFG state, not the settled one."""
+    if not values or not all(math.isfinite(value) for value in values):
+        raise LoopError(f"case {case}: tail VSD values {list(values)} are missing or not finite")
     least = min(values)
     if least < MIN_TAIL_VSD_V:
         raise LoopError(f"case {case}: tail VSD {least:.4f} V is under {MIN_TAIL_VSD_V} V, so the operating point "
@@ -82,6 +87,14 @@ def margins(frequency, loop):
                         "the operating point does not regulate")
     if abs(phase_deg[0]) > MAX_DC_PHASE_DEG:
         raise LoopError(f"loop phase {phase_deg[0]:.1f} degrees at {frequency[0]:g} Hz: not negative feedback")
+    if gain_db[-1] >= 0:
+        raise LoopError(f"loop gain is still {gain_db[-1]:.2f} dB at {frequency[-1]:g} Hz, the end of the sweep, "
+                        "so its last unity crossing lies beyond it")
+    jumps = np.abs(np.diff(phase_deg))
+    if np.any(jumps > MAX_PHASE_STEP_DEG):
+        at = int(np.argmax(jumps))
+        raise LoopError(f"loop phase moves {jumps[at]:.1f} degrees between {frequency[at]:g} and "
+                        f"{frequency[at + 1]:g} Hz: the sweep is too coarse to tell the phase branch")
     log_f = np.log10(frequency)
 
     crossings = []
@@ -91,8 +104,9 @@ def margins(frequency, loop):
             unity = 10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i]))
             phase = phase_deg[i] + share * (phase_deg[i + 1] - phase_deg[i])
             crossings.append((unity, 180.0 + phase))
-    if not crossings:
-        raise LoopError(f"loop gain never falls to unity below {frequency[-1]:g} Hz")
+    for unity, margin in crossings:
+        if not -180 <= margin <= 180:
+            raise LoopError(f"phase margin {margin:.1f} degrees at {unity:g} Hz lies outside -180 to 180 degrees")
 
     gain_margins = []
     for i in range(len(frequency) - 1):

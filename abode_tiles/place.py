@@ -5,22 +5,11 @@ import klayout.db as kdb
 
 from . import devices as dv
 from . import tech
-from .checks.rules import WIDE_RULES
-from .devices import Rect
-from .primitives import cell_table
-from .tech import rule
+from .devices import STACK_METALS, Rect, landing, on_grid, via_stack
+from .tech import WIDE_RULES, rule
 
 
 # GRID AND UNITS
-def on_grid(value, what):
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-        raise ValueError(f"{what} must be a number of um, not {value!r}")
-    steps = value / tech.GRID
-    if abs(steps - round(steps)) > 1e-6:
-        raise ValueError(f"{what} {value} um is off the {tech.GRID * 1000:.0f} nm grid")
-    return round(round(steps) * tech.GRID, 6)
-
-
 def snap(value):
     return round(round(value / tech.GRID) * tech.GRID, 6)
 
@@ -60,57 +49,6 @@ def min_space(metal, width):
         if metal in wide.metals and width > wide.wider_than + 1e-9:
             space = max(space, wide.space)
     return space
-
-
-# VIA STACKS
-STACK = {tech.METAL1: (tech.VIA1, "V1.a"), tech.METAL2: (tech.VIA2, "Vn.a"), tech.METAL3: (tech.VIA3, "Vn.a"),
-         tech.METAL4: (tech.VIA4, "Vn.a"), tech.METAL5: (tech.TOPVIA1, "TV1.a")}
-STACK_METALS = tech.METALS[:6]      # no TopVia2 rules in tech.RULES, so stacks stop at TopMetal1
-
-
-def pads(via):
-    """Square landings (below, above) for one cut of this via."""
-    if via == tech.TOPVIA1:
-        cut = rule("TV1.a")
-        return cut + 2 * rule("TV1.c"), max(cut + 2 * rule("TV1.d"), rule("TM1.a"))
-    return dv.LANDING, dv.LANDING
-
-
-def landing(metal):
-    """Widest landing a stack can put on this metal, for track spacing."""
-    level = STACK_METALS.index(metal)
-    sizes = [pads(STACK[metal][0])[0]] if metal in STACK else []
-    if level > 0:
-        sizes.append(pads(STACK[STACK_METALS[level - 1]][0])[1])
-    return max(sizes)
-
-
-def via_stack(drawer, x, y, bottom, top):
-    """One cut per level from bottom up to top, centred at (x, y); returns the landing of each metal."""
-    if bottom not in STACK_METALS or top not in STACK_METALS:
-        raise ValueError(f"no via stack from {bottom.name} to {top.name}: stacks run Metal1 to TopMetal1")
-    lo, hi = STACK_METALS.index(bottom), STACK_METALS.index(top)
-    if hi <= lo:
-        raise ValueError(f"no via stack from {bottom.name} up to {top.name}")
-    x, y = on_grid(x, "via stack x"), on_grid(y, "via stack y")
-
-    size = {}
-    for metal in STACK_METALS[lo:hi]:
-        below, above = pads(STACK[metal][0])
-        upper = STACK_METALS[STACK_METALS.index(metal) + 1]
-        size[metal] = max(size.get(metal, 0.0), below)
-        size[upper] = max(size.get(upper, 0.0), above)
-
-    landings = {}
-    for metal, side in size.items():
-        half = side / 2
-        landings[metal] = Rect(x - half, y - half, x + half, y + half)
-        drawer.rect(metal, landings[metal])
-    for metal in STACK_METALS[lo:hi]:
-        via, name = STACK[metal]
-        half = rule(name) / 2
-        drawer.box(via, x - half, y - half, x + half, y + half)
-    return landings
 
 
 # TRACKS
@@ -271,16 +209,16 @@ def read_pins(layout, cell, ports, name):
     return pins
 
 
-def subcell(drawer, name, cells=None):
-    """The cell drawn once into the drawer's layout under its own name; later calls share it."""
+def subcell(drawer, name, cells):
+    """The cell drawn once into the drawer's layout under its own name, from the caller's cell table; later calls
+    share it."""
     if name in drawer.subcells:
         return drawer.subcells[name]
-    table = cell_table() if cells is None else cells
-    if name not in table:
+    if name not in cells:
         raise KeyError(f"unknown cell {name!r} to place")
     if drawer.layout.has_cell(name):
         raise ValueError(f"the layout already holds a cell named {name!r}")
-    draw, _, ports = table[name][:3]
+    draw, _, ports = cells[name][:3]
     cell = drawer.layout.create_cell(name)
     inner = dv.Drawer(drawer.layout, cell)
     inner.subcells = drawer.subcells
@@ -339,16 +277,15 @@ def orientation(mirror, rotation):
     return int(rotation // 90) % 4
 
 
-def place(drawer, cell, x, y, mirror=False, rotation=0, name=None, nets=None, cells=None):
+def place(drawer, cell, x, y, mirror=False, rotation=0, name=None, nets=None, *, cells):
     """An instance of a library cell at (x, y) in the drawer's cell, with every port tied to a parent net."""
     if not isinstance(name, str) or not name:
         raise ValueError(f"an instance of {cell} needs a name")
     code = orientation(mirror, rotation)
     x, y = on_grid(x, f"{name} x"), on_grid(y, f"{name} y")
-    table = cell_table() if cells is None else cells
-    if cell not in table:
+    if cell not in cells:
         raise KeyError(f"{name}: unknown cell {cell!r}")
-    ports = table[cell][2]
+    ports = cells[cell][2]
     if not isinstance(nets, dict):
         raise ValueError(f"{name}: nets must map each port of {cell} to a net")
     unknown = [port for port in nets if port not in ports]
@@ -361,7 +298,7 @@ def place(drawer, cell, x, y, mirror=False, rotation=0, name=None, nets=None, ce
     if bad:
         raise ValueError(f"{name}: port {', '.join(bad)} mapped to no net name")
 
-    sub = subcell(drawer, cell, table)
+    sub = subcell(drawer, cell, cells)
     bare = [port for port in ports if port not in sub.pins]
     if bare:
         raise ValueError(f"{name}: {cell} has no pin shape for port {', '.join(bare)}")

@@ -152,3 +152,28 @@ def check_kit(kit):
     if kit != KIT:
         raise ValueError(f"unknown kit {kit!r}: this library draws for {KIT} only")
     return kit
+
+
+# WIDE-METAL SPACING
+MN = [METAL2, METAL3, METAL4, METAL5]
+
+
+@dataclass(frozen=True)
+class WideRule:
+    name: str
+    metals: list
+    wider_than: float
+    run_above: float
+
+    @property
+    def space(self):
+        return rule(self.name)
+
+
+WIDE_RULES = [
+    WideRule("M1.e", [METAL1], 0.30, 1.0),
+    WideRule("M1.f", [METAL1], 10.0, 10.0),
+    WideRule("Mn.e", MN, 0.39, 1.0),
+    WideRule("Mn.f", MN, 10.0, 10.0),
+    WideRule("TM2.bR", [TOPMETAL2], 5.0, 50.0),
+]

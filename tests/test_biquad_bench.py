@@ -118,6 +118,12 @@ def test_no_tails_fails():
         biquad_bench.check_tails([])
 
 
+@pytest.mark.parametrize("values", [[math.nan, 0.3], [0.3, math.nan], [0.3, math.inf]])
+def test_tail_that_is_not_finite_fails_in_either_order(values):
+    with pytest.raises(BenchError, match="not finite"):
+        biquad_bench.check_tails(values)
+
+
 # DISTORTION
 def test_thd_of_a_known_waveform():
     time, value = sine_wave(levels=(50e-3, 0.5e-3, 0.2e-3))
@@ -136,6 +142,63 @@ def test_thd_window_must_fit_the_waveform(periods, message):
     time, value = sine_wave()
     with pytest.raises(BenchError, match=message):
         biquad_bench.harmonics(time, value, 1e3, periods)
+
+
+@pytest.mark.parametrize("points", [0, 1])
+def test_thd_of_a_waveform_without_steps_fails(points):
+    time, value = sine_wave()
+    with pytest.raises(BenchError, match="point"):
+        biquad_bench.harmonics(time[:points], value[:points], 1e3, 4)
+
+
+def test_thd_whole_periods_must_be_a_whole_number_type():
+    time, value = sine_wave()
+    with pytest.raises(BenchError, match="whole number of periods"):
+        biquad_bench.harmonics(time, value, 1e3, 4.0)
+    with pytest.raises(BenchError, match="whole number of periods"):
+        biquad_bench.harmonics(time, value, 1e3, True)
+    assert len(biquad_bench.harmonics(time, value, 1e3, np.int64(4))) == biquad_bench.HARMONICS
+
+
+def test_thd_refuses_later_steps_a_quarter_percent_long():
+    # a first step of 4 us and every later one 4.0099 us: with numpy's default atol this read 0.44% THD
+    steps = np.full(1300, 4.0099e-6)
+    steps[0] = 4e-6
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    value = 0.4 + 50e-3 * np.sin(2 * math.pi * 1e3 * time)
+    with pytest.raises(BenchError, match="whole periods"):
+        biquad_bench.harmonics(time, value, 1e3, 4)
+
+
+@pytest.mark.parametrize("first_s", [56e-9, 74e-9])
+def test_thd_refuses_a_grid_that_makes_no_whole_periods(first_s):
+    # 65 ns does not divide 1 ms; with numpy's default atol a first step 9 ns off read 26.5% THD
+    steps = np.full(int(4.2e-3 / 65e-9), 65e-9)
+    steps[0] = first_s
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    value = 0.4 + 50e-3 * np.sin(2 * math.pi * 1e3 * time)
+    with pytest.raises(BenchError, match="whole periods"):
+        biquad_bench.harmonics(time, value, 1e3, 4)
+
+
+def test_thd_reads_the_window_it_judges_when_only_the_first_step_is_off():
+    steps = np.full(1300, 4e-6)
+    steps[0] = 4.0099e-6
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    value = 0.4 + 50e-3 * np.sin(2 * math.pi * 1e3 * time)
+    assert biquad_bench.thd_pct(biquad_bench.harmonics(time, value, 1e3, 4)) < 1e-6
+
+
+@pytest.mark.parametrize("error, passed", [(0.5e-6, True), (2e-6, False)])
+def test_thd_step_tolerance_inside_the_window(error, passed):
+    time, value = sine_wave(step_s=4e-6)
+    time = time.copy()
+    time[-10] += error * 4e-6
+    if passed:
+        assert biquad_bench.thd_pct(biquad_bench.harmonics(time, value, 1e3, 4)) < 1e-6
+    else:
+        with pytest.raises(BenchError, match="uniform"):
+            biquad_bench.harmonics(time, value, 1e3, 4)
 
 
 def test_thd_needs_a_uniform_step():
@@ -157,6 +220,35 @@ def test_thd_without_a_fundamental_fails():
         biquad_bench.thd_pct([0.0, 1e-3])
 
 
+# LP DC GAIN
+def lowpass(gain, q, f0_hz=F0_HZ, frequency=FREQUENCY):
+    x = frequency / f0_hz
+    return gain / (1 - x * x + 1j * x / q)
+
+
+@pytest.mark.parametrize("gain, q", [(0.93, 0.8), (1.2, 1.3)])
+def test_lp_dc_gain_takes_the_roll_off_out_of_the_first_point(gain, q):
+    found = biquad_bench.lowpass_dc_gain(FREQUENCY, lowpass(gain, q), F0_HZ, q)
+    assert found == pytest.approx(gain, rel=1e-9)
+    assert abs(lowpass(gain, q)[0]) != pytest.approx(gain, rel=1e-4)
+
+
+def test_lp_that_is_zero_fails():
+    with pytest.raises(BenchError, match="LP is zero"):
+        biquad_bench.lowpass_dc_gain(FREQUENCY, np.zeros(len(FREQUENCY)), F0_HZ, 1.0)
+
+
+def test_lp_sweep_that_starts_near_f0_fails():
+    for start, passed in ((2.99e3, True), (3.01e3, False)):
+        frequency = np.logspace(math.log10(start), math.log10(300e3), 124)
+        if passed:
+            assert biquad_bench.lowpass_dc_gain(frequency, lowpass(1.0, 1.0, frequency=frequency), F0_HZ, 1.0) \
+                == pytest.approx(1.0, rel=1e-9)
+        else:
+            with pytest.raises(BenchError, match="decade below f0"):
+                biquad_bench.lowpass_dc_gain(frequency, lowpass(1.0, 1.0, frequency=frequency), F0_HZ, 1.0)
+
+
 # COMMAND LINE
 def test_ac_post_prints_figures_and_refuses_a_squeezed_state(tmp_path, monkeypatch, capsys):
     for name, response in (("lp", bandpass(1.0) / (2j * math.pi * FREQUENCY / (2 * math.pi * F0_HZ))),
@@ -172,6 +264,32 @@ def test_ac_post_prints_figures_and_refuses_a_squeezed_state(tmp_path, monkeypat
     write_tails(tmp_path / "tails.txt", [[0.28, 0.05, 0.28, 0.29]])
     assert biquad_bench.main(["ac", "9"]) == 1
     assert "settled QFG state" in capsys.readouterr().err
+
+
+def test_ac_post_refuses_an_lp_file_of_zeros(tmp_path, monkeypatch, capsys):
+    write_response(tmp_path / "lp.txt", FREQUENCY, np.zeros(len(FREQUENCY)))
+    for name in ("bp", "hp"):
+        write_response(tmp_path / f"{name}.txt", FREQUENCY, bandpass(1.0))
+    write_tails(tmp_path / "tails.txt", [[0.28, 0.29, 0.28, 0.29]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert biquad_bench.main(["ac"]) == 1
+    assert "LP is zero" in capsys.readouterr().err
+
+
+def test_thd_post_on_written_files(tmp_path, monkeypatch, capsys):
+    # 50 mV at 1 kHz with 1 mV at 2 kHz and 0.5 mV at 3 kHz: THD = 100 sqrt(1 + 0.25)/50 = 2.2361%
+    time, value = sine_wave(periods=5, step_s=4e-6, levels=(50e-3, 1e-3, 0.5e-3))
+    (tmp_path / "out_wave.txt").write_text("".join(f" {t:.8e} {v:.8e}\n" for t, v in zip(time, value)))
+    write_tails(tmp_path / "tails.txt", [[0.28, 0.29, 0.28, 0.29], [0.25, 0.29, 0.27, 0.29]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert biquad_bench.main(["thd", "1000", "4"]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["thd_pct"] == pytest.approx(2.2361, rel=1e-4)
+    assert printed["hd2_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert printed["hd3_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert printed["out_fundamental_mv"] == pytest.approx(50.0, rel=1e-5)
+    assert printed["tail_vsd_v"] == pytest.approx(0.28) and printed["tail_vsd_run_v"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("args", [[], ["thd"], ["thd", "1k", "5"], ["ac", "x"], ["noise"]])

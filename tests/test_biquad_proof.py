@@ -50,8 +50,8 @@ def test_sweep_covers_1_to_300_khz_with_20_points_or_more(outcome):
 
 def test_measured_capacitors_are_20_pf(outcome):
     runs = runs_of(outcome)
-    assert runs["c1_f"] == pytest.approx(20e-12, rel=0.01)
-    assert runs["c2_f"] == pytest.approx(20e-12, rel=0.01)
+    assert runs["c1_f"] == pytest.approx(20e-12, rel=0.01, abs=0)
+    assert runs["c2_f"] == pytest.approx(20e-12, rel=0.01, abs=0)
 
 
 # EQ. 9 AGAINST BIQUAD_AC

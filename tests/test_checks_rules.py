@@ -115,6 +115,26 @@ def test_wide_parts_refuse_a_garbled_limit(limit, message):
         rules.wide_parts(kdb.Region(kdb.Box(0, 0, 1000, 1000)), limit)
 
 
+# PLACES LISTED
+@pytest.mark.parametrize("metals", [[tech.METAL2] * 4, [tech.METAL2, tech.METAL3] * 2, [tech.METAL3] * 3])
+def test_wide_rule_lists_three_places_at_most(tmp_path, metals):
+    planted.wide_pairs(tmp_path, "pairs", metals)
+    count = next(count for count in rules.check_cell(tmp_path, "pairs").counts if count.rule == "Mn.e")
+    assert count.violations == len(metals)
+    assert len(count.places) == min(len(metals), 3) == len(set(count.places))
+
+
+@pytest.mark.parametrize("far", [3, 4])
+def test_latchup_lists_three_places_at_most(tmp_path, far):
+    nplus = [(40 * n, 0) for n in range(1, far + 1)]
+    planted.substrate_ties(tmp_path, "far", nplus_at=nplus, ties_at=[(0, 0)])
+    count = next(count for count in rules.check_cell(tmp_path, "far").counts if count.rule == "LU.b")
+    assert count.violations == far
+    assert len(count.places) == 3
+    line = next(line for line in rules.check_cell(tmp_path, "far").lines() if " LU.b:" in line)
+    assert line.count("; ") == 2
+
+
 def test_notch_between_wide_arms_counts_once(tmp_path):
     planted.wide_notch(tmp_path, "notch", tech.METAL1, 0.5, 0.2, 5.0)
     assert counts(tmp_path, "notch")["M1.e"] == 1

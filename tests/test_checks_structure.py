@@ -212,10 +212,11 @@ def test_missing_mim_unit_fails(tmp_path, drop, message):
     assert failures(tmp_path, "mim_units", NOTHING) == [message]
 
 
-def test_unit_centre_just_off_its_mim_fails(tmp_path):
+@pytest.mark.parametrize("side", ["right", "top", "bottom"])
+def test_unit_centre_just_off_its_mim_fails(tmp_path, side):
     for offset, passed in ((0.0, True), (0.001, True), (0.002, False), (0.5, False)):
-        planted.mim_unit_beside(tmp_path, offset)
-        assert structure.check_cell(tmp_path, "mim_unit", NOTHING).passed == passed, offset
+        planted.mim_unit_beside(tmp_path, offset, side=side)
+        assert structure.check_cell(tmp_path, "mim_unit", NOTHING).passed == passed, (side, offset)
 
 
 # PROMISE FILE

@@ -108,7 +108,7 @@ def test_diagonal_wire_fails():
 
 def test_via_stack_must_go_up():
     with pytest.raises(ValueError, match="no via stack"):
-        dv.via(drawer(), 0, 0, tech.METAL3, tech.METAL2)
+        dv.via_stack(drawer(), 0, 0, tech.METAL3, tech.METAL2)
 
 
 def test_via_landing_meets_metal_area():

@@ -57,10 +57,15 @@ def test_third_pole_gives_the_hand_gain_margin():
 
 
 def test_least_margin_is_taken_whichever_crossing_comes_first():
-    frequency = np.logspace(3, 8, 6)
-    gain = [30, 10, -5, 5, -10, -20]
-    late_worst = loopgain.margins(frequency, from_gain_phase(gain, [0, -90, -100, -190, -200, -210]))
-    early_worst = loopgain.margins(frequency, from_gain_phase(gain, [0, -170, -200, -100, -110, -120]))
+    # gain and phase run straight in log f between one knot a decade, on ten points a decade
+    knots = np.arange(3, 9)
+    log_f = np.linspace(3, 8, 51)
+    frequency = 10 ** log_f
+    gain = np.interp(log_f, knots, [30, 10, -5, 5, -10, -20])
+    late_worst = loopgain.margins(frequency, from_gain_phase(gain, np.interp(log_f, knots,
+                                                                             [0, -90, -100, -190, -200, -210])))
+    early_worst = loopgain.margins(frequency, from_gain_phase(gain, np.interp(log_f, knots,
+                                                                              [0, -170, -200, -100, -110, -120])))
     assert late_worst["crossings"] == early_worst["crossings"] == 3
     assert late_worst["pm_deg"] == pytest.approx(-40 / 3)
     assert early_worst["pm_deg"] == pytest.approx(-10)
@@ -98,8 +103,67 @@ def test_positive_feedback_at_dc_fails():
 
 
 def test_loop_that_never_reaches_unity_fails():
-    with pytest.raises(loopgain.LoopError, match="never falls to unity"):
+    with pytest.raises(loopgain.LoopError, match="end of the sweep"):
         loopgain.margins(FREQUENCY[:200], two_pole(100, 10e3, 2e6, FREQUENCY[:200]))
+
+
+def test_sweep_that_ends_above_unity_fails():
+    # on the ota_loop grid this loop ends at +3.5 dB and -174 degrees; the post read pm 57.4 from it
+    s = 2j * math.pi * FREQUENCY
+    loop = 1000 / ((1 + s / (2 * math.pi * 10e3)) * (1 + s / (2 * math.pi * 300e6))) \
+        - 1.5 * (s / (2 * math.pi * 100e6)) / (1 + s / (2 * math.pi * 100e6))
+    assert 20 * math.log10(abs(loop[-1])) == pytest.approx(3.5, abs=0.1)
+    with pytest.raises(loopgain.LoopError, match="end of the sweep"):
+        loopgain.margins(FREQUENCY, loop)
+
+
+def test_sweep_end_just_past_unity_either_way():
+    unity, margin = hand_margin(100, 10e3, 2e6)
+    for end, passed in ((unity * 1.001, True), (unity * 0.999, False)):
+        frequency = np.logspace(3, math.log10(end), 400)
+        loop = two_pole(100, 10e3, 2e6, frequency)
+        if passed:
+            assert loopgain.margins(frequency, loop)["pm_deg"] == pytest.approx(margin, abs=0.2)
+        else:
+            with pytest.raises(loopgain.LoopError, match="end of the sweep"):
+                loopgain.margins(frequency, loop)
+
+
+def test_phase_step_past_half_a_turn_fails():
+    # 13 points, -100 to -300 degrees in one step before the crossing: unwrap read it as +160 and pm 235
+    frequency = np.logspace(3, 9, 13)
+    gain = np.linspace(42, -18, 13)
+    phase = [0, -20, -40, -60, -80, -100, -300, -305, -310, -315, -320, -325, -330]
+    with pytest.raises(loopgain.LoopError, match="too coarse"):
+        loopgain.margins(frequency, from_gain_phase(gain, phase))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_step_just_past_the_limit_fails_either_way(sign):
+    frequency = np.logspace(3, 9, 13)
+    gain = np.linspace(42, -18, 13)
+    for step, passed in ((loopgain.MAX_PHASE_STEP_DEG - 1, True), (loopgain.MAX_PHASE_STEP_DEG + 1, False)):
+        phase = [0, -40, -80, -120, -160] + [-160 + sign * step - 2 * k for k in range(8)]
+        loop = from_gain_phase(gain, phase)
+        if passed:
+            assert loopgain.margins(frequency, loop)["crossings"] == 1
+        else:
+            with pytest.raises(loopgain.LoopError, match="too coarse"):
+                loopgain.margins(frequency, loop)
+
+
+def test_margin_outside_half_a_turn_fails():
+    log_f = np.linspace(3, 9, 121)
+    gain = np.interp(log_f, [3, 9], [40, -20])
+    for last, passed in ((-359.0, True), (-401.0, False)):
+        # the crossing sits two thirds of the way along, where the phase is two thirds of the way to last
+        phase = np.interp(log_f, [3, 9], [0, 1.5 * last])
+        if passed:
+            found = loopgain.margins(10 ** log_f, from_gain_phase(gain, phase))
+            assert found["pm_deg"] == pytest.approx(180 + last, abs=0.01)
+        else:
+            with pytest.raises(loopgain.LoopError, match="outside -180 to 180"):
+                loopgain.margins(10 ** log_f, from_gain_phase(gain, phase))
 
 
 # REPORT
@@ -141,6 +205,8 @@ def test_written_file_reads_back(tmp_path):
     (loopgain.read_tails, " 0 0.3 0 x\n", "garbled"),
     (loopgain.read_tails, " 0 0.3\n", "expected two"),
     (loopgain.read_tails, " 0 0.3 0 nan\n", "expected two"),
+    (loopgain.read_tails, " 0 0.3 x 0.3\n", "garbled"),
+    (loopgain.read_tails, " x 0.3 0 0.3\n", "garbled"),
 ])
 def test_missing_or_garbled_file_fails(tmp_path, reader, text, message):
     path = tmp_path / "written.txt"
@@ -148,6 +214,21 @@ def test_missing_or_garbled_file_fails(tmp_path, reader, text, message):
         path.write_text(text)
     with pytest.raises(loopgain.LoopError, match=message):
         reader(path)
+
+
+def test_garbled_line_is_named_by_its_number(tmp_path):
+    lines = [f" {1e3 * (k + 1)} 1 0\n" for k in range(20)]
+    lines[2] = " 3e3 1 x\n"
+    path = tmp_path / "loop_a.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(loopgain.LoopError, match=r"loop_a.txt:3: garbled"):
+        loopgain.read(path)
+
+
+@pytest.mark.parametrize("values", [[math.nan, 0.3], [0.3, math.nan], []])
+def test_tails_that_are_missing_or_not_finite_fail_in_either_order(values):
+    with pytest.raises(loopgain.LoopError, match="missing or not finite"):
+        loopgain.check_tails(values, "a")
 
 
 def write_tails(path, first, second):

@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from abode_tiles import build, tech
+from abode_tiles import devices as dv
 from abode_tiles import place as pl
 from abode_tiles.checks import structure
 from abode_tiles.checks.layout import read_cell
@@ -32,7 +33,7 @@ def corners(r):
 
 def put(drawer, cell="probe", x=ORIGIN[0], y=ORIGIN[1], mirror=False, rotation=0, name="X1", nets=None):
     nets = dict(PROBE_NETS) if nets is None and cell in probes.CELLS else nets
-    table = probes.CELLS if cell in probes.CELLS else None
+    table = probes.CELLS if cell in probes.CELLS else build.CELLS
     return pl.place(drawer, cell, x, y, mirror=mirror, rotation=rotation, name=name, nets=nets, cells=table)
 
 
@@ -90,7 +91,7 @@ def test_pair_source_pin_in_every_orientation():
     drawer = fresh()
     for n, (mirror, rotation) in enumerate(PAIR_S):
         placed = pl.place(drawer, "pair_cc", *ORIGIN, mirror=mirror, rotation=rotation, name=f"XP{n}",
-                          nets=pair_nets(s="tail"))
+                          nets=pair_nets(s="tail"), cells=build.CELLS)
         pin = placed.pin("s")
         assert (pin.metal, pin.net) == (tech.METAL2, "tail")
         assert corners(pin.rect) == pytest.approx(PAIR_S[(mirror, rotation)]), (mirror, rotation)
@@ -110,8 +111,8 @@ def test_mirror_and_half_turn_mirror_about_the_y_axis():
 
 def test_subcell_is_drawn_once_under_its_own_name():
     drawer = fresh()
-    pl.place(drawer, "pair_cc", 0, 0, name="XP1", nets=pair_nets())
-    pl.place(drawer, "pair_cc", 40, 0, mirror=True, rotation=180, name="XP2", nets=pair_nets())
+    pl.place(drawer, "pair_cc", 0, 0, name="XP1", nets=pair_nets(), cells=build.CELLS)
+    pl.place(drawer, "pair_cc", 40, 0, mirror=True, rotation=180, name="XP2", nets=pair_nets(), cells=build.CELLS)
     layout = drawer.layout
     assert sorted(cell.name for cell in layout.each_cell()) == ["pair_cc", "top"]
     assert [cell.name for cell in layout.top_cells()] == ["top"]
@@ -167,14 +168,14 @@ def test_off_grid_origin_fails():
 
 def test_unknown_cell_and_unnamed_instance_fail():
     with pytest.raises(KeyError, match="unknown cell"):
-        pl.place(fresh(), "no_such_cell", 0, 0, name="X1", nets={})
+        pl.place(fresh(), "no_such_cell", 0, 0, name="X1", nets={}, cells=build.CELLS)
     with pytest.raises(ValueError, match="needs a name"):
-        pl.place(fresh(), "pair_cc", 0, 0, nets=pair_nets())
+        pl.place(fresh(), "pair_cc", 0, 0, nets=pair_nets(), cells=build.CELLS)
 
 
 def test_cell_name_taken_in_the_layout_fails():
     with pytest.raises(ValueError, match="already holds a cell named 'pair_cc'"):
-        pl.place(fresh("pair_cc"), "pair_cc", 0, 0, name="XP1", nets=pair_nets())
+        pl.place(fresh("pair_cc"), "pair_cc", 0, 0, name="XP1", nets=pair_nets(), cells=build.CELLS)
 
 
 # TRACKS
@@ -233,19 +234,19 @@ def shapes(drawer, layer):
 
 def test_via_stack_from_metal1_to_topmetal1_has_every_cut_and_landing():
     drawer = fresh()
-    landings = pl.via_stack(drawer, 1.0, 1.0, tech.METAL1, tech.TOPMETAL1)
+    landings = dv.via_stack(drawer, 1.0, 1.0, tech.METAL1, tech.TOPMETAL1)
     sides = {tech.METAL1: 0.38, tech.METAL2: 0.38, tech.METAL3: 0.38, tech.METAL4: 0.38, tech.METAL5: 0.62,
              tech.TOPMETAL1: 1.64}
     assert set(landings) == set(sides)
     for metal, side in sides.items():
         drawn = shapes(drawer, metal)
         assert drawn == [pl.to_box(Rect(1.0 - side / 2, 1.0 - side / 2, 1.0 + side / 2, 1.0 + side / 2))], metal
-    for n, (metal, (via, _)) in enumerate(pl.STACK.items()):
+    for n, (metal, (via, _)) in enumerate(dv.STACK.items()):
         cuts = shapes(drawer, via)
         assert len(cuts) == 1, via
         size = tech.rule(CUT_RULES[via]) / tech.DBU
         assert cuts[0].width() == cuts[0].height() == round(size), via
-        below, above = shapes(drawer, metal)[0], shapes(drawer, pl.STACK_METALS[n + 1])[0]
+        below, above = shapes(drawer, metal)[0], shapes(drawer, dv.STACK_METALS[n + 1])[0]
         for pad, name in zip((below, above), ENCLOSURE[via]):
             assert pad.contains(cuts[0].p1) and pad.contains(cuts[0].p2)
             assert (pad.width() - cuts[0].width()) / 2 >= round(tech.rule(name) / tech.DBU), (via, name)
@@ -254,20 +255,20 @@ def test_via_stack_from_metal1_to_topmetal1_has_every_cut_and_landing():
 
 def test_metal5_landing_widens_only_under_a_topvia1():
     drawer = fresh()
-    assert pl.via_stack(drawer, 0, 0, tech.METAL2, tech.METAL5)[tech.METAL5].x2 == pytest.approx(0.19)
-    assert pl.via_stack(drawer, 5, 0, tech.METAL5, tech.TOPMETAL1)[tech.METAL5].x2 == pytest.approx(5.31)
+    assert dv.via_stack(drawer, 0, 0, tech.METAL2, tech.METAL5)[tech.METAL5].x2 == pytest.approx(0.19)
+    assert dv.via_stack(drawer, 5, 0, tech.METAL5, tech.TOPMETAL1)[tech.METAL5].x2 == pytest.approx(5.31)
 
 
 @pytest.mark.parametrize("bottom, top", [(tech.METAL2, tech.METAL2), (tech.METAL3, tech.METAL2),
                                          (tech.METAL1, tech.TOPMETAL2)])
 def test_via_stack_that_goes_nowhere_fails(bottom, top):
     with pytest.raises(ValueError, match="no via stack"):
-        pl.via_stack(fresh(), 0, 0, bottom, top)
+        dv.via_stack(fresh(), 0, 0, bottom, top)
 
 
 def test_via_stack_off_the_grid_fails():
     with pytest.raises(ValueError, match="off the 5 nm grid"):
-        pl.via_stack(fresh(), 0.0025, 0, tech.METAL1, tech.METAL2)
+        dv.via_stack(fresh(), 0.0025, 0, tech.METAL1, tech.METAL2)
 
 
 # ROUTES
@@ -338,14 +339,14 @@ def test_promise_moves_and_renames_instance_rings_and_wells():
 
 def test_shared_split_is_promised_once():
     drawer = fresh()
-    one = pl.place(drawer, "pair_cc", 0, 0, name="XP1", nets=pair_nets())
-    two = pl.place(drawer, "pair_cc", 40, 0, name="XP2", nets=pair_nets())
+    one = pl.place(drawer, "pair_cc", 0, 0, name="XP1", nets=pair_nets(), cells=build.CELLS)
+    two = pl.place(drawer, "pair_cc", 40, 0, name="XP2", nets=pair_nets(), cells=build.CELLS)
     assert pl.block_promise([one, two])["split"] == [["ba", "bb"]]
     assert len(pl.block_promise([one, two])["rings"]) == 2
 
 
 def test_split_nets_tied_together_fail():
-    placed = pl.place(fresh(), "pair_cc", 0, 0, name="XP1", nets=pair_nets(ba="body", bb="body"))
+    placed = pl.place(fresh(), "pair_cc", 0, 0, name="XP1", nets=pair_nets(ba="body", bb="body"), cells=build.CELLS)
     with pytest.raises(ValueError, match="ties ba and bb to body"):
         pl.block_promise([placed])
 

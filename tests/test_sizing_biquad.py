@@ -109,7 +109,21 @@ def test_unit_split_picks_the_nearest_q_from_either_side():
     assert abs(low[3] - 0.9) < 0.03 and abs(high[3] - 1.1) < 0.03
 
 
-@pytest.mark.parametrize("units", [1, 2.5, "x"])
+@pytest.mark.parametrize("units", [1, 2, 3, 2.5, 4.0, True, "x"])
 def test_unit_split_needs_whole_units(units):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="whole number of 4 or more"):
         biquad.unit_split(TT, 33, units=units)
+
+
+def test_unit_split_of_four_units_gives_both_capacitors_some():
+    c1_units, c2_units, f0, q = biquad.unit_split(TT, 33, units=4)
+    assert c1_units >= 1 and c2_units >= 1 and c1_units + c2_units == 4
+    assert f0 > 0 and q > 0
+
+
+# NODE CAPACITANCES
+def test_node_capacitances_are_the_hand_sums():
+    # tt: v1 = 54.2 + 26.6 + 12 + 41.7 + 5.3 + 41.9 = 181.7 fF, out = 54.2 + 2 x 26.6 + 12 + 24 + 5.3 + 41.9 = 190.6 fF
+    v1, out = biquad.node_capacitances_f(biquad.MEASURED["tt"])
+    assert v1 == pytest.approx(181.7e-15, rel=1e-9, abs=0)
+    assert out == pytest.approx(190.6e-15, rel=1e-9, abs=0)

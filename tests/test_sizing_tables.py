@@ -44,7 +44,7 @@ def test_interpolated_input_row_lies_between_its_neighbours():
     high = table.input_at("tt", 27, 0.80, 0.20)
     middle = table.input_at("tt", 27, 0.80, 0.175)
     assert min(low.vsg_v, high.vsg_v) < middle.vsg_v < max(low.vsg_v, high.vsg_v)
-    assert middle.ig_a == pytest.approx(math.sqrt(low.ig_a * high.ig_a), rel=1e-9)
+    assert middle.ig_a == pytest.approx(math.sqrt(low.ig_a * high.ig_a), rel=1e-9, abs=0)
     with pytest.raises(ValueError, match="outside the swept range"):
         table.input_at("tt", 27, 0.80, 0.9)
 

@@ -165,7 +165,7 @@ def test_tail_of_a_known_exponential():
     final, tau = -25e-9, 80e-3
     samples = [final + 10e-9 * math.exp(-time_s / tau) for time_s in (0.2, 0.25, 0.3)]
     fitted_final, spacings = wake.exponential_tail(*samples)
-    assert fitted_final == pytest.approx(final, rel=1e-9)
+    assert fitted_final == pytest.approx(final, rel=1e-9, abs=0)
     assert spacings * 0.05 == pytest.approx(tau, rel=1e-9)
 
 

@@ -4,32 +4,11 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .. import tech
-from ..tech import rule
+from ..tech import MN, WIDE_RULES, rule
 from .layout import CheckError, dbu, gds_path, has_shapes, read_cell, region, where
 
-MN = [tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5]
 CIRCLE_POINTS = 256
-
-
-@dataclass(frozen=True)
-class WideRule:
-    name: str
-    metals: list
-    wider_than: float
-    run_above: float
-
-    @property
-    def space(self):
-        return rule(self.name)
-
-
-WIDE_RULES = [
-    WideRule("M1.e", [tech.METAL1], 0.30, 1.0),
-    WideRule("M1.f", [tech.METAL1], 10.0, 10.0),
-    WideRule("Mn.e", MN, 0.39, 1.0),
-    WideRule("Mn.f", MN, 10.0, 10.0),
-    WideRule("TM2.bR", [tech.TOPMETAL2], 5.0, 50.0),
-]
+PLACES = 3      # listed for each rule, so that a report stays one line a rule
 
 
 @dataclass
@@ -68,7 +47,7 @@ def latchup(layers):
     far = (nplus - reach).merged()
     count.violations = far.count()
     count.detail = f"{nplus.count()} N+ region(s), {ties.count()} tie(s)"
-    count.places = [where(shape) for shape in far.each()][:3]
+    count.places = [where(shape) for shape in far.each()][:PLACES]
     return count
 
 
@@ -104,8 +83,9 @@ def wide_spacing(layers, wide_rule):
         # A gap between two wide lines is found from both sides, so markers are merged before counting.
         markers = pairs.polygons(1).merged()
         count.violations += markers.count()
-        count.places += [f"{metal_layer.name} {where(shape)}" for shape in markers.each()][:3]
+        count.places += [f"{metal_layer.name} {where(shape)}" for shape in markers.each()]
         parts.append(f"{metal_layer.name} {markers.count()}")
+    count.places = count.places[:PLACES]
     count.detail = ", ".join(parts)
     return count
 

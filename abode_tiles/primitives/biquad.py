@@ -3,7 +3,9 @@ import klayout.db as kdb
 from .. import devices as dv
 from .. import tech
 from ..devices import Rect
-from ..place import Tracks, block_promise, place, snap, subcell, to_box, to_rect, via_stack
+from ..devices import via_stack
+from ..place import Tracks, block_promise, place, snap, subcell, to_box, to_rect
+from . import cell_table
 from .render import render
 
 NAME = "biquad"
@@ -36,7 +38,7 @@ def metal_region(drawer, cell, metal):
     index = drawer.layout.find_layer(metal.layer, metal.datatype)
     if index is None:
         return kdb.Region()
-    return kdb.Region(subcell(drawer, cell).cell.begin_shapes_rec(index)).merged()
+    return kdb.Region(subcell(drawer, cell, cell_table()).cell.begin_shapes_rec(index)).merged()
 
 
 def track_of(drawer, placed, port):
@@ -76,10 +78,11 @@ class Columns:
 
 def draw(drawer):
     """The placed instances by name and the block's promise."""
+    cells = cell_table()
     router = Columns(drawer)
-    ota = subcell(drawer, "ota").cell.dbbox()
-    array = subcell(drawer, "cmim_20p").cell.dbbox()
-    ladder = subcell(drawer, "rset_ladder").cell.dbbox()
+    ota = subcell(drawer, "ota", cells).cell.dbbox()
+    array = subcell(drawer, "cmim_20p", cells).cell.dbbox()
+    ladder = subcell(drawer, "rset_ladder", cells).cell.dbbox()
 
     # INTEGRATORS AND ARRAY
     # Each ota's top lines up with the array's top; the array's pins face XG1.
@@ -88,14 +91,14 @@ def draw(drawer):
     top = snap(array.top - array.bottom)
     xg1 = place(drawer, "ota", x, snap(top - ota.top), name="XG1",
                 nets={"inp": "lp", "inn": "out", "ref": "vcm", "setf": "setf1", "sets": "sets1", "out": "v1",
-                      "wake": "wake", "ibias": "ibias", "vq": "vq", "vdd": "vdd", "vss": "vss"})
+                      "wake": "wake", "ibias": "ibias", "vq": "vq", "vdd": "vdd", "vss": "vss"}, cells=cells)
     x_array = snap(xg1.bbox.x2 + GAP - array.left)
     xc = place(drawer, "cmim_20p", x_array, snap(-array.bottom), name="XC",
-               nets={"c1t": "v1", "c1b": "bp", "c2t": "out", "c2b": "hp", "dum": "vss"})
+               nets={"c1t": "v1", "c1b": "bp", "c2t": "out", "c2b": "hp", "dum": "vss"}, cells=cells)
     x = snap(xc.bbox.x2 + GAP + left_columns * PITCH - ota.left)
     xg2 = place(drawer, "ota", x, snap(top - ota.top), name="XG2",
                 nets={"inp": "v1", "inn": "out", "ref": "vcm", "setf": "setf2", "sets": "sets2", "out": "out",
-                      "wake": "wake", "ibias": "ibias", "vq": "vq", "vdd": "vdd", "vss": "vss"})
+                      "wake": "wake", "ibias": "ibias", "vq": "vq", "vdd": "vdd", "vss": "vss"}, cells=cells)
 
     # MAIN CHANNEL
     main_y = {net: snap(top + EDGE + k * PITCH) for k, net in enumerate(MAIN)}
@@ -158,12 +161,14 @@ def draw(drawer):
     # above the select channel with its force and sense end over XG1's left columns.
     lower = snap(main_top - ladder.bottom)
     xr2 = place(drawer, "rset_ladder", snap(xg2.bbox.x1 - EDGE - ladder.right), lower, name="XR2",
-                nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf2", "sets": "sets2", "vss": "vss"})
+                nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf2", "sets": "sets2", "vss": "vss"},
+                cells=cells)
     select_y = {net: snap(xr2.bbox.y2 + EDGE + k * PITCH) for k, net in enumerate(SELECT_CHANNEL)}
     select_top = snap(xr2.bbox.y2 + 2 * EDGE + (len(SELECT_CHANNEL) - 1) * PITCH)
     xr1 = place(drawer, "rset_ladder", snap(xg1.bbox.x1 + ladder.right), snap(select_top - ladder.bottom),
                 mirror=True, rotation=180, name="XR1",
-                nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf1", "sets": "sets1", "vss": "vss"})
+                nets={**{s: s for s in SELECTS}, "ref": "vcm", "setf": "setf1", "sets": "sets1", "vss": "vss"},
+                cells=cells)
     # LADDER PINS
     # Every ladder pin rises or falls on Metal5, which the ladder leaves free, to its channel track.
     link_x = {"vss": snap(xg1.bbox.x1 + 20.0), "vcm": snap(xg1.bbox.x1 + 22.0)}

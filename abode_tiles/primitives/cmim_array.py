@@ -133,7 +133,7 @@ def array_layout(drawer, sizes=None):
     for row in (0, 1):
         tab, _ = ties[row, 0]
         drawer.rect(tech.METAL5, Rect(jumper_x - dv.LANDING / 2, tab.y1, tab.x2, tab.y2))
-        dv.via(drawer, jumper_x, tab.cy, tech.METAL4, tech.METAL5)
+        dv.via_stack(drawer, jumper_x, tab.cy, tech.METAL4, tech.METAL5)
         ends.append(tab.cy)
     dv.wire(drawer, tech.METAL4, jumper_x, ends[0], jumper_x, ends[1], JUMPER_WIDTH)
 

@@ -78,7 +78,7 @@ def via_layout(drawer):
     promise = device(drawer, "nmos", pins=False)
     for net, (x, y) in promise.pop("terminals").items():
         metal = VIA_METALS[net]
-        dv.via(drawer, x, y, tech.METAL1, metal)
+        dv.via_stack(drawer, x, y, tech.METAL1, metal)
         m = dv.LANDING / 2
         dv.pin(drawer, metal, Rect(x - m, y - m, x + m, y + m), net)
     return promise

@@ -3,8 +3,10 @@ import klayout.db as kdb
 from .. import devices as dv
 from .. import tech
 from ..devices import Rect
-from ..place import Tracks, block_promise, on_grid, place, snap, subcell, to_box, to_rect, via_stack
+from ..devices import on_grid, via_stack
+from ..place import Tracks, block_promise, place, snap, subcell, to_box, to_rect
 from ..sizing import cells
+from . import cell_table
 from .render import render
 
 NAME = "ota"
@@ -79,6 +81,7 @@ class Block:
 
     def __init__(self, drawer):
         self.drawer = drawer
+        self.cells = cell_table()
         self.instances = {}
         self.extras = {}            # instance: Rect it reaches beyond its cell
         self.metal = {tech.METAL3: [], tech.METAL4: []}     # (Rect, net)
@@ -87,7 +90,7 @@ class Block:
 
     # PLACEMENT
     def extent(self, cell, mirror=False, rotation=0, extra=None):
-        box = subcell(self.drawer, cell).cell.bbox()
+        box = subcell(self.drawer, cell, self.cells).cell.bbox()
         code = int(rotation // 90) % 4
         local = to_rect(box.transformed(kdb.Trans(code, mirror, 0, 0)))
         if extra:
@@ -99,14 +102,16 @@ class Block:
         local = self.extent(cell, mirror, rotation, extra)
         x = left - local.x1 if left is not None else right - local.x2
         y = bottom - local.y1 if bottom is not None else top - local.y2
-        placed = place(self.drawer, cell, snap(x), snap(y), mirror=mirror, rotation=rotation, name=name, nets=nets)
+        placed = place(self.drawer, cell, snap(x), snap(y), mirror=mirror, rotation=rotation, name=name, nets=nets,
+                       cells=self.cells)
         self.keep(placed, extra)
         return placed
 
     def put_mirror(self, name, twin, nets, extra=None):
         trans = mirror_about_axis(twin.trans)
         placed = place(self.drawer, twin.cell, trans.disp.x * tech.DBU, trans.disp.y * tech.DBU,
-                       mirror=trans.is_mirror(), rotation=trans.angle * 90, name=name, nets=nets)
+                       mirror=trans.is_mirror(), rotation=trans.angle * 90, name=name, nets=nets,
+                       cells=self.cells)
         self.keep(placed, extra)
         return placed
 
@@ -118,7 +123,7 @@ class Block:
         self.extras[placed.name] = box
         index = self.drawer.layout.find_layer(tech.METAL3.layer, tech.METAL3.datatype)
         if index is not None:
-            cell = subcell(self.drawer, placed.cell).cell
+            cell = subcell(self.drawer, placed.cell, self.cells).cell
             for polygon in kdb.Region(cell.begin_shapes_rec(index)).merged().each():
                 self.metal[tech.METAL3].append((to_rect(polygon.bbox().transformed(placed.trans)), None))
 
@@ -161,12 +166,13 @@ class Block:
     # DROPS
     def strap(self, placed, port):
         """The pin's strap in parent um: the cell's metal along the pin's band that holds the pin."""
-        metal, local = subcell(self.drawer, placed.cell).pins[port][0]
+        metal, local = subcell(self.drawer, placed.cell, self.cells).pins[port][0]
         key = (placed.cell, metal.name)
         if key not in self.regions:
             index = self.drawer.layout.find_layer(metal.layer, metal.datatype)
-            self.regions[key] = kdb.Region(subcell(self.drawer, placed.cell).cell.begin_shapes_rec(index)).merged()
-        cell_box = subcell(self.drawer, placed.cell).cell.bbox()
+            shapes = subcell(self.drawer, placed.cell, self.cells).cell.begin_shapes_rec(index)
+            self.regions[key] = kdb.Region(shapes).merged()
+        cell_box = subcell(self.drawer, placed.cell, self.cells).cell.bbox()
         band = kdb.Region(kdb.Box(cell_box.left, dv.dbu(local.y1), cell_box.right, dv.dbu(local.y2)))
         pieces = (self.regions[key] & band).merged().interacting(kdb.Region(to_box(local)))
         return metal, to_rect(pieces.bbox().transformed(placed.trans))
@@ -242,7 +248,7 @@ def corners(r):
 
 def plate_box(drawer, cell):
     """The bottom plate of a single capacitor in its own um: the cell without the tab on its left."""
-    sub = subcell(drawer, cell)
+    sub = subcell(drawer, cell, cell_table())
     box = to_rect(sub.cell.bbox())
     tab = sub.pins["b"][0][1]
     return Rect(tab.x2, box.y1, box.x2, box.y2)

@@ -209,10 +209,10 @@ class _Line:
 
     def node(self, x):
         """Via stacks at the tap bar and at the strip row, joined on Metal4."""
-        dv.via(self.drawer, x, self.tap_bar_y, tech.METAL1, tech.METAL4)
+        dv.via_stack(self.drawer, x, self.tap_bar_y, tech.METAL1, tech.METAL4)
         y1 = self.tap_bar_y
         y2 = self.strip_y + self.sizes["width"] / 2
-        dv.via(self.drawer, x, y2, tech.METAL1, tech.METAL4)
+        dv.via_stack(self.drawer, x, y2, tech.METAL1, tech.METAL4)
         self.drawer.box(tech.METAL4, x - PORT / 2, y1 - PORT / 2, x + PORT / 2, y2 + PORT / 2)
 
     def strip(self, xa, xb, length):
@@ -303,7 +303,7 @@ def layout(drawer, sizes):
         t = int(node[1:])
         places_b[node] = x
         if t == half - 1:
-            dv.via(drawer, x, line_b.strip_y + sizes["width"] / 2, tech.METAL1, tech.METAL4)
+            dv.via_stack(drawer, x, line_b.strip_y + sizes["width"] / 2, tech.METAL1, tech.METAL4)
             drawer.box(tech.METAL4, x - PORT / 2, line_a.strip_y, x + PORT / 2, line_b.strip_y + sizes["width"])
         else:
             line_b.tap_column(x, t // per_group, t % per_group)

@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from ..biquad_bench import bandpass_f0_q
+from ..measure import bandpass_f0_q
 from .corners import CI_CORNERS
 from .equations import Biquad, non_negative, positive
 from .ladder import F0_HZ, slave_taps
@@ -179,8 +179,9 @@ def nearest_code(case, target_hz=F0_HZ, figures=None, rhigh=None, taps=None):
 def unit_split(case, code, units=32, target_q=1.0, figures=None):
     """C1 and C2 units (of the cmim_20p's 32) whose BP Q lies nearest target_q, with f0 and Q. Splits beyond 1:3
     are left out, because their BP is too wide to read within the sweep."""
-    if int(units) != units or units < 2:
-        raise ValueError(f"units must be a whole number of 2 or more, got {units!r}")
+    # The splits run from units // 4 to units - units // 4, so below 4 units one capacitor gets none.
+    if isinstance(units, bool) or not isinstance(units, int) or units < 4:
+        raise ValueError(f"units must be a whole number of 4 or more, got {units!r}")
     _, loaded = corner_biquad(case, code, figures)
     unit_f = (loaded.c1_f + loaded.c2_f) / units
     best = None

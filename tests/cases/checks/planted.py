@@ -107,11 +107,12 @@ def mim_units(out, name="mim_units", drop=None):
     write(out, name, layout, promise)
 
 
-def mim_unit_beside(out, offset, name="mim_unit"):
-    """One 5 um MIM unit whose promised centre lies offset um to the right of its right edge."""
+def mim_unit_beside(out, offset, name="mim_unit", side="right"):
+    """One 5 um MIM unit whose promised centre lies offset um outside its right, top or bottom edge."""
     layout, cell, drawer = build.new_layout(name)
     drawer.box(tech.MIM, 0, 0, 5, 5)
-    write(out, name, layout, {"rings": [], "units": {"c1": [[5 + offset, 2.5]]}})
+    centre = {"right": [5 + offset, 2.5], "top": [2.5, 5 + offset], "bottom": [2.5, -offset]}[side]
+    write(out, name, layout, {"rings": [], "units": {"c1": [centre]}})
 
 
 def lone_wells(out, boxes, name="wells", nwell=(0, 0, 5, 3)):
@@ -186,11 +187,11 @@ def _layout(name):
     return layout, drawer
 
 
-def _wide_pair(drawer, metal, width, space, run, wide_first=True):
+def _wide_pair(drawer, metal, width, space, run, wide_first=True, x0=0.0):
     lines = [(width, 0.0, 2 * run + 10), (NARROW, run / 2, run)]
     if not wide_first:
         lines.reverse()
-    x = 0.0
+    x = x0
     for line_width, y0, length in lines:
         drawer.box(metal, x, y0, x + line_width, y0 + length)
         x += line_width + space
@@ -208,6 +209,14 @@ def wide_on_metals(out, name, spaces, width=0.5, run=2.0):
     layout, drawer = _layout(name)
     for metal, space in spaces.items():
         _wide_pair(drawer, metal, width, space, run)
+    write(out, name, layout)
+
+
+def wide_pairs(out, name, metals, width=0.5, space=0.2, run=2.0, pitch=10.0):
+    """One violating wide_beside pair for each entry of metals, side by side at the given pitch (um)."""
+    layout, drawer = _layout(name)
+    for n, metal in enumerate(metals):
+        _wide_pair(drawer, metal, width, space, run, x0=n * pitch)
     write(out, name, layout)
 
 

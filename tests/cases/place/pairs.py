@@ -1,8 +1,9 @@
 from abode_tiles import devices as dv
 from abode_tiles import tech
 from abode_tiles.devices import Rect
-from abode_tiles.place import Tracks, block_promise, cross, expose, place, route, via_stack
-from abode_tiles.primitives import pair_cc
+from abode_tiles.devices import via_stack
+from abode_tiles.place import Tracks, block_promise, cross, expose, place, route
+from abode_tiles.primitives import cell_table, pair_cc
 
 NAME = "place_pairs"
 ROUTED = ["da", "db", "ga", "gb", "ba"]
@@ -24,9 +25,11 @@ DECLARATION = {"rings": [("ptap", "vss")] * 3, "split": [("ba1", "bb1"), ("ba2",
 
 def layout(drawer):
     # pairs, mirrored about a vertical axis
-    left = place(drawer, "pair_cc", 0, 0, name="XP1", nets=nets(1))
+    library = cell_table()
+    left = place(drawer, "pair_cc", 0, 0, name="XP1", nets=nets(1), cells=library)
     axis = left.bbox.x2 + GAP / 2
-    right = place(drawer, "pair_cc", 2 * axis, 0, mirror=True, rotation=180, name="XP2", nets=nets(2))
+    right = place(drawer, "pair_cc", 2 * axis, 0, mirror=True, rotation=180, name="XP2", nets=nets(2),
+                  cells=library)
 
     # vertical Metal3 tracks outside each pair
     order = ["s"] + ROUTED

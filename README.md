@@ -69,12 +69,13 @@ layers, a missing or unreadable file and an empty cell list fail as well.
 ## Blocks
 
 A block places library cells as instances with abode_tiles/place.py. `place`
-draws each cell once into the block's layout under its own name and returns its
-pins in the block's coordinates, under the block's net names. Orientation is
+draws each cell once into the block's layout under its own name, from the cell
+table that the block passes in, and returns its pins in the block's coordinates,
+under the block's net names. Orientation is
 KLayout's: the cell is mirrored about the x axis first and then turned
 counter-clockwise by a multiple of 90 degrees, so a mirror with a half turn
 mirrors it about the y axis. Wires run straight from a pin to a named track
-(`Tracks`, `route`, `cross`), with via stacks up to TopMetal1. `block_promise`
+(`Tracks`, `route`, `cross`), with the via stacks of devices.py up to TopMetal1. `block_promise`
 gathers the rings, wells and splits of the instances into the block's promise,
 so the structure check holds a block as it holds a flat cell.
 
@@ -82,7 +83,7 @@ so the structure check holds a block as it holds a flat cell.
 
 | folder | content |
 |---|---|
-| abode_tiles/ | tech (layers and rules), devices, place (instances, tracks and block promises), mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), loopgain (margins of a written loop gain) |
+| abode_tiles/ | tech (layers and rules), devices (shapes, device rows and via stacks), place (instances, tracks and block promises), mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), measure (BP f0 and Q, shared by the posts and the sizing code), biquad_bench and loopgain (the posts of the biquad benches and of a written loop gain) |
 | abode_tiles/checks/ | own layout checks: ring and n-well structure against each cell's declaration and promise, LU.b and wide-metal spacing |
 | abode_tiles/templates/ | jinja2 netlist templates |
 | benches/ | ngspice decks and bench scripts |
