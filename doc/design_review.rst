@@ -11,7 +11,9 @@ carries their fixes. The figures in the failing cases of R1 to R11 (the NMOS
 leakage of R1, the 57 s transient of R11 and the rest) are the review's own,
 from "Design review of the filter tile plan", and we have not rerun them. Our
 own runs are named in the last column. The review of the landed transconductor schematic, by
-simulation with the kit's models, added R12 to R14. We keep the findings here in our own terms, together with
+simulation with the kit's models, added R12 to R14. The review of 99ce803, which also read the measurement posts
+and ran a seeded mutation draw over them, added R18; its other findings belong to later work and are entered
+when that work lands. We keep the findings here in our own terms, together with
 the test or run that covers each, and we fill in that column as the tests land.
 
 The sizing code, the QFG bias study, the ladder benches and the stage timing of
@@ -208,6 +210,31 @@ Review findings
        -5.7 mV at tt, -1.0 mV at ff_hot, +49.5 mV at ss_cold and +49.9 to
        +91.0 mV on five ss_cold seeds against 2 mV. Listed as
        todo:case:wake_drift until the tuner's wake row judges it.
+   * - R18
+     - Two posts passed wrong figures. The THD post checked its time step
+       with numpy's default absolute tolerance of 10 ns, so on the 4 us grid
+       of lp_thd a sine whose later steps were 0.25% long read 0.44% THD,
+       and on a 65 ns grid a 9 ns error read 26.5%. The loop-gain post took
+       a sweep that still stood above unity at its last point and reported
+       a phase margin of 57 degrees for a crossing that lies beyond the
+       sweep. Five mutations of the same draw survived the tests.
+     - Serious
+     - The THD post holds every step of the window it judges to the
+       window's own step with no absolute tolerance, and refuses a period
+       count that is not an integer. The loop-gain post refuses a sweep
+       that ends at or above unity, a phase step over 90 degrees between
+       neighbouring points (the branch is then in doubt) and a phase
+       margin outside -180 to 180 degrees. The LP DC gain takes the roll-off
+       at f0 and Q out of the sweep's first point and refuses a zero LP.
+     - tests/test_biquad_bench.py (grid, period count, window, LP gain, the
+       THD post on written files, tails that are not finite) and
+       tests/test_loopgain.py (sweep end on the ota_loop grid and just past
+       unity, phase steps, margin range, line numbers, tail fields). The
+       surviving mutations: tests/test_loopgain.py (line number),
+       tests/test_sizing_biquad.py (unit split of 3 and 4 units, node
+       capacitance sums), tests/test_checks_structure.py (MIM unit centre
+       above and below its MIM) and tests/test_checks_rules.py (three places
+       a rule with four violations).
 
 Second review cases
 -------------------

@@ -301,7 +301,14 @@ The set loop has three benches of its own:
   frequency, the gain margin at every -180 degree crossing and the DC loop
   gain. It refuses a case whose DC loop gain is under 15.1 dB or whose tail
   VSD is under 0.1 V, because Newton can land in the squeezed QFG state with
-  a loop gain that looks normal.
+  a loop gain that looks normal. It also refuses a sweep that still stands
+  at or above unity at its last point, a phase step of more than 90 degrees
+  between neighbouring points (unwrap can then pick the wrong branch) and a
+  margin outside -180 to 180 degrees. On the extracted ota the largest step
+  between neighbouring points is 2.6 degrees and the sweep ends 62 to 69 dB
+  under unity (``signoff sim signoff/bdqfg.toml ota_loop --corner
+  tt,ss_cold,ff_hot --samples 0`` on the extracted ota with the post of
+  6f65775, which gave 68.5, 93.2 and 51.4 degrees as before).
 - ota_kick starts from the operating point with the ladder at code 63 and
   steps inp by 1 mV at 1 us, with a 2 ns maximum step, 70 steps per period
   at the highest unity gain. It prints the step at setf, the peak-to-peak of
