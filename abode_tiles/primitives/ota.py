@@ -2,8 +2,7 @@ import klayout.db as kdb
 
 from .. import devices as dv
 from .. import tech
-from ..devices import Rect
-from ..devices import on_grid, via_stack
+from ..devices import Rect, on_grid, via_stack
 from ..place import Tracks, block_promise, place, snap, subcell, to_box, to_rect
 from ..sizing import cells
 from . import cell_table
