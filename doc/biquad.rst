@@ -231,17 +231,18 @@ biquad_ac run there takes several minutes against seconds at tt.
   at a time, and writes the three responses. The post reads f0 at the peak of
   BP and Q as f0 over the 3 dB bandwidth of BP, which for Eq. 9 are the pole
   f0 and Q. The q_mc row reads q. The LP DC gain is the first point of LP
-  (1 kHz) with the second-order roll-off at that f0 and Q taken out; a zero
-  LP, or a sweep that starts less than a decade below f0, is refused. Up to commit 1a08c4e the deck also ran BP
-  at codes 9 and 59, the codes of ss_cold and ff_hot; those sweeps were
-  dropped to keep CI within its hour, and the figures below come from them.
+  (1 kHz) with the second-order roll-off at that f0 and Q taken out. A zero
+  LP, or a sweep that starts less than a decade below f0, is refused. Up to
+  commit 1a08c4e the deck also ran BP at codes 9 and 59, the codes of
+  ss_cold and ff_hot; those sweeps were dropped to keep CI within its hour,
+  and the figures below come from them.
 - lp_thd drives lp with 100 mVpp at 1 kHz for 5 ms. The post takes the DFT
   of out over the last four periods on a 4 us grid and prints thd_pct from
   harmonics 2 to 10. Every step of those four periods must lie within 1 ppm
   of the window's own step, and the window must close on whole periods,
   with no absolute tolerance, so an uneven grid is refused rather than
-  read. The transient needs abstol 1e-13, as ota_gm does. At
-  1e-16 its step collapses on the pA currents of the QFG nodes.
+  read. The transient needs abstol 1e-13, as ota_gm does. At 1e-16 its step
+  collapses on the pA currents of the QFG nodes.
 - lp_shift finds the pole f0 where the HP phase passes 90 degrees at the
   wake-high operating point, then runs 12 ms from wake twice, once undriven
   and once with 100 mVpp at that frequency on lp. It prints the mean of out

@@ -212,12 +212,14 @@ Review findings
        todo:case:wake_drift until the tuner's wake row judges it.
    * - R18
      - Two posts passed wrong figures. The THD post checked its time step
-       with numpy's default absolute tolerance of 10 ns, so on the 4 us grid
-       of lp_thd a sine whose later steps were 0.25% long read 0.44% THD,
-       and on a 65 ns grid a 9 ns error read 26.5%. The loop-gain post took
-       a sweep that still stood above unity at its last point and reported
-       a phase margin of 57 degrees for a crossing that lies beyond the
-       sweep. Five mutations of the same draw survived the tests.
+       with numpy's default absolute tolerance of 10 ns. In the review's
+       cases a pure sine on the 4 us grid of lp_thd whose later steps were
+       0.25% long read 0.44% THD, and on a 65 ns grid a 9 ns error read
+       26.5%; in our test cases the post of 99ce803 read 0.21% and 18.5%.
+       The loop-gain post took a sweep that still stood above unity at its
+       last point and reported a phase margin of 57.4 degrees for a
+       crossing that lies beyond the sweep. Five mutations of the same draw
+       survived the tests.
      - Serious
      - The THD post holds every step of the window it judges to the
        window's own step with no absolute tolerance, and refuses a period

@@ -161,7 +161,7 @@ def test_thd_whole_periods_must_be_a_whole_number_type():
 
 
 def test_thd_refuses_later_steps_a_quarter_percent_long():
-    # a first step of 4 us and every later one 4.0099 us: with numpy's default atol this read 0.44% THD
+    # a first step of 4 us and every later one 4.0099 us: with numpy's default atol 99ce803 read 0.21% THD
     steps = np.full(1300, 4.0099e-6)
     steps[0] = 4e-6
     time = np.concatenate([[0.0], np.cumsum(steps)])
@@ -172,7 +172,7 @@ def test_thd_refuses_later_steps_a_quarter_percent_long():
 
 @pytest.mark.parametrize("first_s", [56e-9, 74e-9])
 def test_thd_refuses_a_grid_that_makes_no_whole_periods(first_s):
-    # 65 ns does not divide 1 ms; with numpy's default atol a first step 9 ns off read 26.5% THD
+    # 65 ns does not divide 1 ms; with numpy's default atol 99ce803 read 18.5% THD after a 74 ns first step
     steps = np.full(int(4.2e-3 / 65e-9), 65e-9)
     steps[0] = first_s
     time = np.concatenate([[0.0], np.cumsum(steps)])

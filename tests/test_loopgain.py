@@ -130,7 +130,7 @@ def test_sweep_end_just_past_unity_either_way():
 
 
 def test_phase_step_past_half_a_turn_fails():
-    # 13 points, -100 to -300 degrees in one step before the crossing: unwrap read it as +160 and pm 235
+    # 13 points, -100 to -300 degrees in one step before the crossing: unwrap reads +160, and 99ce803 gave pm 228
     frequency = np.logspace(3, 9, 13)
     gain = np.linspace(42, -18, 13)
     phase = [0, -20, -40, -60, -80, -100, -300, -305, -310, -315, -320, -325, -330]

@@ -8,7 +8,7 @@ from ..tech import MN, WIDE_RULES, rule
 from .layout import CheckError, dbu, gds_path, has_shapes, read_cell, region, where
 
 CIRCLE_POINTS = 256
-PLACES = 3      # listed for each rule, so that a report stays one line a rule
+PLACES = 3      # places listed a rule, to keep each report line short
 
 
 @dataclass

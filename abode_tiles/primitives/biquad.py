@@ -2,8 +2,7 @@ import klayout.db as kdb
 
 from .. import devices as dv
 from .. import tech
-from ..devices import Rect
-from ..devices import via_stack
+from ..devices import Rect, via_stack
 from ..place import Tracks, block_promise, place, snap, subcell, to_box, to_rect
 from . import cell_table
 from .render import render
@@ -34,18 +33,18 @@ RIGHT_EXITS = [("ref", "vcm", "vcm"), ("inn", "out", "out"), ("out", "v1", "out"
                ("wake", "wake", "wake"), ("vq", "vq", "vq"), ("vdd", "vdd", "vdd"), ("vss", "vss", "vss")]
 
 
-def metal_region(drawer, cell, metal):
+def metal_region(drawer, cell, metal, cells):
     index = drawer.layout.find_layer(metal.layer, metal.datatype)
     if index is None:
         return kdb.Region()
-    return kdb.Region(subcell(drawer, cell, cell_table()).cell.begin_shapes_rec(index)).merged()
+    return kdb.Region(subcell(drawer, cell, cells).cell.begin_shapes_rec(index)).merged()
 
 
-def track_of(drawer, placed, port):
+def track_of(drawer, placed, port, cells):
     """The instance's own Metal3 track under a port's pin, in parent um."""
     pin = placed.pin(port)
     local = to_box(pin.rect).transformed(placed.trans.inverted())
-    hits = [polygon for polygon in metal_region(drawer, placed.cell, pin.metal).each()
+    hits = [polygon for polygon in metal_region(drawer, placed.cell, pin.metal, cells).each()
             if polygon.bbox().contains(local.center())]
     if len(hits) != 1:
         raise ValueError(f"{placed.name}: no single {pin.metal.name} track under port {port}")
@@ -111,7 +110,7 @@ def draw(drawer):
         which = 1 if placed is xg1 else 2
         for k, (port, *nets) in enumerate(LEFT_EXITS):
             net = nets[which - 1]
-            pin, track = track_of(drawer, placed, port)
+            pin, track = track_of(drawer, placed, port, cells)
             x = snap(placed.bbox.x1 - EDGE - k * PITCH)
             y = snap(pin.rect.cy)
             wire(drawer, tech.METAL3, "horizontal", y, track.x1 + WIDTH, x)
@@ -126,7 +125,7 @@ def draw(drawer):
                                                  top + EDGE + WIDTH / 2), net)
         for k, (port, *nets) in enumerate(RIGHT_EXITS):
             net = nets[which - 1]
-            pin, track = track_of(drawer, placed, port)
+            pin, track = track_of(drawer, placed, port, cells)
             x = snap(placed.bbox.x2 + EDGE + k * PITCH)
             y = snap(pin.rect.cy)
             wire(drawer, tech.METAL3, "horizontal", y, track.x2 - WIDTH, x)

@@ -225,7 +225,7 @@ class Block:
 def plate_stack(block, placed, offset=0.0):
     """TopMetal1 from the top plate past the Metal5 plate below it, then a stack down to Metal4."""
     top = placed.pin("t").rect
-    plate = placed.box(corners(plate_box(block.drawer, placed.cell)))
+    plate = placed.box(corners(plate_box(block, placed.cell)))
     half = tech.rule("TM1.a") / 2
     x = snap(top.cx + offset)
     y = snap(plate.y1 - PLATE_CLEARANCE - FIFTH_LANDING / 2)
@@ -234,9 +234,9 @@ def plate_stack(block, placed, offset=0.0):
     return x, y
 
 
-def plate_extra(drawer, cell):
+def plate_extra(block, cell):
     """The part of a plate stack below a capacitor cell, in the cell's own um."""
-    box = plate_box(drawer, cell)
+    box = plate_box(block, cell)
     half = tech.rule("TM1.a") / 2
     return Rect(-half, box.y1 - PLATE_CLEARANCE - FIFTH_LANDING / 2 - half, half, box.y1)
 
@@ -245,9 +245,9 @@ def corners(r):
     return [r.x1, r.y1, r.x2, r.y2]
 
 
-def plate_box(drawer, cell):
+def plate_box(block, cell):
     """The bottom plate of a single capacitor in its own um: the cell without the tab on its left."""
-    sub = subcell(drawer, cell, cell_table())
+    sub = subcell(block.drawer, cell, block.cells)
     box = to_rect(sub.cell.bbox())
     tab = sub.pins["b"][0][1]
     return Rect(tab.x2, box.y1, box.x2, box.y2)
@@ -265,7 +265,7 @@ def layout(drawer):
     sizes = cells.ota()
     block = Block(drawer)
     half = AXIS_GAP / 2
-    cap_extra = plate_extra(drawer, "cmim_0p1")
+    cap_extra = plate_extra(block, "cmim_0p1")
 
     # QFG BIAS AND INPUT CAPACITORS
     edge = -half
