@@ -4,11 +4,10 @@ biquad low-pass distortion, 100 mVpp at 1 kHz on lp
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IBIAS 0 ibias 2u
-* Wake pulse at the start. The operating point takes the DC values (wake low, vq at VSS), as ngspice notes in the
-* log; at t = 0 wake rises with vq at a quarter of vdd, so the wake switches pull the QFG nodes towards vq, and wake
-* falls at 20 us, as after a wake. With the deck of commit 11d423e (no pulse, a 2 us step) the operating point on the
-* extracted biquad at ss_cold failed after some 13 minutes of stepping; this deck reaches it directly, for a reason
-* we have not found.
+* Wake pulse at the start. The transient's operating point takes the values at t = 0, wake high and the QFG
+* nodes held at vq (a quarter of vdd), and wake falls at 20 us, as after a wake. With the deck of commit 11d423e
+* (no pulse, a 2 us step) the operating point on the extracted biquad at ss_cold failed after some 13 minutes of
+* stepping; this deck reaches it directly.
 VWAKE wake 0 dc 0 pwl(0 {vdd} 20u {vdd} 21u 0)
 VQ vq 0 dc 0 pwl(0 {vdd/4} 1 {vdd/4})
 
@@ -39,9 +38,11 @@ VGH6 gh6 0 0
 VGH7 gh7 0 0
 
 * OPTIONS
-* Nodesets and itl1 as in biquad_ac. abstol is 1e-13, as in ota_gm: at 1e-16 the transient step collapses on the pA
-* currents of the QFG nodes. The operating point still lands in the settled QFG state at ss_cold (tails 0.127 V).
-.options abstol=1e-13 gmin=1e-15 itl1=20000 rshunt=1e15
+* Nodesets as in biquad_ac. abstol is 1e-13, as in ota_gm: at 1e-16 the transient step collapses on the pA
+* currents of the QFG nodes. itl1 is 1000, not the 20000 of biquad_ac: from the wake-high start Newton needs some
+* 20 iterations at 0.8 V, and at 0.6 V it fails even at 20000 while gmin stepping finds the same point, so the
+* higher limit only cost each 0.6 V run some 170 s.
+.options abstol=1e-13 gmin=1e-15 itl1=1000 rshunt=1e15
 .nodeset v(out)=0.4 v(v1)=0.4 v(ibias)=0.35 v(xdut.setf1)=0.4 v(xdut.sets1)=0.4 v(xdut.setf2)=0.4 v(xdut.sets2)=0.4
 .nodeset v(xdut.xg1.qfg1)=0.2 v(xdut.xg1.qfg2)=0.2 v(xdut.xg1.qfg3)=0.2 v(xdut.xg1.qfg4)=0.2
 .nodeset v(xdut.xg1.error)=0.3 v(xdut.xg1.diode)=0.3 v(xdut.xg1.tail1)=0.6 v(xdut.xg1.tail2)=0.6 v(xdut.xg1.pbias)=0.4
@@ -77,7 +78,9 @@ set num_threads=1
 * TRANSIENT
 * One period settles and the post judges the last four, on the 4 us grid that linearize gives. It also takes the
 * least tail VSD over the run. fourier gives a second THD, from the last period alone, for the comparison test.
-tran 4u 5m 0 4u
+* The solver steps at up to 8 us, 125 points a period, and linearize interpolates the 4 us grid; against a 4 us
+* step this halves the run and moves thd_pct by under 0.004 points.
+tran 4u 5m 0 8u
 let g1_tail1_vsd = v(vdd) - v(xdut.xg1.tail1)
 let g1_tail2_vsd = v(vdd) - v(xdut.xg1.tail2)
 let g2_tail1_vsd = v(vdd) - v(xdut.xg2.tail1)

@@ -1,8 +1,8 @@
 ota gm times rset at 1 kHz, from a start-up transient
 * SUPPLY AND BIAS
-* The transient's operating point takes the DC values, wake low and vq at VSS, as ngspice notes in the log. At
-* t = 0 wake rises with vq at 0.2 V, near the balance, as a replica would give, so the wake switches pull the QFG
-* nodes towards vq. Wake falls at 80 us, as it does after power-up, and the QFG nodes settle to their balance.
+* The transient's operating point takes the values at t = 0: wake high, with vq at 0.2 V near the balance, as a
+* replica would give, so the wake switches hold the QFG nodes there. Wake falls at 80 us, as it does after
+* power-up, and the QFG nodes settle to their balance. A plain op takes the DC values, wake low and vq at VSS.
 * The DC values and the AC inputs also serve a plain op and ac on this circuit.
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
