@@ -211,12 +211,13 @@ is found directly, as in the DC benches of the transconductor: itl1=20000,
 gmin=1e-15 and nodesets near the settled QFG state on both transconductors
 and both ladders. lp_thd and lp_shift start with a wake pulse. In lp_shift
 the operating point is taken with wake high and vq at 0.2 V, the QFG nodes
-held by the wake switches. lp_thd takes the DC values (wake low, vq at VSS),
-as ngspice notes in the log, and at t = 0 wake rises with vq at a quarter of
-vdd. In both, wake falls at 20 us. With the lp_thd deck of commit 11d423e,
-which had no pulse, Newton found no operating point on the extracted biquad
-at ss_cold, and the failed search took some 13 minutes. The deck with the
-pulse reaches it directly, for a reason we have not found. Every bench
+held by the wake switches. lp_thd does the same with vq at a quarter of vdd:
+the transient's operating point takes the sources' values at t = 0, wake high
+and the QFG nodes held at vq, and not their DC values (wake low) as an
+earlier version of this note said. In both, wake falls at 20 us. With the
+lp_thd deck of commit 11d423e, which had no pulse, Newton found no operating
+point on the extracted biquad at ss_cold, and the failed search took some
+13 minutes. The pulse gives Newton the held gates as its start. Every bench
 writes the VSD of the four tails, and its post
 (``python -m abode_tiles.biquad_bench``) refuses a run whose least tail VSD at
 the operating point is under 0.1 V, the squeezed QFG state. For a transient
@@ -237,8 +238,13 @@ biquad_ac run there takes several minutes against seconds at tt.
   ss_cold and ff_hot; those sweeps were dropped to keep CI within its hour,
   and the figures below come from them.
 - lp_thd drives lp with 100 mVpp at 1 kHz for 5 ms. The post takes the DFT
-  of out over the last four periods on a 4 us grid and prints thd_pct from
-  harmonics 2 to 10. Every step of those four periods must lie within 1 ppm
+  of out over the last four periods on the 4 us grid of linearize and prints
+  thd_pct from harmonics 2 to 10. The solver steps at up to 8 us and itl1 is
+  1000. Against a 4 us step and itl1 20000, this moved thd_pct by 0.0032
+  points at most and cut the six runs from 833 s to 222 s of simulation, one
+  run at a time on one core on the extracted biquad of commit b009d40: the
+  0.6 V runs spent some 170 s each on a direct Newton that fails at any
+  itl1 before gmin stepping finds the same point. Every step of those four periods must lie within 1 ppm
   of the window's own step, and the window must close on whole periods,
   with no absolute tolerance, so an uneven grid is refused rather than
   read. The transient needs abstol 1e-13, as ota_gm does. At 1e-16 its step
@@ -248,7 +254,13 @@ biquad_ac run there takes several minutes against seconds at tt.
   and once with 100 mVpp at that frequency on lp. It prints the mean of out
   over the last 60 whole periods of the driven run against that of the
   undriven run (out_shift_mv), so the QFG drift after wake cancels, and the
-  move of the driven mean from the 60 periods before (out_settle_mv).
+  move of the driven mean from the 60 periods before (out_settle_mv). We
+  found no cheaper deck whose figures stay put, on the extracted biquad of
+  commit b009d40 at the three corners: a driven step of 4 us moved
+  out_shift_mv by +0.2 mV and one of 2.5 us by +0.08 mV at tt, an undriven
+  step of 100 us moved it by -0.07 mV at ss_cold, and KLU stopped 3 of 10
+  runs with "timestep too small". The undriven run itself carries step
+  error: at tt a 2 us step instead of 20 us lowers its mean by 0.085 mV.
 - biquad_gm measures one ota with its slave ladder at code 33, out held at
   vcm, from 1 kHz to 300 kHz. It prints |Gm| and its lead at 30 kHz and the
   input and output capacitance, and writes Gm for the proof. It is an ota
@@ -309,8 +321,14 @@ of commit 1a08c4e and biquad_ac with that of commit 11d423e.
 
 Both binding rows are met at every corner. Without the wake pulse the
 extracted biquad gave 0.020% at tt (deck of commit 11d423e), against 0.095%
-with it. The QFG nodes still drift inside the window after wake, which we
-take to be the cause; the two have not been separated. lp_shift at tt holds
+with it. The QFG nodes still drift inside the window after wake. From the
+settled state, the deck lp_thd_settled (wake low throughout, so the
+transient starts on the wake-low balance) gave 0.020% at tt and 0.089% at
+ff_hot on the extracted biquad of the commit of this note (``signoff sim
+signoff/bdqfg.toml lp_thd_settled``), against 0.108% and 0.086% for lp_thd
+with its wake pulse; at ss_cold its operating point was still in gmin
+stepping after ten minutes and we stopped it. lp_thd_settled has no row and
+does not run in CI. lp_shift at tt holds
 1.69 mV of its 2 mV. At 0.6 V and ss_cold the operating point itself lands
 in the squeezed QFG state with 0.045 V of tail VSD, and the post refuses the
 run. lp_thd ran 8 ms with five judged periods at commit 1a08c4e; it now runs

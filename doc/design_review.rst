@@ -12,8 +12,8 @@ leakage of R1, the 57 s transient of R11 and the rest) are the review's own,
 from "Design review of the filter tile plan", and we have not rerun them. Our
 own runs are named in the last column. The review of the landed transconductor schematic, by
 simulation with the kit's models, added R12 to R14. The review of 99ce803, which also read the measurement posts
-and ran a seeded mutation draw over them, added R18; its other findings belong to later work and are entered
-when that work lands. We keep the findings here in our own terms, together with
+and ran a seeded mutation draw over them, added R18. R15 and R16 are entered with the second design of the gate
+bias; the other findings of the plan's review are entered when their work lands. We keep the findings here in our own terms, together with
 the test or run that covers each, and we fill in that column as the tests land.
 
 The sizing code, the QFG bias study, the ladder benches and the stage timing of
@@ -210,6 +210,27 @@ Review findings
        -5.7 mV at tt, -1.0 mV at ff_hot, +49.5 mV at ss_cold and +49.9 to
        +91.0 mV on five ss_cold seeds against 2 mV. Listed as
        todo:case:wake_drift until the tuner's wake row judges it.
+   * - R15
+     - After wake each gate must start within 0.1 to 0.2 mV of its own
+       balance, but the four balances differed by a pattern of -1.2 mV at tt
+       and -1.7 mV at ss_cold, and the PMOS wake switch stopped 10 to 23 mV
+       short when cold.
+     - Serious
+     - Not fixed. The pattern comes from the error node sitting 5 to 9 mV
+       above the diode node (M9 in 2 um fingers). Wider M9 fingers and an
+       NMOS switch stack that lands every gate were tried and dropped
+       (note "Wake study of the transconductor", section "Attempts").
+     - wake_settle, wake_settle_mc, tail_headroom and wake_headroom, and
+       the fault no_precharge, in signoff; the wake study. The misses are
+       listed in signoff/pending.
+   * - R16
+     - At ss, 85 C, 0.76 V the tail kept only 0.080 to 0.083 V of VSD on the
+       extracted ota, because the gate balance rose to about 0.37 V.
+     - Serious
+     - Not fixed. The PMOS switch's drain junction to its well at VDD lifts
+       the gate there. The NMOS stack removed it (0.251 V) but was dropped.
+     - The closure crossing ss_hot_0v76 of signoff/ota_closure.toml
+       (0.082 V at the balance), listed as todo:review:R16.
    * - R18
      - Two posts passed wrong figures. The THD post checked its time step
        with numpy's default absolute tolerance of 10 ns. In the review's

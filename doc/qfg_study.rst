@@ -321,6 +321,66 @@ leaks so much when open at ff_hot that it pulls the QFG to VSS, which also
 raises the corner far above 500 Hz. A wider PMOS precharges better but its
 leakage when open lifts the hot balance. We took 1 um.
 
+Second wake switch
+------------------
+
+The PMOS switch above could not land a gate when cold, and its drain junction
+to its well at VDD lifted the open balance when hot (to 0.331 V at ss, 85 C,
+0.76 V, against 0.148 V for the sink alone). We tried these switches on one
+gate, each landing from 0.35 V and from 0 V with vq at the open balance, with
+``.venv/bin/python benches/qfg/switch_candidates.py`` (input device, Cin and
+the candidate at each corner, 20 ns steps). Landing errors are at 50 us; the
+corner frequency is at ff_hot with vq at the balance.
+
+.. list-table:: Wake switches of the second design
+   :header-rows: 1
+
+   * - switch
+     - landing error at ss_cold (mV)
+     - open balance at ss, 85 C, 0.76 V
+     - corner at ff_hot
+   * - PMOS 1/0.13, well on its gate (first design)
+     - +27.2 from 0.35 V, -195.7 from 0 V
+     - 0.331 V
+     - 240 Hz
+   * - PMOS 1/0.13, well on vq
+     - +56.3, -204.1
+     - 0.157 V
+     - 244 Hz
+   * - NMOS 0.15/1
+     - 0.000
+     - 0.147 V
+     - 5116 Hz
+   * - NMOS 0.2/0.13, four in series
+     - 0.000
+     - 0.146 V
+     - 293 Hz
+   * - NMOS 0.3/0.13, four in series
+     - 0.000
+     - 0.146 V
+     - 299 Hz
+   * - NMOS 0.3/0.13, five in series
+     - 0.000
+     - 0.145 V
+     - 285 Hz
+
+- A long NMOS conducts well when cold but leaks 3.3 nS open at ff_hot. A
+  short one leaks about twenty times less, and a stack divides the leakage
+  by its length. The sink alone gives 231 Hz at ff_hot.
+- Every NMOS stack lands within 0.1 mV in under 2 us at every corner, and
+  steps all gates alike at release (-1.8 to -3.3 mV for five devices).
+- With vq at 0 V the open stack pulls the gate to 0.02 V at ff_hot, so vq
+  must stay near the balance while wake is low.
+- We built the five-device stack into the ota and biquad (vq at 0.15 V in
+  every bench) and ran signoff on the extracted blocks. lp_shift read
+  -10.4 mV at ff_hot against its 2 mV, where the PMOS gives 1.4 mV. We take the
+  cause to be the open stack's leakage, about a fifth of the sink's
+  conductance at ff_hot, rectifying the gate swing at f0, but we did not
+  separate it.
+  At ss_cold the direct Newton found no operating point for the 80 kohm case
+  of ota_loop. We kept the PMOS switch (note "Wake study of the
+  transconductor", section "Attempts").
+
 Misses and open items
 ---------------------
 

@@ -37,8 +37,8 @@ FALLBACK_NOTE = "Transient op started"
 VQ_TOLERANCE_V = 1e-6
 # The two steps of the fine runs must give offsets within this of each other at every time.
 STEP_BOUND_MV = 0.2
-# The spread of the 300 ms value at tt over long-run max steps of 2, 5 and 20 us ("Wake study of the
-# transconductor", section "Agreement of the two runs").
+# The spread of the 300 ms value at tt over long-run max steps of 2, 5 and 20 us, 0.5 mV in the study of commit
+# 81dcc50.
 LONG_BOUND_MV = 0.5
 JOBS = 3
 

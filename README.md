@@ -83,7 +83,7 @@ so the structure check holds a block as it holds a flat cell.
 
 | folder | content |
 |---|---|
-| abode_tiles/ | tech (layers and rules), devices (shapes, device rows and via stacks), place (instances, tracks and block promises), mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), measure (BP f0 and Q, shared by the posts and the sizing code), biquad_bench and loopgain (the posts of the biquad benches and of a written loop gain) |
+| abode_tiles/ | tech (layers and rules), devices (shapes, device rows and via stacks), place (instances, tracks and block promises), mim (cap_cmim units), primitives, sizing, build, sim (ngspice runs of our benches and their figures), measure (BP f0 and Q, shared by the posts and the sizing code), biquad_bench, loopgain and wake_bench (the posts of the biquad benches, of a written loop gain and of the wake bench) |
 | abode_tiles/checks/ | own layout checks: ring and n-well structure against each cell's declaration and promise, LU.b and wide-metal spacing |
 | abode_tiles/templates/ | jinja2 netlist templates |
 | benches/ | ngspice decks and bench scripts |
@@ -104,7 +104,10 @@ so the structure check holds a block as it holds a flat cell.
 | `.venv/bin/python benches/ota/proof.py` | Gm over Rset, Rout and noise against the hand equations | Transconductor (ota) |
 | `signoff sim signoff/ota_closure.toml ota_gm --corner ff_hot_0v76` | an ota bench at a closure crossing, on the extracted netlist | Transconductor (ota) |
 | `.venv/bin/python doc/figures/render_layout.py ota` | the layout plot of a built cell into doc/figures | Transconductor (ota) |
-| `.venv/bin/python benches/ota/wake_study.py` | output offset after wake against its 300 ms value at tt, ss_cold, ff_hot and five ss_cold seeds | Wake study of the transconductor |
+| `.venv/bin/python benches/ota/wake_study.py` | output offset after wake against its wake-low DC balance at tt, ss_cold, ff_hot and five ss_cold seeds, at two time steps, and one 300 ms run at tt against the balance | Wake study of the transconductor |
+| `.venv/bin/python benches/qfg/switch_candidates.py` | wake switch candidates on one QFG node: landing, open balance, corner and release step | QFG bias study |
+| `signoff sim signoff/bdqfg.toml lp_thd_settled --corner tt` | lp_thd from the wake-low balance, outside CI | Biquad |
+| `signoff sim signoff/ota_closure.toml wake_settle --corner ss_hot_0v76` | the wake bench and its headroom at ss, 85 C, 0.76 V | Wake study of the transconductor |
 | `signoff sim signoff/bdqfg.toml lp_thd --corner tt` | a biquad bench at one corner on the extracted netlist (also biquad_ac, lp_shift, biquad_gm) | Biquad |
 | `.venv/bin/python benches/biquad/proof.py` | LP, BP and HP of biquad_ac against Eq. 9 evaluated with lcapy | Biquad |
 | `.venv/bin/python doc/figures/biquad_responses.py` | the plot of the three responses against Eq. 9 | Biquad |
