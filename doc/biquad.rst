@@ -537,10 +537,13 @@ Misses and open items
   extraction (0.778 to 0.832 over the 40 samples of the clean-clone CI of
   commit 1a08c4e), against 0.9 to 1.1 for the stretch row
   q_mc, which misses in all 40 samples (0.793 to 0.850). The lead of Gm
-  (todo:miss:gm_phase_30k) is the cause. The sizing report finds that
-  splitting the 32 units of the cmim_20p as 12 for C1 and 20 for C2 gives a
-  hand Q of 1.00 to 1.02 at the three corner codes, with f0 about 4% higher,
+  (rows gm_phase_160k and gm_phase_320k) is the cause. The sizing report finds
+  that splitting the 32 units of the cmim_20p as 12 for C1 and 20 for C2 gives
+  a hand Q of 1.00 to 1.02 at the three corner codes, with f0 about 4% higher,
   which the tuner takes up. That changes the cmim_20p array and is not done.
+  Any change that brings Q near 1 also raises the swing at f0, and with it
+  lp_shift: with the compensation cancel Q came to 0.96 and lp_shift to
+  2.63 mV at tt (note "Compensation cancel study").
 - lp_thd_0v6 is refused at ss_cold on the extracted biquad. Its operating
   point, taken at wake low, lands in the squeezed QFG state with 0.045 V of
   tail VSD. An operating point taken with the QFG nodes held at a replica

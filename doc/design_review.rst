@@ -13,7 +13,7 @@ from "Design review of the filter tile plan", and we have not rerun them. Our
 own runs are named in the last column. The review of the landed transconductor schematic, by
 simulation with the kit's models, added R12 to R14. The review of 99ce803, which also read the measurement posts
 and ran a seeded mutation draw over them, added R18. R15 and R16 are entered with the second design of the gate
-bias; the other findings of the plan's review are entered when their work lands. We keep the findings here in our own terms, together with
+bias, R17 and R21 with the Gm phase rows; the other findings of the plan's review are entered when their work lands. We keep the findings here in our own terms, together with
 the test or run that covers each, and we fill in that column as the tests land.
 
 The sizing code, the QFG bias study, the ladder benches and the stage timing of
@@ -231,6 +231,24 @@ Review findings
        the gate there. The NMOS stack removed it (0.251 V) but was dropped.
      - The closure crossing ss_hot_0v76 of signoff/ota_closure.toml
        (0.082 V at the balance), listed as todo:review:R16.
+   * - R17
+     - The Miller capacitor of the set loop draws its current out of setf and
+       out copies it, so Gm leads by Cc/C at f0 and Q is 0.814 (tt,
+       extracted) and 0.778 to 0.832 over 40 samples.
+     - Serious
+     - Not fixed on main. A cancel that copies the Miller current back out of
+       the out branch meets the Gm phase rows and gives Q of 0.96, but then
+       lp_shift misses (note "Compensation cancel study").
+     - gm_phase_160k and gm_phase_320k in signoff, listed as missed; q_mc
+       (stretch).
+   * - R21
+     - With a phase a in both integrators the LP output lags 90 degrees near
+       (1 + a/2) G/C while Eq. 9's f0 lies near (1 - a/2) G/C, so the lock
+       lands about a away from the f0 that the row reads.
+     - Serious
+     - The Gm phase rows hold the phase at 30 kHz to 5 mrad. They miss on the
+       landed ota (53 to 131 mrad).
+     - gm_phase_160k and gm_phase_320k in signoff.
    * - R18
      - Two posts passed wrong figures. The THD post checked its time step
        with numpy's default absolute tolerance of 10 ns. In the review's
@@ -387,8 +405,8 @@ exactly. With the select pump up the least phase margin was 50.0 degrees
        takes it (Cc and C are both cap_cmim, so the ratio holds over
        corners) or a compensation whose current out does not copy (a
        current-buffered Miller with a cancelling copy into out).
-     - ota_gm30k prints the phase at every corner; listed as
-       todo:miss:gm_phase_30k.
+     - The own rows gm_phase_160k and gm_phase_320k (ota_gm30k), listed as
+       missed; see R17.
    * - C3
      - The nulling resistor is rhigh, whose value rises when cold while
        1/gm9 falls, so Rz gm9 runs from 0.65 (ss MOS, rhigh bcs, 85 C) to

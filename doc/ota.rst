@@ -616,8 +616,10 @@ settled state. At ss_cold the least tail VSD over 20 samples is 0.119 V
 Misses and open items
 ---------------------
 
-- Gm's phase lead at 30 kHz, 53 to 131 mrad, against about 10 mrad (see Set
-  loop). It is listed as todo:miss:gm_phase_30k.
+- Gm's phase lead at 30 kHz, 53 to 131 mrad, against 5 mrad (see Set loop).
+  The own rows gm_phase_160k and gm_phase_320k judge it and are listed as
+  missed. A cancel that meets them is described in the note "Compensation
+  cancel study"; it is not landed, because with Q near 1 lp_shift misses.
 - The nulling resistor is rhigh, whose value falls when hot while 1/gm9
   rises. The review of the compensation found a gain margin of 5.3 dB and,
   with Rz 20% high, a phase margin of 27.8 degrees at ff MOS with rhigh wcs at
