@@ -3,9 +3,9 @@ Compensation cancel study
 
 The set loop's Miller capacitor draws its current out of setf, and out copies
 the whole set-branch current, so Gm = 1/Rset + s Cc. On the landed ota Gm
-leads by 59, 65 and 53 mrad at 30 kHz and 160 kohm and by 119, 131 and
-107 mrad at 320 kohm (tt, ss_cold, ff_hot, extracted), and the biquad's Q is
-0.814. The own rows gm_phase_160k and gm_phase_320k now hold that phase to
+leads by 59.7, 65.9 and 53.4 mrad at 30 kHz and 160 kohm and by 120.5, 132.4
+and 108.6 mrad at 320 kohm (tt, ss_cold, ff_hot, extracted, clean-clone CI of
+9ea796d), and the biquad's Q is 0.814. The own rows gm_phase_160k and gm_phase_320k now hold that phase to
 5 mrad, and they miss on the landed ota. This note describes a cancel that
 meets them, and why it is not on main yet. The cancel is on the local branch
 compensation-cancel (commit e8b8357).
