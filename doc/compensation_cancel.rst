@@ -107,7 +107,10 @@ ota_loop ota_kick --corner tt,ss_cold,ff_hot --samples 0``):
      - 20.3
      - 26.7
 
-Every ota row holds. The biquad's Q at code 35, where f0 now sits nearest
+The rows of the table hold. ota_gm and the wake rows ran only on the earlier
+variant with XMR on sink10 and XCK at 0.682 pF, where gm_160k read 1.010 to
+1.037, tail_headroom 0.113 V and wake_headroom 0.108 V at ss_cold, all met.
+The biquad's Q at code 35, where f0 now sits nearest
 30 kHz at tt, is 0.962 at tt on the extracted biquad (XMR on sink10, XCK
 0.682 pF), and the 40 mismatch samples of q_mc gave 0.921 to 0.998. The ladder
 keeps a lead of its own, 5 to 23 mrad at code 35 (biquad_gm, schematic).
