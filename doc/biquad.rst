@@ -20,11 +20,12 @@ Ports
    * - lp, bp, hp
      - filter inputs, each tied to vcm outside the cell when unused
    * - out
-     - filter output, Gm2's output and the top plate of C2
+     - filter output, Gm2's output and the top plate of C2, unbuffered
    * - v1
      - inner node, Gm1's output and the top plate of C1, brought out for probing
    * - vcm
-     - common-mode level, ref of both transconductors and of both ladders
+     - common-mode level, held at VDD/2, ref of both transconductors and of
+       both ladders
    * - gl0 to gl7, gh0 to gh7
      - ladder selects of both ladders, closed at 1.1 V and open at 0 V
    * - wake
@@ -35,6 +36,18 @@ Ports
      - 2 uA into the two bias diodes, 1 uA each
    * - vdd, vss
      - supply
+
+vcm sets the common mode of the inputs, ref and outputs of both
+transconductors and must be held at VDD/2, the level of every bench. Gm
+depends on it, and at 0.3 V gm_320k fails at ff_hot (note "Transconductor
+(ota)", section Ports).
+
+out must drive only a high-impedance input. Any capacitance on it adds to C2
+and moves the slave's f0 away from the tuned master's by about half its share
+of 20 pF, and a resistance to vcm lowers Q. The plan gives different loads on
+master and slave 0.5% of the f0 budget ("BD-QFG Gm-C filter tile on SG13G2",
+section Tuning front end). By hand (2 x 0.5% x 20 pF) that allows about
+0.2 pF on out beyond the load that the master's out carries.
 
 Circuit
 -------
@@ -72,9 +85,9 @@ the same select lines, so one code sets both Gm.
   the input signal between C and the substrate.
 - ibias is one port for both transconductors, fed with 2 uA. The two bias
   diodes share one gate net with all their copies, so each transconductor is
-  biased from the mean of both diodes, and Gm is set by Rset through the set
-  loop whatever the bias. One port saves a bias line and a mirror output in
-  the tuner.
+  biased from the mean of both diodes. Gm is set mainly by Rset through the
+  set loop and moves only a little with the bias. One port saves a bias line
+  and a mirror output in the tuner.
 - The cell holds no ideal element, and every instance is one of our cells,
   without m=.
 

@@ -2,8 +2,8 @@ Design review
 =============
 
 The filter tile is a bulk-driven quasi-floating-gate (BD-QFG) Gm-C biquad on
-IHP SG13G2 at 0.8 V. A phase-locked tuning loop sets a 6-bit Rset code after
-every wake so that f0 lands within 5% of 30 kHz.
+IHP SG13G2 at 0.8 V. A phase-locked tuning loop, not built yet, is to set a
+6-bit Rset code after every wake for f0 within 5% of 30 kHz.
 
 Before any design work, the design review of the plan checked the plan by
 reading and hand calculation and found eleven faults, R1 to R11. The plan now
@@ -242,13 +242,14 @@ Review findings
      - gm_phase_160k and gm_phase_320k in signoff, listed as missed; q_mc
        (stretch).
    * - R21
-     - With a phase a in both integrators the LP output lags 90 degrees near
-       (1 + a/2) G/C while Eq. 9's f0 lies near (1 - a/2) G/C, so the lock
-       lands about a away from the f0 that the row reads.
+     - With a lead in both integrators the LP output lags 90 degrees above
+       Eq. 9's f0, so a lock of that point at 30 kHz leaves f0 below it. With
+       the landed lead the lock lands well outside the 5% of f0_tuned.
      - Serious
      - The Gm phase rows hold the phase at 30 kHz to 5 mrad. They miss on the
        landed ota (53 to 131 mrad).
-     - gm_phase_160k and gm_phase_320k in signoff.
+     - gm_phase_160k and gm_phase_320k in signoff; f0_tuned and f0_tuned_mc
+       in signoff/pending.
    * - R18
      - Two posts passed wrong figures. The THD post checked its time step
        with numpy's default absolute tolerance of 10 ns. In the review's

@@ -35,6 +35,12 @@ Ports
    * - vdd, vss
      - supply
 
+The common mode of inp, inn, ref and out must be held at VDD/2, the level of
+every bench, because Gm times Rset depends on it. With all four moved together
+to 0.3 V, gm_320k fails at ff_hot, and at 0.5 V it fails at ss, 85 C, 0.76 V
+(a sweep of the extracted ota with the gates just after wake, which is not
+one of the benches).
+
 Circuit
 -------
 

@@ -27,9 +27,10 @@ I/V and not I/(n Vt).
 The wake switch is a PMOS of 1/0.13 um from the QFG to the port vq. A small
 inverter inside the cell drives its gate, so the gate sits at VSS while wake is
 high and at VDD otherwise. The switch has its own n-well, tied to its gate. While
-wake is high the well sits at VSS, which lowers the threshold enough for the
-switch to pass 0.1 V to 0.3 V when cold. While wake is low the well sits at VDD
-and the switch is fully off. The ports are qfg, wake, vq, vdd and vss. Sizes
+wake is high the well sits at VSS, which lowers its threshold. Cold, the switch
+still stops tens of mV short of vq and cannot lift a gate from near VSS (see
+Misses and open items). While wake is low the well sits at VDD and the switch
+is fully off. The ports are qfg, wake, vq, vdd and vss. Sizes
 come from ``cells.qfg_bias()``. The input device is unchanged.
 
 Bench

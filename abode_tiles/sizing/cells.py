@@ -118,8 +118,8 @@ def cmim_single(c_ff=CIN_FF):
 # the QFG. Its tunnelling tracks the input device's over corners and temperature (QFG study note).
 QFG_SINK = {"kind": "pmos", "connection": "channel", "well": "source", "w": 24.0, "l": 0.13, "fingers": 4,
             "stack": 1, "bottom": "vss"}
-# The wake switch's well follows its gate: tied low it lowers the threshold so that the switch passes
-# 0.1 to 0.3 V when cold, tied to VDD it leaves the switch fully off.
+# The wake switch's well follows its gate: tied low it lowers the threshold, tied to VDD it leaves the
+# switch fully off. Cold, it still stops tens of mV short of vq and cannot lift a gate from near vss.
 QFG_SWITCH = {"kind": "pmos", "well": "gate", "w": 1.0, "l": 0.13, "to": "vq"}
 QFG_INVERTER = {"pmos_w": 0.3, "pmos_l": 0.13, "nmos_w": 0.3, "nmos_l": 0.13}
 

@@ -5,8 +5,9 @@ the filter tile built with it: a tunable second-order Gm-C biquad for duty-cycle
 sensor front ends at 0.8 V. Its transconductors are bulk-driven quasi-floating-gate
 (BD-QFG) PMOS pairs after Khateb et al., "Ultra-Low Voltage Tunable Transconductor
 Based on Bulk-Driven Quasi-Floating-Gate Technique" (sections 2 to 4). A
-phase-locked tuning loop sets a 6-bit Rset code after every wake, so that f0 lands
-within 5% of 30 kHz in under 1 ms.
+phase-locked tuning loop is to set a 6-bit Rset code after every wake, for f0
+within 5% of 30 kHz in under 1 ms. That loop is not built yet, and the built
+blocks already fail both figures (see signoff/pending).
 
 Every device is drawn by our own code on the kit's layers. The kit's PCells are
 read only for layers and rules. Each cell's schematic is a SPICE subcircuit
