@@ -24,8 +24,9 @@ Ports
    * - v1
      - inner node, Gm1's output and the top plate of C1, brought out for probing
    * - vcm
-     - common-mode level, held at VDD/2, ref of both transconductors and of
-       both ladders
+     - common-mode level of every ota input, ref and output, held at VDD/2
+       (note "Transconductor (ota)", section Ports), ref of both
+       transconductors and of both ladders
    * - gl0 to gl7, gh0 to gh7
      - ladder selects of both ladders, closed at 1.1 V and open at 0 V
    * - wake
@@ -36,11 +37,6 @@ Ports
      - 2 uA into the two bias diodes, 1 uA each
    * - vdd, vss
      - supply
-
-vcm sets the common mode of the inputs, ref and outputs of both
-transconductors and must be held at VDD/2, the level of every bench. Gm
-depends on it, and at 0.3 V gm_320k fails at ff_hot (note "Transconductor
-(ota)", section Ports).
 
 out must drive only a high-impedance input. Any capacitance on it adds to C2
 and moves the slave's f0 away from the tuned master's by about half its share
